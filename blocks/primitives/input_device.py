@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------
+# input_device.py: layout of the channel's input transistor
+# ----------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+from husaro import HusaroError
+from husaro import netlist
+from husaro import rings
+from husaro import wiring
+from husaro.block import Block
+from husaro.rows import Row, Unit
+
+HERE = Path(__file__).parent
+FINGER_MAX = 10.0
+PIN_REACH = 1.0
+
+
+def build(schematic=HERE / "input_device.spice", build=None):
+    circuit = netlist.read(schematic, "input_device")
+    width, length, fingers = netlist.size(circuit, "XM1", "w", "l", "nf")
+    fingers = int(fingers)
+    if fingers % 2 or width / fingers > FINGER_MAX + 1e-9:
+        raise HusaroError(f"M1 needs an even number of fingers of at most {FINGER_MAX} um, got {fingers} for W {width}")
+
+    unit = Unit("nfet_01v8", width / fingers, length, source="AVSS", drain="D", gate="G")
+    row = Row({"A": unit}, "A" * (fingers // 2))
+    block = Block("input_device", build=build)
+    block.prepare(row.requests())
+    row.draw(block, 0.0, 0.0)
+
+    # substrate ring
+    ring = rings.substrate_ring(block, row.box, "AVSS")
+    rings.tie(block, ring, row.dummy_gates)
+
+    # source and drain to the left edge
+    edge = ring.outer.left - PIN_REACH
+    for net in ("AVSS", "D"):
+        strap = row.straps[net]
+        wiring.strap(block, "met2", wiring.box(edge, strap.bottom, strap.left + 0.1, strap.top))
+    avss = row.straps["AVSS"]
+    tie = wiring.box(ring.outer.left, avss.bottom, ring.inner.left, avss.top)
+    block.draw("met1", tie)
+    wiring.cuts(block, "via1", tie)
+
+    # gate over the top of the ring
+    side, bar = next(item for item in row.gate_bars["A"] if item[0] == "top")
+    middle = bar.center().x
+    riser = wiring.box(middle - 0.5, bar.bottom, middle + 0.5, ring.outer.top + PIN_REACH)
+    wiring.strap(block, "met2", riser)
+    wiring.cuts(block, "via1", wiring.box(riser.left, bar.bottom, riser.right, bar.top))
+
+    # pins
+    wiring.label(block, "met2", "D", wiring.box(edge, 0, edge + 0.4, 0).center().__class__(edge + 0.2, row.straps["D"].center().y))
+    wiring.label(block, "met2", "AVSS", avss.center().__class__(edge + 0.2, avss.center().y))
+    wiring.label(block, "met2", "G", riser.center().__class__(middle, ring.outer.top + PIN_REACH - 0.2))
+    return block
+
+
+if __name__ == "__main__":
+    try:
+        gds, report = build().write()
+    except HusaroError as error:
+        sys.exit(f"input_device: {error}")
+    print(f"input_device: wrote {gds} and {report}")

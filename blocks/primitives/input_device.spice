@@ -1,0 +1,4 @@
+** input_device.spice: channel input transistor M1 with dummies
+.subckt input_device D G AVSS
+XM1 D G AVSS AVSS sky130_fd_pr__nfet_01v8 L=0.5 W=800 nf=80
+.ends input_device

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------
+# magic.py: device cells from Magic's sky130 generators
+# ----------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from husaro import HusaroError
+from husaro import tech
+
+# ---------------------------------------------------------------- generators
+# generator parameter limits, from the kit's *_defaults procedures
+
+MOS = {"nf_max": 200, "w_max": 100.0, "l_max": 100.0}
+
+GENERATORS = {
+    "nfet_01v8":     {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "nfet_01v8_lvt": {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8":     {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8_lvt": {"class": "mos", "wmin": 0.42, "lmin": 0.35},
+    "cap_mim_m3_1":  {"class": "mim", "wmin": 2.00, "lmin": 2.00, "wmax": 30.0, "lmax": 30.0},
+}
+
+MOS_FLAGS = ("topc", "botc", "guard")
+
+
+@dataclass(frozen=True)
+class Request:
+    """One device cell as the generator is asked for it."""
+
+    generator: str
+    params: tuple = field(default_factory=tuple)
+
+    @property
+    def key(self):
+        text = json.dumps([self.generator, sorted(self.params)], sort_keys=True)
+        return f"{self.generator}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
+
+    def get(self, name, default=None):
+        return dict(self.params).get(name, default)
+
+
+def _number(generator, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise HusaroError(f"{generator}: parameter {name} must be a number, got {value!r}")
+    return value
+
+
+def mos(generator, w, l, nf=1, topc=1, botc=1):
+    """A MOS cell: w is the width of one finger in um, l the length, nf the fingers."""
+    rules = _rules(generator, "mos")
+    w = _number(generator, "w", w)
+    l = _number(generator, "l", l)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise HusaroError(f"{generator}: nf must be a whole number of at least 1, got {nf!r}")
+    if nf > MOS["nf_max"]:
+        raise HusaroError(f"{generator}: nf {nf} is above the library's limit of {MOS['nf_max']}")
+    _within(generator, "w", w, rules["wmin"], MOS["w_max"])
+    _within(generator, "l", l, rules["lmin"], MOS["l_max"])
+    for name, value in (("topc", topc), ("botc", botc)):
+        if value not in (0, 1):
+            raise HusaroError(f"{generator}: {name} must be 0 or 1, got {value!r}")
+    if not (topc or botc):
+        raise HusaroError(f"{generator}: a gate needs a contact, topc and botc are both 0")
+    params = {"w": tech.snap(w), "l": tech.snap(l), "nf": nf, "topc": topc, "botc": botc, "guard": 0}
+    return Request(generator, tuple(sorted(params.items())))
+
+
+def mim(generator, w, l):
+    """One MiM unit of w by l um."""
+    rules = _rules(generator, "mim")
+    w = _number(generator, "w", w)
+    l = _number(generator, "l", l)
+    _within(generator, "w", w, rules["wmin"], rules["wmax"])
+    _within(generator, "l", l, rules["lmin"], rules["lmax"])
+    params = {"w": round(w, 2), "l": round(l, 2), "nx": 1, "ny": 1}
+    return Request(generator, tuple(sorted(params.items())))
+
+
+def _rules(generator, kind):
+    rules = GENERATORS.get(generator)
+    if rules is None:
+        raise HusaroError(f"unknown device '{generator}': the library draws {', '.join(GENERATORS)}")
+    if rules["class"] != kind:
+        raise HusaroError(f"device '{generator}' is a {rules['class']} device, not a {kind} device")
+    return rules
+
+
+def _within(generator, name, value, low, high):
+    if value < low - 1e-9:
+        raise HusaroError(f"{generator}: {name} = {value} um is below the kit's minimum of {low} um")
+    if value > high + 1e-9:
+        raise HusaroError(f"{generator}: {name} = {value} um is above the library's maximum of {high} um")
+
+
+# ---------------------------------------------------------------- batch run
+
+def tcl(requests, folder):
+    """The Tcl that draws each request into its own GDS file in folder."""
+    lines = ["drc off", "crashbackups stop", ""]
+    for request in requests:
+        flat = " ".join(f"{name} {value}" for name, value in request.params)
+        gds = Path(folder) / f"{request.key}.gds"
+        lines += [
+            f"# {request.key}",
+            f"load {request.key} -silent",
+            "box 0 0 0 0",
+            f"if {{[catch {{magic::gencell sky130::sky130_fd_pr__{request.generator} device {flat}}} message]}} {{",
+            f'    puts "husaro-error {request.key}: $message"',
+            "    quit -noprompt",
+            "}",
+            f"gds write {gds}",
+            "",
+        ]
+    lines += ['puts "husaro-done"', "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def generate(requests, cache, kit=None, timeout=600):
+    """Draw every request not yet in the cache folder, in one Magic run."""
+    tech.kit_root(kit)
+    cache = Path(cache).resolve()
+    cache.mkdir(parents=True, exist_ok=True)
+    wanted = {request.key: request for request in requests}
+    missing = [request for key, request in sorted(wanted.items()) if not (cache / f"{key}.gds").exists()]
+    if not missing:
+        return {key: cache / f"{key}.gds" for key in wanted}
+
+    rcfile = tech.magicrc(kit)
+    magic = shutil.which("magic")
+    if magic is None:
+        raise HusaroError("Magic is not on PATH; it draws every device")
+
+    work = Path(tempfile.mkdtemp(prefix="magic-", dir=cache))
+    script = work / "devices.tcl"
+    script.write_text(tcl(missing, work))
+    log = work / "magic.log"
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                                    cwd=work, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    timeout=timeout, env={**os.environ, "PDK": kit or tech.kit_name()})
+    except subprocess.TimeoutExpired:
+        kept = _keep_log(log, cache)
+        shutil.rmtree(work, ignore_errors=True)
+        raise HusaroError(f"Magic did not finish within {timeout} s; see {kept}")
+
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.startswith("husaro-error")]
+    drawn = all((work / f"{request.key}.gds").is_file() for request in missing)
+    if result.returncode != 0 or failed or "husaro-done" not in text or not drawn:
+        kept = _keep_log(log, cache)
+        shutil.rmtree(work, ignore_errors=True)
+        reason = failed[0] if failed else f"exit code {result.returncode}"
+        raise HusaroError(f"Magic failed ({reason}); see {kept}")
+
+    for request in missing:
+        os.replace(work / f"{request.key}.gds", cache / f"{request.key}.gds")
+    shutil.rmtree(work, ignore_errors=True)
+    return {key: cache / f"{key}.gds" for key in wanted}
+
+
+def _keep_log(log, cache):
+    kept = cache / "magic-failed.log"
+    if log.exists():
+        shutil.copy(log, kept)
+    return kept
