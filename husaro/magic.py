@@ -18,6 +18,7 @@ from husaro import tech
 # generator parameter limits, from the kit's *_defaults procedures
 
 MOS = {"nf_max": 200, "w_max": 100.0, "l_max": 100.0}
+SIZE_GRID = 0.01
 
 GENERATORS = {
     "nfet_01v8":     {"class": "mos", "wmin": 0.42, "lmin": 0.15},
@@ -63,12 +64,14 @@ def mos(generator, w, l, nf=1, topc=1, botc=1):
         raise HusaroError(f"{generator}: nf {nf} is above the library's limit of {MOS['nf_max']}")
     _within(generator, "w", w, rules["wmin"], MOS["w_max"])
     _within(generator, "l", l, rules["lmin"], MOS["l_max"])
+    _on_grid(generator, "w", w)
+    _on_grid(generator, "l", l)
     for name, value in (("topc", topc), ("botc", botc)):
         if value not in (0, 1):
             raise HusaroError(f"{generator}: {name} must be 0 or 1, got {value!r}")
     if not (topc or botc):
         raise HusaroError(f"{generator}: a gate needs a contact, topc and botc are both 0")
-    params = {"w": tech.snap(w), "l": tech.snap(l), "nf": nf, "topc": topc, "botc": botc, "guard": 0}
+    params = {"w": float(round(w, 2)), "l": float(round(l, 2)), "nf": nf, "topc": topc, "botc": botc, "guard": 0}
     return Request(generator, tuple(sorted(params.items())))
 
 
@@ -79,7 +82,9 @@ def mim(generator, w, l):
     l = _number(generator, "l", l)
     _within(generator, "w", w, rules["wmin"], rules["wmax"])
     _within(generator, "l", l, rules["lmin"], rules["lmax"])
-    params = {"w": round(w, 2), "l": round(l, 2), "nx": 1, "ny": 1}
+    _on_grid(generator, "w", w)
+    _on_grid(generator, "l", l)
+    params = {"w": float(round(w, 2)), "l": float(round(l, 2)), "nx": 1, "ny": 1}
     return Request(generator, tuple(sorted(params.items())))
 
 
@@ -90,6 +95,12 @@ def _rules(generator, kind):
     if rules["class"] != kind:
         raise HusaroError(f"device '{generator}' is a {rules['class']} device, not a {kind} device")
     return rules
+
+
+def _on_grid(generator, name, value):
+    # the generators round sizes to 10 nm, so anything finer would be drawn other than asked
+    if abs(value / SIZE_GRID - round(value / SIZE_GRID)) > 1e-6:
+        raise HusaroError(f"{generator}: {name} = {value} um is off the generator's {SIZE_GRID} um grid")
 
 
 def _within(generator, name, value, low, high):

@@ -77,7 +77,10 @@ def read(path, name):
                 key, _, raw_value = word.partition("=")
                 if not key or not raw_value:
                     raise HusaroError(f"{path}:{number}: cannot read parameter '{word}'")
-                params[key.lower()] = value(raw_value)
+                try:
+                    params[key.lower()] = value(raw_value)
+                except HusaroError as error:
+                    raise HusaroError(f"{path}:{number}: {error}") from None
         if len(positional) < 2:
             raise HusaroError(f"{path}:{number}: instance '{words[0]}' has no model")
         instance = Instance(words[0], positional[:-1], positional[-1], params)

@@ -70,7 +70,7 @@ class Row:
 
     def dummy_request(self):
         unit = next(iter(self.units.values()))
-        return magic.mos(unit.generator, unit.w, unit.l, nf=1, topc=1, botc=0)
+        return magic.mos(unit.generator, unit.w, unit.l, nf=2, topc=1, botc=0)
 
     def requests(self):
         return [self.request(letter) for letter in sorted(self.units)] + [self.dummy_request()]
@@ -83,35 +83,37 @@ class Row:
         dummy = block.device(self.dummy_request())
         first = devices[self.pattern[0]]
         pitch = first.pitch
-        if abs(dummy.pitch - pitch / 2) > 0.002:
-            raise HusaroError("dummy finger pitch differs from the unit's half pitch")
+        if abs(dummy.pitch - pitch) > 0.002:
+            raise HusaroError("dummy pitch differs from the unit's pitch")
 
         # place dummies and units
         offset = first.columns[0].center().x - first.box.left
-        dummy_inner = dummy.columns[1].center().x - dummy.box.left
-        start = x + dummy_inner - offset
+        dummy_offset = dummy.columns[0].center().x - dummy.box.left
+        start = x + dummy_offset + pitch - offset
         dummy_y = tech.snap(y + (first.columns[0].bottom - first.box.bottom) - (dummy.columns[0].bottom - dummy.box.bottom))
         placed = []
         block.place(dummy, x, dummy_y)
-        placed.append((dummy, x, False))
         for index, letter in enumerate(self.pattern):
             unit_x = tech.snap(start + index * pitch)
             block.place(devices[letter], unit_x, y)
-            placed.append((devices[letter], unit_x, False))
+            placed.append((devices[letter], unit_x))
         last_column = start + offset + len(self.pattern) * pitch
-        right_x = tech.snap(last_column - (dummy.box.right - dummy.columns[1].center().x))
-        block.place(dummy, right_x, dummy_y, flip_x=True)
+        right_x = tech.snap(last_column - dummy_offset)
+        block.place(dummy, right_x, dummy_y)
 
         # columns and their nets
         column = first.columns[0]
         bottom = y + column.bottom - first.box.bottom
         top = y + column.top - first.box.bottom
-        centers = [start + offset - pitch / 2] + [start + offset + k * pitch / 2 for k in range(2 * len(self.pattern) + 1)]
-        centers.append(last_column + pitch / 2)
-        nets = [self.units[self.pattern[0]].source]
+        first_column = start + offset
+        centers = [first_column - pitch, first_column - pitch / 2]
+        centers += [first_column + k * pitch / 2 for k in range(2 * len(self.pattern) + 1)]
+        centers += [last_column + pitch / 2, last_column + pitch]
+        head, tail = self.units[self.pattern[0]].source, self.units[self.pattern[-1]].source
+        nets = [head, head]
         for letter in self.pattern:
             nets += [self.units[letter].source, self.units[letter].drain]
-        nets += [self.units[self.pattern[-1]].source, self.units[self.pattern[-1]].source]
+        nets += [tail, tail, tail]
         self.columns = [(tech.snap(center), net) for center, net in zip(centers, nets)]
 
         # straps, one band a net
@@ -122,7 +124,7 @@ class Row:
         band = (top - bottom - STRAP_GAP * (len(order) - 1)) / len(order)
         height = min(band, STRAP_MAX)
         if height < 0.32:
-            raise HusaroError(f"fingers of {first.w} um leave {band:.2f} um for each of {len(order)} straps, "
+            raise HusaroError(f"fingers of {first.w} um leave {band:.3f} um for each of {len(order)} straps, "
                               "at least 0.32 um is needed")
         for number, net in enumerate(order):
             middle = bottom + band / 2 + number * (band + STRAP_GAP)
@@ -140,7 +142,7 @@ class Row:
         for letter, unit in self.units.items():
             top_side, bottom_side = self.side(letter)
             pads = []
-            for (device, unit_x, _), name in zip(placed[1:], self.pattern):
+            for (device, unit_x), name in zip(placed, self.pattern):
                 if name != letter:
                     continue
                 shift = unit_x - device.box.left
@@ -161,14 +163,8 @@ class Row:
                 self.gate_bars.setdefault(letter, []).append((where, bar))
 
         # dummy gate pads, tied by the ring
-        for dummy_x, flipped in ((x, False), (right_x, True)):
-            for pad in dummy.gates_top:
-                if flipped:
-                    left = right_x + (dummy.box.right - pad.right)
-                    moved = wiring.box(left, dummy_y + pad.bottom - dummy.box.bottom, left + pad.width(), dummy_y + pad.top - dummy.box.bottom)
-                else:
-                    moved = pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom)
-                self.dummy_gates.append(moved)
+        for dummy_x in (x, right_x):
+            self.dummy_gates += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom) for pad in dummy.gates_top]
 
         self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(),
                               max(y + first.box.height(), dummy_y + dummy.box.height()))

@@ -1,0 +1,3 @@
+** no_ends.spice: subcircuit that runs to the end of the file
+.subckt amp OUT IN VSS
+XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=800 nf=80

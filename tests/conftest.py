@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------
+# conftest.py: shared device cache and test helpers
+# ----------------------------------------------------------------
+
+import importlib.util
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from husaro import magic  # noqa: E402
+from husaro.rows import Row, Unit  # noqa: E402
+
+# ---------------------------------------------------------------- devices
+# Every device the tests load is drawn in one Magic run at the start of the session.
+
+DEVICES = {
+    "two_fingers": magic.mos("nfet_01v8", 10.0, 0.5, nf=2),
+    "one_finger":  magic.mos("nfet_01v8", 10.0, 0.5, nf=1),
+    "top_gate":    magic.mos("nfet_01v8", 10.0, 0.5, nf=1, topc=1, botc=0),
+}
+
+ROWS = [(0.93, 0.5), (0.94, 0.5), (1.0, 0.15)]
+
+
+def single_row(width, length):
+    """Two nfet_01v8 units of one device sharing AVSS."""
+    unit = Unit("nfet_01v8", width, length, source="AVSS", drain="D", gate="G")
+    return Row({"A": unit}, "AA")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "signoff: reads build/signoff/primitives/report.json, run after signoff")
+
+
+@pytest.fixture(scope="session")
+def build_folder(tmp_path_factory):
+    """A build folder whose device cache already holds every device above."""
+    folder = tmp_path_factory.mktemp("build")
+    requests = list(DEVICES.values())
+    for width, length in ROWS:
+        requests += single_row(width, length).requests()
+    magic.generate(requests, folder / "devices")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def device_requests():
+    return dict(DEVICES)
+
+
+@pytest.fixture(scope="session")
+def device_paths(build_folder):
+    return {name: build_folder / "devices" / f"{request.key}.gds" for name, request in DEVICES.items()}
+
+
+@pytest.fixture
+def row_maker():
+    return single_row
+
+
+# ---------------------------------------------------------------- guards
+
+@pytest.fixture
+def no_magic(monkeypatch):
+    """Fails the test if Magic is started."""
+    def refuse(*args, **kwargs):
+        raise AssertionError(f"Magic was started: {args}")
+
+    fake = types.SimpleNamespace(run=refuse, TimeoutExpired=subprocess.TimeoutExpired,
+                                 STDOUT=subprocess.STDOUT, DEVNULL=subprocess.DEVNULL)
+    monkeypatch.setattr(magic, "subprocess", fake)
+
+
+# ---------------------------------------------------------------- gallery
+
+def load_block_script(name):
+    """The gallery script blocks/primitives/NAME.py as a module."""
+    path = ROOT / "blocks" / "primitives" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"gallery_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def gallery():
+    return load_block_script
