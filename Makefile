@@ -14,7 +14,7 @@ CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlist devices layout views signoff test check $(CONFIGS:%=signoff-%)
+.PHONY: all netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -66,3 +66,12 @@ check:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- benchmark
+
+# Both gallery cells from an empty device cache, timed as whole processes.
+benchmark:
+	@scratch=$$(mktemp -d); \
+	/usr/bin/time -f "gallery layout from an empty cache: %e s wall, %U s user, %S s system" \
+	    sh -c "for cell in $(GALLERY); do HUSARO_BUILD=$$scratch PYTHONPATH=. $(PYTHON) blocks/primitives/\$$cell.py >/dev/null || exit 1; done"; \
+	status=$$?; rm -rf $$scratch; exit $$status

@@ -68,7 +68,10 @@ exists and passes.
      - The crossing run at both cap corners, and a test that computes 1/Cf
        from the kit's area and perimeter coefficients and compares it with
        the pulse bench at tt.
-     - open
+     - partly closed: tests/test_capacitor.py holds the kit formula to the
+       capacitor bench of the gallery at tt, within 1 % on the schematic and
+       after extraction once Magic's plate term is added; the pulse bench and
+       the crossing run are not built yet
    * - R5
      - 5
      - An unfiltered 1:40 bias mirror adds about 1550 e, for about 1650 e in
@@ -106,8 +109,8 @@ exists and passes.
        same rows at each review.
      - CI prints the pending list, which holds no wildcard row for a block
        that has been run.
-     - partly closed: exact rows for csa_channel and cds_cell in
-       signoff/pending
+     - partly closed: exact rows for primitives, csa_channel and cds_cell
+       in signoff/pending; the locked list is not narrowed yet
 
 
 2 Bench stimuli

@@ -240,15 +240,14 @@ class Array:
                             edge.bottom < span.top and span.bottom < edge.top for span in other_spans):
                         raise HusaroError(f"the edge join of {net} on {layer} would cross {other[0]}")
                 block.draw(layer, edge)
-            point = edge.center() if len(spans) == 1 else spans[0].center().__class__(edge.center().x, spans[0].center().y)
-            wiring.label(block, layer, net, point)
+            wiring.label(block, layer, net, wiring.point(edge.center().x, spans[0].center().y))
             self.pins[net] = (layer, edge)
 
         corner_device, _, shift = placed[(0, 0)]
         plate = moved(corner_device.bottom_plate, shift)
         tie = wiring.box(west, plate.bottom, plate.left + 0.5, plate.bottom + BRIDGE_WIDTH)
         block.draw("met3", tie)
-        wiring.label(block, "met3", self.dummy_net, tie.center().__class__(west + 0.4, tie.center().y))
+        wiring.label(block, "met3", self.dummy_net, wiring.point(west + 0.4, tie.center().y))
         self.pins[self.dummy_net] = ("met3", tie)
 
         self.box = wiring.box(west, y, east, row_y[-1] + heights[-1])

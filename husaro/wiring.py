@@ -15,6 +15,10 @@ def box(left, bottom, right, top):
     return db.DBox(tech.snap(left), tech.snap(bottom), tech.snap(right), tech.snap(top))
 
 
+def point(x, y):
+    return db.DPoint(tech.snap(x), tech.snap(y))
+
+
 def strap(block, layer, area):
     """A rectangle of metal; refuses one below the layer's width."""
     width = min(area.width(), area.height())

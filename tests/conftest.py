@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------
 
 import importlib.util
+import os
+import re
+import shutil
 import subprocess
 import sys
 import types
@@ -92,3 +95,28 @@ def load_block_script(name):
 @pytest.fixture(scope="session")
 def gallery():
     return load_block_script
+
+
+# ---------------------------------------------------------------- benches
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_bench(folder, bench, subcircuit, names, control=()):
+    """A gallery bench on a netlist with the kit's typical models; extra control lines go before .endc."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH", pytrace=False)
+    from husaro import tech
+    library = tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = Path(bench).read_text().splitlines()
+    end = lines.index(".endc")
+    deck = [lines[0], f".lib {library} tt", f".include {subcircuit}"] + lines[1:end] + list(control) + lines[end:]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    # the kit's binning by finger width needs the hsa behaviour
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    if result.returncode != 0 or set(names) - set(figures):
+        pytest.fail(f"ngspice gave no figures (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return figures

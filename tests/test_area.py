@@ -43,3 +43,13 @@ def test_input_device_area_matches_signoff(input_device_report):
     _, report = input_device_report
     assert report["area_um2"] == pytest.approx(expected, rel=0.01), (
         f"area report {report['area_um2']} um2, signoff {expected} um2")
+
+
+@pytest.mark.signoff
+def test_feedback_caps_area_matches_signoff(build_folder, gallery):
+    block = gallery("feedback_caps").build(build=build_folder)
+    _, path = block.write()
+    report = json.loads(path.read_text())
+    expected = signoff_figure("feedback_caps.area_um2")
+    assert report["area_um2"] == pytest.approx(expected, rel=0.01), (
+        f"area report {report['area_um2']} um2, signoff {expected} um2")

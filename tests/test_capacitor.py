@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------
 
 import csv
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,11 +16,12 @@ from husaro import netlist
 from husaro import tech
 from husaro.capacitor import Array, Capacitor
 
+from conftest import run_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "blocks" / "primitives" / "feedback_caps.spice"
 BENCH = ROOT / "benches" / "primitives" / "feedback_caps.sp"
 VALUES_CSV = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
 # ---------------------------------------------------------------- formula
@@ -103,19 +102,7 @@ def test_mim_request_limits():
 # ---------------------------------------------------------------- simulation
 
 def bench_figures(tmp_path, subcircuit):
-    """Runs the feedback_caps bench with the kit's typical models on the given netlist."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH", pytrace=False)
-    library = tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = tmp_path / "deck.sp"
-    lines = BENCH.read_text().splitlines()
-    deck.write_text("\n".join([lines[0], f".lib {library} tt", f".include {subcircuit}"] + lines[1:]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    if result.returncode != 0 or {"cf_ff", "c2_ff"} - set(figures):
-        pytest.fail(f"ngspice gave no figures (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return figures
+    return run_bench(tmp_path, BENCH, subcircuit, ("cf_ff", "c2_ff"))
 
 
 def test_schematic_simulation_matches_formula(tmp_path, gallery):

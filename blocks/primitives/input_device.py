@@ -45,16 +45,16 @@ def build(schematic=HERE / "input_device.spice", build=None):
     wiring.cuts(block, "via1", tie)
 
     # gate over the top of the ring
-    side, bar = next(item for item in row.gate_bars["A"] if item[0] == "top")
+    bar = next(bar for side, bar in row.gate_bars["A"] if side == "top")
     middle = bar.center().x
     riser = wiring.box(middle - 0.5, bar.bottom, middle + 0.5, ring.outer.top + PIN_REACH)
     wiring.strap(block, "met2", riser)
     wiring.cuts(block, "via1", wiring.box(riser.left, bar.bottom, riser.right, bar.top))
 
     # pins
-    wiring.label(block, "met2", "D", wiring.box(edge, 0, edge + 0.4, 0).center().__class__(edge + 0.2, row.straps["D"].center().y))
-    wiring.label(block, "met2", "AVSS", avss.center().__class__(edge + 0.2, avss.center().y))
-    wiring.label(block, "met2", "G", riser.center().__class__(middle, ring.outer.top + PIN_REACH - 0.2))
+    wiring.label(block, "met2", "D", wiring.point(edge + 0.2, row.straps["D"].center().y))
+    wiring.label(block, "met2", "AVSS", wiring.point(edge + 0.2, avss.center().y))
+    wiring.label(block, "met2", "G", wiring.point(middle, ring.outer.top + PIN_REACH - 0.2))
     return block
 
 

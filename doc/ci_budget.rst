@@ -1,0 +1,74 @@
+==============
+CI time budget
+==============
+
+CI builds every layout from source, runs every sign-off configuration and then
+the tests, on one machine. The specification allows 60 minutes on 2 cores, and
+the plan holds all sign-off runs together to 90 core-minutes. Each ngspice run
+of a bench is single-threaded, so the budget is counted in core-minutes.
+
+
+1 Measured steps
+================
+
+Each step below was timed once on 2026-12-22 in a fresh clone of commit
+c8c4c7b, on an 8-core machine, with the device cache already filled by the
+first build. The wall time is what the step took there, and the core time is
+user plus system time of all its processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Step
+     - Wall (s)
+     - Core (s)
+   * - make layout, both gallery cells, devices cached
+     - 0.61
+     - 0.60
+   * - signoff run signoff/primitives.toml
+     - 7.55
+     - 22.5
+   * - signoff run signoff/csa_channel.toml, no bench written yet
+     - 0.55
+     - 1.31
+   * - signoff run signoff/cds_cell.toml, no bench written yet
+     - 0.82
+     - 1.58
+   * - pytest, 140 tests
+     - 14.4
+     - 13.7
+   * - bash .ci/run, whole, with an empty HOME
+     - 37.4
+     - 51.4
+
+The whole CI run therefore takes 0.9 core-minutes today, against the 120
+core-minutes that 60 minutes on 2 cores allow. The channel's benches and
+faults will take nearly all of it once they exist. The design review, finding
+R6, estimates about one minute for each extracted bench run, and each one is
+timed and entered here as soon as it runs.
+
+
+2 Layout benchmark
+==================
+
+The gallery's layout build from an empty device cache is measured by
+``make benchmark``, which draws both cells in a scratch build folder and times
+the two processes with /usr/bin/time. The goal is under 20 s for both cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Measurement
+     - Median (s)
+     - Least (s)
+     - Greatest (s)
+   * - both gallery cells, empty cache, wall time of 5 runs after one warm-up
+     - 1.58
+     - 1.48
+     - 1.74
+
+The figures above come from a whole-process timing of five runs on
+2026-12-22 at commit c8c4c7b. A single ``make benchmark`` on the same day gave
+1.76 s.
