@@ -6,8 +6,8 @@ The gallery holds one cell for each Husaro primitive, signed off like a block
 by ``signoff run signoff/primitives.toml`` with the project's own limits. Two
 cells are built so far, the channel's input transistor and its feedback and
 restore capacitors. Every figure below comes from the sign-off run of
-2026-12-22 on commit c8c4c7b, on the netlist that Magic extracted from the
-layout.
+2026-12-22 in a clean clone of commit 2d7c724, on the netlist that Magic
+extracted from the layout. The run on commit c8c4c7b gave the same figures.
 
 
 1 Input device
