@@ -117,7 +117,7 @@ class Array:
     # ------------------------------------------------------------ drawing
 
     def draw(self, block, x, y):
-        """Places the array with its lower left corner at (x, y), wires it and returns the pin boxes."""
+        """Places the array with its lower left corner at (x, y) and wires it; pin boxes land in self.pins."""
         dummy = block.device(self.dummy())
         units = [block.device(self.unit(capacitor)) for capacitor in self.capacitors]
         columns = max(capacitor.units for capacitor in self.capacitors) + 2

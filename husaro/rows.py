@@ -29,7 +29,7 @@ class Unit:
 
 @dataclass
 class Row:
-    """Two-finger units abutted on shared source columns, a dummy finger at each end."""
+    """Two-finger units abutted on shared source columns, a two-finger dummy at each end."""
 
     units: dict
     pattern: str

@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from husaro import magic  # noqa: E402
+from husaro import tech  # noqa: E402
 from husaro.rows import Row, Unit  # noqa: E402
 
 # ---------------------------------------------------------------- devices
@@ -106,7 +107,6 @@ def run_bench(folder, bench, subcircuit, names, control=()):
     """A gallery bench on a netlist with the kit's typical models; extra control lines go before .endc."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH", pytrace=False)
-    from husaro import tech
     library = tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = Path(bench).read_text().splitlines()
     end = lines.index(".endc")

@@ -40,23 +40,15 @@ def test_device_of_the_wrong_class_is_refused():
 # ---------------------------------------------------------------- MOS width and length
 
 @pytest.mark.parametrize("generator", MOS_GENERATORS)
-def test_width_just_below_the_minimum_is_refused(generator):
-    minimum = magic.GENERATORS[generator]["wmin"]
+@pytest.mark.parametrize("size", ["w", "l"])
+def test_size_just_below_the_minimum_is_refused(generator, size):
+    minimum = magic.GENERATORS[generator][f"{size}min"]
     below = round(minimum - 0.001, 3)
-    with pytest.raises(HusaroError, match=rf"{generator}: w = {re.escape(str(below))} um is below "
+    sizes = {"w": 1.0, "l": 1.0}
+    with pytest.raises(HusaroError, match=rf"{generator}: {size} = {re.escape(str(below))} um is below "
                                           rf"the kit's minimum of {limit(minimum)} um"):
-        magic.mos(generator, below, 1.0)
-    assert magic.mos(generator, minimum, 1.0).get("w") == pytest.approx(minimum)
-
-
-@pytest.mark.parametrize("generator", MOS_GENERATORS)
-def test_length_just_below_the_minimum_is_refused(generator):
-    minimum = magic.GENERATORS[generator]["lmin"]
-    below = round(minimum - 0.001, 3)
-    with pytest.raises(HusaroError, match=rf"{generator}: l = {re.escape(str(below))} um is below "
-                                          rf"the kit's minimum of {limit(minimum)} um"):
-        magic.mos(generator, 1.0, below)
-    assert magic.mos(generator, 1.0, minimum).get("l") == pytest.approx(minimum)
+        magic.mos(generator, **{**sizes, size: below})
+    assert magic.mos(generator, **{**sizes, size: minimum}).get(size) == pytest.approx(minimum)
 
 
 def test_nfet_01v8_limits():
