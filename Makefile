@@ -5,6 +5,8 @@
 PYTHON_EXE ?= python3
 PYTHON     ?= $(PYTHON_EXE)
 BUILD      := build
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
 
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -14,16 +16,42 @@ CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
+.PHONY: all sizing netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: layout
+all: sizing netlist layout
+
+# ---------------------------------------------------------------- sizing
+
+# The gm/ID tables take about two core-minutes, one ngspice run per device,
+# corner and temperature, side by side.
+SIZING_JOBS ?= $(shell nproc)
+
+sizing: $(BUILD)/sizing/csa_channel.json
+
+$(BUILD)/sizing/tables.stamp: $(wildcard husaro/sizing/*.py) husaro/tech.py
+	PYTHONPATH=. $(PYTHON) -m husaro.sizing.tables --out $(BUILD)/sizing --jobs $(SIZING_JOBS)
+	touch $@
+
+$(BUILD)/sizing/csa_channel.json: blocks/csa_channel/sizing.py $(BUILD)/sizing/tables.stamp signoff/csa_channel.limits.toml
+	PYTHONPATH=. $(PYTHON) $< --tables $(BUILD)/sizing --json $@ | tee $(BUILD)/sizing/csa_channel.txt
 
 # ---------------------------------------------------------------- netlist
 
-netlist:
-	@echo "netlist: no xschem schematic to netlist yet"
+netlist: $(BUILD)/netlist/csa_channel.spice
+
+# xschem netlists the schematic in batch, with the kit's xschemrc for the
+# sky130_fd_pr symbols, as a .subckt with its pins in the symbol's order.
+# It needs HOME/.xschem, so it runs with a home of its own under build.
+XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
+XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+$(BUILD)/netlist/csa_channel.spice: blocks/csa_channel/csa_channel.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	    -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt csa_channel ' $@ || { echo "xschem wrote no .subckt csa_channel in $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- devices and layout
 
@@ -53,7 +81,7 @@ $(CONFIGS:%=signoff-%): signoff-%: netlist layout views
 
 # pytest exits with 5 when it collects nothing, which fails here like any
 # other non-zero exit.
-test:
+test: sizing netlist
 	@mkdir -p $(BUILD)/test
 	@status=0; \
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests 2>&1 | tee $(BUILD)/test/pytest.log || status=$$?; \

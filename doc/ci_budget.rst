@@ -49,7 +49,59 @@ R6, estimates about one minute for each extracted bench run, and each one is
 timed and entered here as soon as it runs.
 
 
-2 Layout benchmark
+2 Channel benches
+=================
+
+The channel's benches were timed on 2026-12-22 on the same 8-core machine,
+each by `signoff sim signoff/csa_channel.toml BENCH --corner tt --schematic`,
+which runs every combination of the bench's rows at tt. The gm/ID tables and
+the whole sign-off run of the channel are timed in the same way, and are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Step
+     - Runs
+     - Wall (s)
+     - Core (s)
+   * - pulse bench at tt (gain and rise time)
+     - 6
+     - 1.84
+     - 6.16
+   * - noise bench at tt, with the contributor list
+     - 3
+     - 1.57
+     - 3.96
+   * - reset bench at tt
+     - 3
+     - 1.45
+     - 3.88
+   * - supply bench at tt
+     - 3
+     - 1.05
+     - 2.31
+   * - linearity bench at tt
+     - 3
+     - 2.70
+     - 7.18
+   * - gm/ID tables, 27 sweeps on 6 workers (make sizing)
+     - 27
+     - 23.6
+     - 128
+   * - signoff run signoff/csa_channel.toml, schematic only
+     - 54
+     - 16.4
+     - 44.9
+
+One run of a channel bench on the schematic therefore takes 0.8 to 2.4
+core-seconds. The core time of the tables is the sum of the sweeps' own run
+times, as the table builder prints it. They are the largest new step, about
+2 core-minutes.
+
+
+3 Layout benchmark
 ==================
 
 The gallery's layout build from an empty device cache is measured by

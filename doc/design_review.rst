@@ -38,7 +38,10 @@ exists and passes.
      - The reset bench at every locked corner and temperature, on the
        schematic and after extraction, and a sizing test that prints the
        damping at each corner.
-     - open
+     - closed on the schematic: the signoff run of 2026-12-22 reads 0.42 to
+       1.09 mV of recovery, and tests/test_csa_sizing.py simulates a damping
+       of 0.91 to 0.99 at every corner with a 4.3 um switch (channel
+       schematic record, section 3); open after extraction
    * - R2
      - 2
      - With PRST low the input has no DC path, so .noise and .op can pass an
@@ -49,7 +52,8 @@ exists and passes.
        and 1.1 to 1.45 V at the preamplifier output.
      - A test that runs the noise and supply benches on a copy without the
        servo or the reset and finds no figure.
-     - open
+     - closed: tests/test_csa_benches.py runs both copies on the channel's
+       schematic, and neither prints its figure
    * - R3
      - 3
      - The half-width input fault cannot fail ENC or rise time, which move by
@@ -70,8 +74,10 @@ exists and passes.
        the pulse bench at tt.
      - partly closed: tests/test_capacitor.py holds the kit formula to the
        capacitor bench of the gallery at tt, within 1 % on the schematic and
-       after extraction once Magic's plate term is added; the pulse bench and
-       the crossing run are not built yet
+       after extraction once Magic's plate term is added. The sizing
+       recomputes the gain as 5.228 to 5.236 mV/fC over corners, and the
+       pulse bench gives 5.186 to 5.209 mV/fC on the schematic (channel
+       schematic record, section 4). The crossing run is not built yet
    * - R5
      - 5
      - An unfiltered 1:40 bias mirror adds about 1550 e, for about 1650 e in
@@ -81,7 +87,9 @@ exists and passes.
        50 kHz by a res_high_po strip and a MOS capacitor.
      - The noise bench with the contribution of each device printed at tt,
        and ENC at 85 C within the 1000 e budget or listed as a miss.
-     - open
+     - closed on the schematic: ENC is at most 863.7 e at 85 C, and the
+       split source and the load give 261 e rms at tt and 27 C (channel
+       schematic record, section 5); open after extraction
    * - R6
      - 6
      - CI takes 90 to 130 minutes on 2 cores, against the 60 minutes allowed.
@@ -117,9 +125,9 @@ exists and passes.
 ===============
 
 A second review of the plan found three cases in which a bench would read the
-block better than it is. None of the benches concerned exists yet. Each rule
-in the following table applies when its bench is built, and stands as a
-comment above that bench in the sign-off configuration of its block.
+block better than it is. Each rule in the following table applies when its
+bench is built, and stands as a comment above that bench in the sign-off
+configuration of its block.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +146,8 @@ comment above that bench in the sign-off configuration of its block.
        for at least 300 ns before the next reset. OUT at 110 ns in cycle 4 is
        compared with that value.
      - reset
-     - not built yet
+     - built: benches/csa_channel/reset.sp takes the baseline 306 ns after
+       the restore of cycle 2
    * - 2
      - The VIN levels of a sampling-cell bench could lie 0 to 650 mV above
        ground, whereas the channel's OUT rests near 0.85 V and falls by up to
@@ -155,4 +164,5 @@ comment above that bench in the sign-off configuration of its block.
      - PHDR rises together with PRST (0 to 1 ns) and stays at VDR until
        12 ns, in every bench and in the datasheet.
      - every channel bench
-     - not built yet
+     - built in the pulse, noise, reset and linearity benches; the supply
+       bench holds PHDR at 1.0 V

@@ -10,6 +10,8 @@ from husaro import HusaroError
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+# a word, where a value in quotes or braces may hold spaces: ad='int((nf+1)/2) * W/nf * 0.29'
+WORD   = re.compile(r"""[^\s'{}]+='[^']*'|[^\s'{}]+=\{[^{}]*\}|[^\s'{}]+""")
 
 
 def value(text):
@@ -54,7 +56,9 @@ def read(path, name):
 
     found = None
     for number, text in lines:
-        words = text.split()
+        words = WORD.findall(text)
+        if "".join("".join(words).split()) != "".join(text.split()):
+            raise HusaroError(f"{path}:{number}: unbalanced quote or brace in '{text}'")
         keyword = words[0].lower()
         if keyword == ".subckt":
             if len(words) < 2:
@@ -77,6 +81,10 @@ def read(path, name):
                 key, _, raw_value = word.partition("=")
                 if not key or not raw_value:
                     raise HusaroError(f"{path}:{number}: cannot read parameter '{word}'")
+                if raw_value[0] in "'{":
+                    # an expression, kept as written without its quotes or braces
+                    params[key.lower()] = raw_value[1:-1]
+                    continue
                 try:
                     params[key.lower()] = value(raw_value)
                 except HusaroError as error:

@@ -120,3 +120,48 @@ def run_bench(folder, bench, subcircuit, names, control=()):
     if result.returncode != 0 or set(names) - set(figures):
         pytest.fail(f"ngspice gave no figures (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return figures
+
+
+# ---------------------------------------------------------------- channel decks
+
+ERROR_LINE = re.compile(r"^.*\berrors?\b.*$", re.I | re.M)
+
+
+def run_channel_deck(folder, deck, netlist, params, edits=(), corner="tt", temp=27):
+    """A channel deck assembled as signoff assembles it, at CORNER and TEMP, on NETLIST (a path or its text).
+
+    PARAMS gives the .param lines; EDITS are (old, new) replacements, each of which must occur once in
+    the deck's body. Returns the "name = number" figures and ngspice's whole output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH", pytrace=False)
+    folder = Path(folder)
+    if isinstance(netlist, Path):
+        if not netlist.is_file():
+            pytest.fail(f"netlist {netlist} does not exist", pytrace=False)
+        netlist = netlist.read_text()
+    library = tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = Path(deck).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    for old, new in edits:
+        if body.count(old) != 1:
+            pytest.fail(f"edit '{old}' occurs {body.count(old)} times in {deck}, not once", pytrace=False)
+        body = body.replace(old, new)
+    header = [lines[0], f".lib {library} {corner}", f".temp {temp}"]
+    header += [f".param {name}={value}" for name, value in params.items()]
+    header += [".include cells.spice"]
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body + "\n")
+    # the kit's binning by finger width needs the hsa behaviour
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice ran for more than 300 s on {deck}", pytrace=False)
+    output = result.stdout + result.stderr
+    errors = ERROR_LINE.findall(output)
+    if result.returncode != 0 or errors:
+        pytest.fail(f"ngspice failed on {deck} (exit {result.returncode}): {errors[:3]}\n{output[-3000:]}",
+                    pytrace=False)
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return figures, output

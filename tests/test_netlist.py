@@ -75,6 +75,16 @@ def test_input_device_schematic():
     assert netlist.size(circuit, "XM1", "w", "l", "nf") == [800.0, 0.5, 80.0]
 
 
+def test_quoted_expressions_are_kept_as_text():
+    circuit = netlist.read(NETLISTS / "expressions.spice", "amp")
+    params = circuit.instances["XM1"].params
+    assert netlist.size(circuit, "XM1", "w", "l", "nf", "m") == [800.0, 0.5, 80.0, 1.0]
+    assert params["ad"] == "int((nf+1)/2) * W/nf * 0.29"
+    assert params["pd"] == "2*int((nf+1)/2) * (W/nf + 0.29)"
+    assert params["nrd"] == "0.29 / W"
+    assert circuit.instances["XM1"].nodes == ["OUT", "IN", "VSS", "VSS"]
+
+
 def test_missing_instance_or_parameter_is_named():
     circuit = netlist.read(NETLISTS / "good.spice", "amp")
     with pytest.raises(HusaroError, match=r"subcircuit amp has no instance XM9"):
@@ -103,6 +113,7 @@ def test_missing_subcircuit_is_refused():
     ("continuation_first", r"continuation_first\.spice:2: continuation line with nothing to continue"),
     ("no_model", r"no_model\.spice:3: instance 'XM1' has no model"),
     ("source_line", r"source_line\.spice:3: cannot read instance line 'V1 IN VSS 0\.9'"),
+    ("unbalanced_quote", r"unbalanced_quote\.spice:3: unbalanced quote or brace"),
 ])
 def test_garbled_netlist_is_refused(case, message):
     with pytest.raises(HusaroError, match=message):

@@ -1,0 +1,38 @@
+* reset.sp: return to baseline after a full-scale charge
+xdut in out prst phdr ibias avdd 0 csa_channel
+vdd   avdd  0 {vdd}
+ibias avdd  ibias 10u
+cdet  in    0 {cdet}
+
+* Cycle 2 runs to 452 ns, so that OUT settles for 306 ns after its restore
+* and gives the baseline. Cycles 1, 3 and 4 last 132 ns. The charge arrives
+* 55 ns into cycle 3, and OUT is read 110 ns into cycle 4.
+vprst prst  0 pwl(0 {vdd} 10n {vdd} 11n 0
++ 132n 0 133n {vdd} 142n {vdd} 143n 0
++ 452n 0 453n {vdd} 462n {vdd} 463n 0
++ 584n 0 585n {vdd} 594n {vdd} 595n 0)
+vphdr phdr  0 pwl(0 0 1n 1.0 12n 1.0 13n 0
++ 132n 0 133n 1.0 144n 1.0 145n 0
++ 452n 0 453n 1.0 464n 1.0 465n 0
++ 584n 0 585n 1.0 596n 1.0 597n 0)
+iqin  0     in pulse(0 {qin/2n} 507n 10p 10p 1.99n)
+
+.control
+save v(out) v(xdut.pre) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n 700n
+meas tran m1_id find @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] at=451n
+meas tran pre_dc find v(xdut.pre) at=451n
+let m1_ua = m1_id * 1e6
+echo "m1_ua = $&m1_ua"
+echo "pre_dc_v = $&pre_dc"
+
+meas tran baseline find v(out) at=451n
+meas tran recovered find v(out) at=694n
+let recovery_mv = abs(recovered - baseline) * 1e3
+if m1_ua < 350 or m1_ua > 450 or pre_dc < 1.1 or pre_dc > 1.45
+  echo "window: operating point outside 350 to 450 uA and 1.1 to 1.45 V, no figure"
+else
+  echo "recovery_mv = $&recovery_mv"
+end
+.endc
+.end

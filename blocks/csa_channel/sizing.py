@@ -1,0 +1,529 @@
+# ----------------------------------------------------------------
+# sizing.py: gm/ID sizing of the charge-sensitive channel
+# ----------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from husaro import HusaroError  # noqa: E402
+from husaro import capacitor  # noqa: E402
+from husaro.sizing import CORNERS, TEMPERATURES, lookup  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "csa_channel.limits.toml"
+
+# ---------------------------------------------------------------- specification
+
+SUPPLY     = 1.8
+REFERENCE  = 10e-6
+DETECTOR   = 10e-12
+RESTORE    = 1.0
+FULL_SCALE = 120e-15
+CF_SIDE    = 9.47
+C2_SIDE    = 7.76
+
+# ---------------------------------------------------------------- design choices
+
+M1_CURRENT       = 400e-6
+SPLIT_SHARE      = 0.8
+FOLLOWER_CURRENT = 60e-6
+SPLIT_UNIT       = 10e-6
+LOAD_UNIT        = 5e-6
+MIRROR_UNIT      = 5e-6
+CASCODE_BIAS     = 5e-6
+
+M1_GM_ID         = 20.7
+SPLIT_GM_ID      = 4.5
+LOAD_GM_ID       = 15.0
+LOAD_CASCODE_GM_ID = 10.0
+CASCODE_GM_ID    = 17.0
+CASCODE_LENGTH   = 0.5
+FOLLOWER_GM_ID   = 17.0
+MIRROR_GM_ID     = 17.5
+
+M1_DRAIN         = 0.30
+LOAD_DROP        = 0.30
+DAMPING          = 1.0
+DAMPING_RANGE    = (0.8, 1.2)
+FILTER_CORNER    = 40e3
+FILTER_LIMIT     = 50e3
+FILTER_RESISTANCE = 500e3
+DECOUPLING_CORNER = 1e6
+
+FINGER    = 10.0
+GRID      = 0.05
+STRIP     = 40.0
+STRIP_W   = 0.35
+
+# windows that every bench holds the operating point to
+M1_WINDOW  = (350e-6, 450e-6)
+PRE_WINDOW = (1.1, 1.45)
+
+# res_high_po of the kit at tt: body sheet resistance, head resistance per um of
+# width and the model's length and width corrections
+SHEET     = 325.0
+HEAD      = 345.8312
+LENGTH_DL = 0.247
+WIDTH_DW  = -0.001
+HEAD_DW   = 0.1558
+
+ELECTRON = 1.602177e-19
+
+# ---------------------------------------------------------------- devices
+
+
+@dataclass
+class Device:
+    name:  str
+    model: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger(self):
+        return self.width / self.fingers
+
+
+def round_grid(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def fingers_for(width):
+    return max(1, math.ceil(width / FINGER - 1e-9))
+
+
+# ---------------------------------------------------------------- tables
+
+
+class Corner:
+    """The three device tables at one corner and temperature."""
+
+    def __init__(self, corner, temp, folder):
+        self.corner = corner
+        self.temp = temp
+        self.tables = {name: lookup(name, corner, temp, folder)
+                       for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")}
+
+    def value(self, model, quantity, vgs, vds, vsb, length):
+        result = float(self.tables[model].lookup(quantity, VGS=vgs, VDS=vds, VSB=vsb, L=length))
+        if not math.isfinite(result):
+            raise HusaroError(f"{model} at {self.corner}, {self.temp} C: no {quantity} at VGS {vgs:.3f}, "
+                              f"VDS {vds:.3f}, VSB {vsb:.3f}, L {length}")
+        return result
+
+    def vgs(self, model, density, vds, vsb, length):
+        result = float(self.tables[model].lookupVGS(ID_W=density, VDS=vds, VSB=vsb, L=length))
+        if not math.isfinite(result):
+            raise HusaroError(f"{model} at {self.corner}, {self.temp} C: no VGS for {density * 1e6:.3f} uA/um "
+                              f"at VDS {vds:.3f}, VSB {vsb:.3f}, L {length}")
+        return result
+
+    def diode(self, model, density, length, vsb=0.0):
+        vgs = self.vgs(model, density, 0.9, vsb, length)
+        for _ in range(4):
+            vgs = self.vgs(model, density, vgs, vsb, length)
+        return vgs
+
+    def density(self, model, gm_id, vds, vsb, length):
+        result = float(self.tables[model].lookup("ID_W", GM_ID=gm_id, VDS=vds, VSB=vsb, L=length))
+        if not math.isfinite(result) or result <= 0:
+            raise HusaroError(f"{model} at {self.corner}, {self.temp} C: gm/ID {gm_id} is out of reach at L {length}")
+        return result
+
+    def current(self, device, vgs, vds, vsb=0.0):
+        density = self.value(device.model, "ID", vgs, vds, vsb, device.length) / 5.0
+        return density * device.width
+
+    def small_signal(self, device, current, vds, vsb=0.0):
+        vgs = self.vgs(device.model, current / device.width, vds, vsb, device.length)
+        scale = device.width / 5.0
+        names = ("GM", "GMB", "GDS", "CGG", "CGD", "CDD")
+        return {"vgs": vgs, **{name.lower(): self.value(device.model, name, vgs, vds, vsb, device.length) * scale
+                               for name in names}}
+
+
+# ---------------------------------------------------------------- sizing
+
+
+def strip_resistance(length=STRIP, width=STRIP_W):
+    body = SHEET * (length + LENGTH_DL) / (width + WIDTH_DW)
+    head = HEAD / (width + WIDTH_DW + HEAD_DW)
+    return body + head
+
+
+def size(folder):
+    """Every device of the channel, sized at tt and 27 C."""
+    table = Corner("tt", 27, folder)
+    devices = {}
+
+    def add(name, model, width, length, fingers):
+        devices[name] = Device(name, model, width, length, fingers)
+        return devices[name]
+
+    # input device, in two-finger units of 10 um, as wide as M1_GM_ID asks
+    density = table.density("nfet_01v8", M1_GM_ID, M1_DRAIN, 0.0, 0.5)
+    width = 2 * FINGER * round(M1_CURRENT / density / (2 * FINGER))
+    add("XM1", "nfet_01v8", width, 0.5, int(width / FINGER))
+
+    # split source and its diode, one finger for each 10 uA
+    split = SPLIT_SHARE * M1_CURRENT
+    density = table.density("pfet_01v8", SPLIT_GM_ID, 1.4, 0.0, 4.0)
+    finger = round_grid(SPLIT_UNIT / density)
+    count = round(split / SPLIT_UNIT)
+    add("XMS", "pfet_01v8", round(finger * count, 4), 4.0, count)
+    add("XMPB", "pfet_01v8", finger, 4.0, 1)
+    add("XMP5", "pfet_01v8", round_grid(finger * CASCODE_BIAS / SPLIT_UNIT), 4.0, 1)
+
+    # output branch: load, its diode and both cascodes
+    load = M1_CURRENT - split
+    density = table.density("pfet_01v8", LOAD_GM_ID, LOAD_DROP, 0.0, 1.0)
+    finger = round_grid(LOAD_UNIT / density)
+    count = round(load / LOAD_UNIT)
+    add("XML", "pfet_01v8", round(finger * count, 4), 1.0, count)
+    add("XMPL", "pfet_01v8", finger, 1.0, 1)
+
+    density = table.density("pfet_01v8", LOAD_CASCODE_GM_ID, 0.3, LOAD_DROP, 1.0)
+    width = round_grid(load / density)
+    cascode_p = add("XMLC", "pfet_01v8", width, 1.0, fingers_for(width))
+
+    density = table.density("nfet_01v8", CASCODE_GM_ID, 1.0, M1_DRAIN, CASCODE_LENGTH)
+    width = round_grid(load / density)
+    cascode_n = add("XMC", "nfet_01v8", width, CASCODE_LENGTH, fingers_for(width))
+
+    # follower, lvt with its body on its source
+    density = table.density("nfet_01v8_lvt", FOLLOWER_GM_ID, 1.0, 0.0, 1.0)
+    width = round_grid(FOLLOWER_CURRENT / density)
+    add("XMF", "nfet_01v8_lvt", width, 1.0, fingers_for(width))
+
+    # nfet mirror from IBIAS, one finger for each 5 uA
+    density = table.density("nfet_01v8", MIRROR_GM_ID, 0.7, 0.0, 2.0)
+    finger = round_grid(MIRROR_UNIT / density)
+    add("XMNB", "nfet_01v8", round(finger * 2, 4), 2.0, 2)
+    add("XMN2", "nfet_01v8", round(finger * 2, 4), 2.0, 2)
+    add("XMN3", "nfet_01v8", finger, 2.0, 1)
+    add("XMN4", "nfet_01v8", finger, 2.0, 1)
+    count = round(FOLLOWER_CURRENT / MIRROR_UNIT)
+    add("XMK", "nfet_01v8", round(finger * count, 4), 2.0, count)
+
+    # cascode gate diodes: VCN puts M1's drain at M1_DRAIN, VBPC leaves LOAD_DROP across the load
+    target = table.vgs("nfet_01v8", load / cascode_n.width, 1.0, M1_DRAIN, CASCODE_LENGTH) + M1_DRAIN
+    width = round_grid(CASCODE_BIAS / (table.value("nfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0))
+    add("XMN5", "nfet_01v8", width, 4.0, 1)
+    target = table.vgs("pfet_01v8", load / cascode_p.width, 0.3, LOAD_DROP, 1.0) + LOAD_DROP
+    width = round_grid(MIRROR_UNIT / (table.value("pfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0))
+    add("XMPC", "pfet_01v8", width, 4.0, 1)
+
+    # reset switch for the damping target, two fingers
+    devices["XMR"] = Device("XMR", "nfet_01v8", 2.0, 0.15, 2)
+    for _ in range(6):
+        point = evaluate(devices, table)
+        ratio = (DAMPING / point["damping"]) ** 2
+        devices["XMR"] = Device("XMR", "nfet_01v8", round_grid(devices["XMR"].width * ratio), 0.15, 2)
+
+    # bias filters: res_high_po strips and MOS capacitors below FILTER_CORNER
+    strips = math.ceil(FILTER_RESISTANCE / strip_resistance())
+    resistance = strips * strip_resistance()
+    capacitance = 1.0 / (2 * math.pi * FILTER_CORNER * resistance)
+    operating = evaluate(devices, table)
+    for name, node in (("XCS", "split_gate"), ("XCL", "load_gate")):
+        per_um = table.value("pfet_01v8", "CGG", operating[node], 0.0, 0.0, 8.0) / 5.0
+        width = round_grid(capacitance / per_um)
+        add(name, "pfet_01v8", width, 8.0, fingers_for(width))
+
+    # cascode gate decoupling, below the shaper's band
+    for name, model, node, diode in (("XCN", "nfet_01v8", "cascode_gate", "XMN5"),
+                                     ("XCPC", "pfet_01v8", "load_cascode_gate", "XMPC")):
+        length = 4.0 if model == "nfet_01v8" else 8.0
+        vgs = operating[node]
+        gm = table.value(model, "GM", vgs, vgs, 0.0, 4.0) / 5.0 * devices[diode].width
+        per_um = table.value(model, "CGG", vgs, 0.0, 0.0, length) / 5.0
+        width = round_grid(gm / (2 * math.pi * DECOUPLING_CORNER) / per_um)
+        add(name, model, width, length, fingers_for(width))
+
+    return devices, strips
+
+
+def evaluate(devices, table):
+    """Operating point, loop figures and current of the sized channel at one corner."""
+    d = devices
+    cf = capacitor.capacitance(CF_SIDE, CF_SIDE) * 1e-15
+    c2 = capacitor.capacitance(C2_SIDE, C2_SIDE) * 1e-15
+
+    # nfet mirror
+    reference_gate = table.diode("nfet_01v8", REFERENCE / d["XMNB"].width, 2.0)
+
+    # split and load currents through their pfet diodes
+    drain = M1_DRAIN
+    split_gate = table.diode("pfet_01v8", table.current(d["XMN2"], reference_gate, 0.4) / d["XMPB"].width, 4.0)
+    load_gate = table.diode("pfet_01v8", table.current(d["XMN3"], reference_gate, 0.8) / d["XMPL"].width, 1.0)
+    bias_current = table.current(d["XMP5"], split_gate, 0.8)
+    cascode_gate = table.diode("nfet_01v8", bias_current / d["XMN5"].width, 4.0)
+    load_cascode_gate = table.diode("pfet_01v8", table.current(d["XMN4"], reference_gate, 0.3) / d["XMPC"].width, 4.0)
+
+    drop = LOAD_DROP
+    for _ in range(4):
+        load = table.current(d["XML"], load_gate, drop)
+        split = table.current(d["XMS"], split_gate, SUPPLY - drain)
+        drain = cascode_gate - table.vgs("nfet_01v8", load / d["XMC"].width, 1.0, drain, d["XMC"].length)
+        drop = load_cascode_gate - table.vgs("pfet_01v8", load / d["XMLC"].width, 0.3, drop, 1.0)
+
+    m1_current = split + load
+    input_level = table.vgs("nfet_01v8", m1_current / d["XM1"].width, drain, 0.0, 0.5)
+    restored = input_level + RESTORE * c2 / cf
+    m1 = table.small_signal(d["XM1"], m1_current, drain)
+
+    # cascodes and load at the restored level
+    cascode = table.small_signal(d["XMC"], load, restored - drain, drain)
+    load_cascode = table.small_signal(d["XMLC"], load, SUPPLY - drop - restored, drop)
+    load_device = table.small_signal(d["XML"], load, drop)
+    split_device = table.small_signal(d["XMS"], split, SUPPLY - drain)
+
+    # follower and its sink
+    sink = table.current(d["XMK"], reference_gate, 0.8)
+    follower = table.small_signal(d["XMF"], sink, SUPPLY - restored + 0.5)
+    output = restored - follower["vgs"]
+    follower = table.small_signal(d["XMF"], sink, SUPPLY - output)
+    sink_device = table.small_signal(d["XMK"], sink, output)
+
+    # open-loop gain, follower gain and the feedback through M1's drain
+    drain_conductance = m1["gds"] + split_device["gds"]
+    lower = (cascode["gm"] + cascode["gmb"] + cascode["gds"]) / (cascode["gds"] * drain_conductance)
+    upper = (load_cascode["gm"] + load_cascode["gmb"] + load_cascode["gds"]) / (load_cascode["gds"] * load_device["gds"])
+    open_loop = m1["gm"] * lower * upper / (lower + upper)
+    follower_gain = follower["gm"] / (follower["gm"] + follower["gds"] + sink_device["gds"])
+    parallel = abs(m1["cgd"]) * cascode["gds"] / (cascode["gm"] + cascode["gmb"] + drain_conductance)
+    input_capacitance = DETECTOR + m1["cgg"] + c2
+    gain = (1 / cf) * (1 - input_capacitance / (open_loop * cf)) * follower_gain * cf / (cf + parallel)
+
+    # reset loop, with the follower not following while OUT sits on its sink
+    loop = reset_loop(devices, table, m1, split_device, load_cascode, load_device, load, input_level, drain,
+                      cf, c2)
+
+    # the supply row is read in reset, where OUT sits low and the sink leaves saturation
+    reset_output = reset_level(d, table, reference_gate, input_level)
+    reset_sink = table.current(d["XMK"], reference_gate, reset_output)
+    bias = (REFERENCE + table.current(d["XMN2"], reference_gate, 0.4) + table.current(d["XMN3"], reference_gate, 0.8)
+            + table.current(d["XMN4"], reference_gate, 0.3) + bias_current)
+    current = bias + m1_current + reset_sink
+    acquisition_current = bias + m1_current + sink
+
+    return {
+        "corner": table.corner, "temp": table.temp,
+        "m1_current": m1_current, "m1_gm": m1["gm"], "m1_cgg": m1["cgg"], "m1_drain": drain,
+        "input_level": input_level, "restored": restored,
+        "full_scale": restored - FULL_SCALE / cf, "output": output,
+        "follower_current": sink, "split_current": split, "load_current": load, "load_drop": drop,
+        "reference_gate": reference_gate, "split_gate": split_gate, "load_gate": load_gate,
+        "cascode_gate": cascode_gate, "load_cascode_gate": load_cascode_gate,
+        "open_loop": open_loop, "follower_gain": follower_gain, "parallel": parallel,
+        "input_capacitance": input_capacitance, "output_capacitance": loop["output_capacitance"],
+        "drain_capacitance": loop["drain_capacitance"], "switch_resistance": loop["switch_resistance"],
+        "damping": loop["damping"], "loop_poles": [[pole.real, pole.imag] for pole in loop["poles"]],
+        "gain": gain * 1e-12, "current": current, "acquisition_current": acquisition_current,
+        "reset_output": reset_output,
+    }
+
+
+def reset_level(devices, table, reference_gate, input_level):
+    """OUT in reset, where the follower's gate sits at IN's level: the sink's current equals the follower's."""
+    low, high = 0.0, input_level
+    for _ in range(30):
+        output = (low + high) / 2
+        follower = table.current(devices["XMF"], input_level - output, SUPPLY - output)
+        if follower > table.current(devices["XMK"], reference_gate, output):
+            low = output
+        else:
+            high = output
+    return (low + high) / 2
+
+
+def reset_loop(devices, table, m1, split_device, load_cascode, load_device, load, input_level, drain, cf, c2):
+    """Poles and damping of the loop that holds IN in reset, on three nodes: IN, M1's drain and PRE.
+
+    The switch's conductance and Cf join IN and PRE; M1 drives its drain, and the cascode carries
+    that current to PRE. The pole at M1's drain, gm of the cascode over all that hangs on the drain,
+    lies within a factor of four of the loop's own and takes most of its damping. The damping is
+    that of the complex pair, or of the two slowest real poles."""
+    d = devices
+    switch = d["XMR"]
+    vsb = min(input_level, 0.6)
+    scale = switch.width / 5.0
+    conductance = table.value("nfet_01v8", "GDS", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
+    switch_drain = table.value("nfet_01v8", "CDD", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
+    switch_source = table.value("nfet_01v8", "CSS", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
+
+    cascode = table.small_signal(d["XMC"], load, max(input_level - drain, 0.05), drain)
+    cascode_source = table.value("nfet_01v8", "CSS", cascode["vgs"], max(input_level - drain, 0.05), drain,
+                                 d["XMC"].length) / 5.0 * d["XMC"].width
+    follower = table.small_signal(d["XMF"], table.current(d["XMK"], table.diode(
+        "nfet_01v8", REFERENCE / d["XMNB"].width, 2.0), 0.8), SUPPLY - input_level + 0.5)
+
+    overlap = abs(m1["cgd"])
+    input_capacitance = DETECTOR + c2 + m1["cgg"] - overlap + switch_source
+    drain_capacitance = m1["cdd"] - overlap + split_device["cdd"] + cascode_source
+    output_capacitance = cascode["cdd"] + load_cascode["cdd"] + follower["cgg"] + switch_drain
+    transconductance = cascode["gm"] + cascode["gmb"]
+    load_conductance = (load_cascode["gds"] * load_device["gds"]
+                        / (load_cascode["gm"] + load_cascode["gmb"] + load_cascode["gds"] + load_device["gds"]))
+
+    # G v + C dv/dt = 0 on (IN, drain, PRE)
+    g = np.zeros((3, 3))
+    c = np.diag([input_capacitance, drain_capacitance, output_capacitance])
+    for matrix, (a, b), value in ((g, (0, 2), conductance), (c, (0, 2), cf), (c, (0, 1), overlap)):
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+    g[1, 0] += m1["gm"]
+    g[1, 1] += m1["gds"] + split_device["gds"] + transconductance + cascode["gds"]
+    g[1, 2] -= cascode["gds"]
+    g[2, 1] -= transconductance + cascode["gds"]
+    g[2, 2] += cascode["gds"] + load_conductance
+    poles = np.linalg.eigvals(-np.linalg.solve(c, g))
+    if np.any(poles.real >= 0):
+        raise HusaroError(f"reset loop at {table.corner}, {table.temp} C is unstable: poles {poles}")
+    return {"poles": [complex(pole) for pole in sorted(poles, key=abs)], "damping": damping_of(poles),
+            "switch_resistance": 1 / conductance, "input_capacitance": input_capacitance,
+            "drain_capacitance": drain_capacitance, "output_capacitance": output_capacitance}
+
+
+def damping_of(poles):
+    """Damping of the complex pair, or of the two slowest real poles."""
+    pair = [pole for pole in poles if abs(pole.imag) > 1e-6 * abs(pole)]
+    first, second = pair[:2] if len(pair) >= 2 else sorted(poles, key=abs)[:2]
+    return float(-(first + second).real / (2 * np.sqrt((first * second).real)))
+
+
+# ---------------------------------------------------------------- checks
+
+
+def limits():
+    with open(LIMITS, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return rows["gain"]["min"], rows["gain"]["max"], rows["current"]["max"]
+
+
+def filter_corner(devices, strips, table, node_voltage, name):
+    per_um = table.value("pfet_01v8", "CGG", node_voltage, 0.0, 0.0, devices[name].length) / 5.0
+    return 1 / (2 * math.pi * strips * strip_resistance() * per_um * devices[name].width)
+
+
+def faults(point, devices, strips, table, gain_range, current_limit):
+    found = []
+    low, high = gain_range
+    if not low <= point["gain"] <= high:
+        found.append(f"gain {point['gain']:.3f} mV/fC outside {low} to {high}")
+    if point["current"] * 1e6 > current_limit:
+        found.append(f"current {point['current'] * 1e6:.1f} uA above {current_limit}")
+    if point["acquisition_current"] * 1e6 > current_limit:
+        found.append(f"current in acquisition {point['acquisition_current'] * 1e6:.1f} uA above {current_limit}")
+    if not DAMPING_RANGE[0] <= point["damping"] <= DAMPING_RANGE[1]:
+        found.append(f"damping {point['damping']:.2f} outside {DAMPING_RANGE[0]} to {DAMPING_RANGE[1]}")
+    if not M1_WINDOW[0] <= point["m1_current"] <= M1_WINDOW[1]:
+        found.append(f"M1 current {point['m1_current'] * 1e6:.1f} uA outside the bench window")
+    if not PRE_WINDOW[0] <= point["restored"] <= PRE_WINDOW[1]:
+        found.append(f"restored level {point['restored']:.3f} V outside the bench window")
+    for name, node in (("XCS", "split_gate"), ("XCL", "load_gate")):
+        corner = filter_corner(devices, strips, table, point[node], name)
+        if corner > FILTER_LIMIT:
+            found.append(f"filter {name} corner {corner / 1e3:.1f} kHz above {FILTER_LIMIT / 1e3:.0f} kHz")
+    return found
+
+
+# ---------------------------------------------------------------- report
+
+
+def report(devices, strips, points, folder):
+    nominal = next(point for point in points if point["corner"] == "tt" and point["temp"] == 27)
+    print("operating point at tt, 27 C")
+    rows = [
+        ("M1", f"W {devices['XM1'].width:g} um in {devices['XM1'].fingers} fingers, L {devices['XM1'].length:g} um, "
+               f"{nominal['m1_current'] * 1e6:.0f} uA, gm {nominal['m1_gm'] * 1e3:.2f} mS, "
+               f"Cgg {nominal['m1_cgg'] * 1e12:.2f} pF"),
+        ("IN in reset", f"{nominal['input_level']:.3f} V"),
+        ("M1 drain", f"{nominal['m1_drain']:.3f} V"),
+        ("preamplifier after restore", f"{nominal['restored']:.3f} V"),
+        ("preamplifier at 120 fC", f"{nominal['full_scale']:.3f} V"),
+        ("follower output", f"{nominal['output']:.3f} V"),
+        ("split, load, follower", f"{nominal['split_current'] * 1e6:.0f}, {nominal['load_current'] * 1e6:.1f}, "
+                                  f"{nominal['follower_current'] * 1e6:.1f} uA"),
+        ("open-loop gain, follower gain", f"{nominal['open_loop']:.0f}, {nominal['follower_gain']:.4f}"),
+        ("parallel to Cf through M1's drain", f"{nominal['parallel'] * 1e15:.2f} fF"),
+        ("reset switch", f"{nominal['switch_resistance']:.0f} Ohm, Cout {nominal['output_capacitance'] * 1e12:.2f} pF"),
+        ("filters", f"{strips} strips of {STRIP:g} um, {strips * strip_resistance() / 1e3:.0f} kOhm"),
+    ]
+    for label, text in rows:
+        print(f"  {label:36s} {text}")
+
+    print()
+    print(f"{'corner':8s} {'temp':>5s} {'IN':>6s} {'M1 uA':>7s} {'A':>7s} {'Gsf':>7s} {'gain':>7s} "
+          f"{'damping':>8s} {'current':>8s} {'in acq.':>8s}")
+    for point in points:
+        print(f"{point['corner']:8s} {point['temp']:5d} {point['input_level']:6.3f} {point['m1_current'] * 1e6:7.1f} "
+              f"{point['open_loop']:7.0f} {point['follower_gain']:7.4f} {point['gain']:7.3f} "
+              f"{point['damping']:8.2f} {point['current'] * 1e6:8.1f} {point['acquisition_current'] * 1e6:8.1f}")
+
+    print()
+    print("devices")
+    for device in devices.values():
+        print(f"  {device.name:6s} {device.model:14s} W {device.width:9.2f}  L {device.length:5.2f}  nf {device.fingers}")
+    print(f"  XRS1-{strips}, XRL1-{strips} res_high_po_0p35 L {STRIP:g}")
+
+
+def sizes(folder):
+    """Device sizes as the schematic must hold them: name to (model, W, L, nf), strips as L only."""
+    devices, strips = size(folder)
+    result = {name: (device.model, device.width, device.length, device.fingers) for name, device in devices.items()}
+    for prefix in ("XRS", "XRL"):
+        for index in range(1, strips + 1):
+            result[f"{prefix}{index}"] = ("res_high_po_0p35", None, STRIP, None)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gm/ID sizing of the charge-sensitive channel")
+    parser.add_argument("--tables", default=str(ROOT / "build" / "sizing"), help="folder of the gm/ID tables")
+    parser.add_argument("--json", help="write the device sizes and corner figures here")
+    args = parser.parse_args(argv)
+
+    try:
+        devices, strips = size(args.tables)
+        gain_low, gain_high, current_limit = limits()
+        points, found = [], []
+        for corner in CORNERS:
+            for temp in TEMPERATURES:
+                table = Corner(corner, temp, args.tables)
+                point = evaluate(devices, table)
+                points.append(point)
+                found += [f"{corner}, {temp} C: {text}"
+                          for text in faults(point, devices, strips, table, (gain_low, gain_high), current_limit)]
+    except HusaroError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+
+    report(devices, strips, points, args.tables)
+    if args.json:
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps({"devices": [asdict(device) for device in devices.values()],
+                                               "strips": strips, "points": points}, indent=1) + "\n")
+    if found:
+        print()
+        for text in found:
+            print(f"sizing: {text}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------
+# test_csa_sizing.py: channel sizing against schematic and benches
+# ----------------------------------------------------------------
+
+import dataclasses
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from husaro import HusaroError
+from husaro import netlist
+from husaro.sizing import lookup, table_path
+
+from conftest import run_channel_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "sizing"
+NETLIST = ROOT / "build" / "netlist" / "csa_channel.spice"
+BENCHES = ROOT / "benches" / "csa_channel"
+RESET_LOOP = Path(__file__).parent / "cases" / "sizing" / "reset_loop.sp"
+PARAMS = {"vdd": 1.8, "cdet": "10p", "qin": "20f"}
+PREFIX = "sky130_fd_pr__"
+
+spec = importlib.util.spec_from_file_location("csa_sizing", ROOT / "blocks" / "csa_channel" / "sizing.py")
+sizing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sizing)
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    """Devices, strips, tables and operating point at tt, 27 C."""
+    devices, strips = sizing.size(TABLES)
+    table = sizing.Corner("tt", 27, TABLES)
+    return devices, strips, table, sizing.evaluate(devices, table)
+
+
+# ---------------------------------------------------------------- schematic
+
+def kind(instance):
+    model = instance.model.lower()
+    if "cap_mim" in model:
+        return "MiM"
+    if "fet" in model or instance.name[0] in "mM":
+        return "MOS"
+    if "res_" in model or instance.name[0] in "rR":
+        return "resistor"
+    return None
+
+
+def test_schematic_holds_the_sizes():
+    circuit = netlist.read(NETLIST, "csa_channel")
+    expected = dict(sizing.sizes(TABLES))
+    for name, side in (("XCF", sizing.CF_SIDE), ("XC2", sizing.C2_SIDE)):
+        expected[name] = ("cap_mim_m3_1", side, side, None)
+    problems = []
+    for name, (model, width, length, fingers) in expected.items():
+        instance = circuit.instances.get(name)
+        if instance is None:
+            problems.append(f"{name}: missing from the schematic, sized as {model}")
+            continue
+        if instance.model != PREFIX + model:
+            problems.append(f"{name}: model {instance.model} in the schematic, {PREFIX + model} from the sizing")
+        for key, value in (("w", width), ("l", length), ("nf", fingers)):
+            if value is None:
+                continue
+            found = instance.params.get(key)
+            if found is None or abs(found - value) > 1e-6:
+                problems.append(f"{name}: {key.upper()} {found} in the schematic, {value} from the sizing")
+        for key in ("mult", "m", "mf"):
+            if instance.params.get(key, 1) != 1:
+                problems.append(f"{name}: {key} {instance.params[key]} in the schematic, 1 from the sizing")
+    extra = [f"{name}: {kind(instance)} {instance.model} in the schematic, not in the sizing"
+             for name, instance in circuit.instances.items() if kind(instance) and name not in expected]
+    assert not problems + extra, "\n".join(problems + extra)
+
+
+# ---------------------------------------------------------------- gain and current
+
+def test_gain_matches_pulse_bench(nominal, tmp_path):
+    predicted = nominal[3]["gain"]
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "pulse.sp", NETLIST, PARAMS)
+    if "gain_mv_fc" not in figures:
+        pytest.fail(f"pulse.sp gave no gain: {figures}", pytrace=False)
+    print(f"gain: predicted {predicted:.3f}, simulated {figures['gain_mv_fc']:.3f} mV/fC")
+    assert predicted == pytest.approx(figures["gain_mv_fc"], rel=0.015)
+
+
+def test_current_matches_supply_bench(nominal, tmp_path):
+    predicted = nominal[3]["current"] * 1e6
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "supply.sp", NETLIST, PARAMS)
+    if "current_ua" not in figures:
+        pytest.fail(f"supply.sp gave no current: {figures}", pytrace=False)
+    print(f"current: predicted {predicted:.1f}, simulated {figures['current_ua']:.1f} uA")
+    assert predicted == pytest.approx(figures["current_ua"], rel=0.03)
+
+
+# ---------------------------------------------------------------- reset loop
+# A 1 uA, 1 ns pulse into IN in reset; after it ends, v(IN) rings down at the
+# loop's poles, found by a matrix pencil fit of order 3.
+
+def pencil(samples, step, order):
+    """Poles of a sum of ORDER exponentials through uniform SAMPLES."""
+    rows = len(samples) // 2
+    hankel = np.array([samples[index:index + rows + 1] for index in range(len(samples) - rows)])
+    basis = np.linalg.svd(hankel, full_matrices=False)[2][:order].conj().T
+    roots = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    return np.log(roots.astype(complex)) / step
+
+
+# The sizing's three-node loop is held to 10 %: the damping window 0.8 to 1.2
+# is 20 % either side of the target, and half of it is left to the spread over
+# corners and temperatures (0.89 to 1.08 predicted). The simulated damping must
+# also lie in the window itself at every corner and temperature.
+MODEL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                               reason="at ff the three-node model reads the damping 14 to 15 % above the "
+                                      "schematic's (1.07 against 0.93 at -20 C, 1.08 against 0.94 at 27 C)")
+LOOP_CORNERS = [pytest.param(corner, temp, marks=MODEL_MISS if (corner, temp) in (("ff", -20), ("ff", 27)) else ())
+                for temp in sizing.TEMPERATURES for corner in sizing.CORNERS]
+
+
+@pytest.mark.parametrize("corner, temp", LOOP_CORNERS)
+def test_damping_matches_reset_loop(nominal, tmp_path, corner, temp):
+    devices, strips, _, _ = nominal
+    predicted = sizing.evaluate(devices, sizing.Corner(corner, temp, TABLES))["damping"]
+    figures, _ = run_channel_deck(tmp_path, RESET_LOOP, NETLIST, PARAMS, corner=corner, temp=temp)
+    low, high = sizing.M1_WINDOW
+    if not low * 1e6 <= figures.get("m1_ua", 0) <= high * 1e6:
+        pytest.fail(f"M1 current {figures.get('m1_ua')} uA outside the bench window in reset", pytrace=False)
+    data = np.loadtxt(tmp_path / "response.txt")
+    time, response = data[:, 0], data[:, 1]
+
+    # every fourth point, 20 ps apart
+    tail = np.flatnonzero(time >= 2.1e-9)[::4]
+    samples = response[tail] / np.abs(response).max()
+    poles = pencil(samples, time[tail[1]] - time[tail[0]], 3)
+
+    # the fit must rebuild the response
+    modes = np.exp(np.outer(time[tail] - time[tail[0]], poles))
+    residue = samples - (modes @ np.linalg.lstsq(modes, samples.astype(complex), rcond=None)[0]).real
+    if np.abs(residue).max() > 0.01:
+        pytest.fail(f"three poles {poles} leave {np.abs(residue).max():.3f} of the response", pytrace=False)
+    simulated = sizing.damping_of(poles)
+    print(f"reset loop damping at {corner}, {temp} C: simulated {simulated:.3f}, predicted {predicted:.3f}; poles "
+          + ", ".join(f"{pole:.3e}" for pole in poles))
+    low, high = sizing.DAMPING_RANGE
+    if not low <= simulated <= high:
+        pytest.fail(f"reset loop damping {simulated:.3f} simulated, outside {low} to {high}", pytrace=False)
+    assert simulated == pytest.approx(predicted, rel=0.10), \
+        f"reset loop damping {simulated:.3f} simulated, {predicted:.3f} predicted"
+
+
+@pytest.mark.parametrize("poles, expected", [
+    # a pair at 60 degrees from the real axis, with a faster real pole either side of it in the list
+    ([-1 + 1.7320508j, -1 - 1.7320508j, -10], 0.5),
+    ([-10, -1 + 1.7320508j, -1 - 1.7320508j], 0.5),
+    # two real poles at 1 and 4: (1 + 4) / (2 * 2), whatever their order, with a faster third
+    ([-1, -4, -40], 1.25),
+    ([-40, -4, -1], 1.25),
+])
+def test_damping_of_poles(poles, expected):
+    assert sizing.damping_of(np.array(poles, dtype=complex)) == pytest.approx(expected, rel=1e-6)
+
+
+# ---------------------------------------------------------------- limits
+
+STEP = 0.001
+WINDOW = re.compile(r"\$?m1_ua < ([\d.]+) or \$?m1_ua > ([\d.]+) or \$?pre_dc\w* < ([\d.]+) or \$?pre_dc\w* > ([\d.]+)")
+
+
+@pytest.mark.parametrize("bench", ["pulse", "reset", "linearity", "noise"])
+def test_windows_match_bench(bench):
+    found = WINDOW.findall((BENCHES / f"{bench}.sp").read_text())
+    assert found, f"{bench}.sp holds no operating point window"
+    for window in found:
+        m1_low, m1_high, pre_low, pre_high = map(float, window)
+        assert (m1_low * 1e-6, m1_high * 1e-6) == pytest.approx(sizing.M1_WINDOW)
+        assert (pre_low, pre_high) == pytest.approx(sizing.PRE_WINDOW)
+
+
+def moved(nominal, **figures):
+    devices, strips, table, point = nominal
+    gain_low, gain_high, current_limit = sizing.limits()
+    return sizing.faults({**point, **figures}, devices, strips, table, (gain_low, gain_high), current_limit)
+
+
+def test_real_point_passes(nominal):
+    assert moved(nominal) == []
+
+
+@pytest.mark.parametrize("figure, index, scale, offset, label", [
+    ("gain", 0, 1.0, -STEP, "gain"),
+    ("gain", 1, 1.0, STEP, "gain"),
+    ("current", 2, 1e-6, 0.1, "current"),
+    ("acquisition_current", 2, 1e-6, 0.1, "current in acquisition"),
+])
+def test_limit_just_past(nominal, figure, index, scale, offset, label):
+    edge = sizing.limits()[index]
+    found = moved(nominal, **{figure: (edge + offset) * scale})
+    assert len(found) == 1 and found[0].startswith(label), found
+    assert moved(nominal, **{figure: (edge - offset) * scale}) == []
+
+
+@pytest.mark.parametrize("figure, window, step, label", [
+    ("damping", sizing.DAMPING_RANGE, STEP, "damping"),
+    ("m1_current", sizing.M1_WINDOW, 0.1e-6, "M1 current"),
+    ("restored", sizing.PRE_WINDOW, STEP, "restored level"),
+])
+def test_window_just_past(nominal, figure, window, step, label):
+    low, high = window
+    for outside in (low - step, high + step):
+        found = moved(nominal, **{figure: outside})
+        assert len(found) == 1 and found[0].startswith(label), found
+    for inside in (low + step, high - step):
+        assert moved(nominal, **{figure: inside}) == []
+
+
+@pytest.mark.parametrize("narrow", ["XCS", "XCL"])
+def test_filter_just_past(nominal, narrow):
+    devices, strips, table, point = nominal
+    node = {"XCS": "split_gate", "XCL": "load_gate"}[narrow]
+    corner = sizing.filter_corner(devices, strips, table, point[node], narrow)
+    gain_low, gain_high, current_limit = sizing.limits()
+    for factor, count in ((1 + 1e-4, 1), (1 - 1e-4, 0)):
+        width = devices[narrow].width * corner / (sizing.FILTER_LIMIT * factor)
+        changed = {**devices, narrow: dataclasses.replace(devices[narrow], width=width)}
+        found = sizing.faults(point, changed, strips, table, (gain_low, gain_high), current_limit)
+        assert len(found) == count and all(f"filter {narrow} " in text for text in found), found
+
+
+# ---------------------------------------------------------------- main
+
+@pytest.mark.parametrize("made", [True, False])
+def test_main_names_missing_table(tmp_path, capsys, made):
+    folder = tmp_path / "tables"
+    if made:
+        folder.mkdir()
+    assert sizing.main(["--tables", str(folder)]) == 2
+    assert str(table_path(folder, "nfet_01v8", "tt", 27)) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner, temp", [("tt", -20), ("ff", 85)])
+def test_main_flags_one_corner(monkeypatch, capsys, corner, temp):
+    evaluate = sizing.evaluate
+
+    def shifted(devices, table):
+        point = evaluate(devices, table)
+        if (table.corner, table.temp) == (corner, temp):
+            point["gain"] = sizing.limits()[1] + 0.01
+        return point
+
+    monkeypatch.setattr(sizing, "evaluate", shifted)
+    assert sizing.main(["--tables", str(TABLES)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"sizing: {corner}, {temp} C: gain "), lines
+
+
+def test_main_flags_current_limit(monkeypatch, capsys):
+    gain_low, gain_high, current_limit = sizing.limits()
+    monkeypatch.setattr(sizing, "limits", lambda: (gain_low, gain_high, 450.0))
+    assert sizing.main(["--tables", str(TABLES)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    # each corner and temperature misses twice: in reset, the row's figure, and in acquisition
+    assert len(lines) == 18 and all("above 450" in line for line in lines), lines
+    assert sum(": current in acquisition " in line for line in lines) == 9, lines
+    assert sum(re.search(r"C: current \d", line) is not None for line in lines) == 9, lines
+
+
+def test_main_passes_real_tables(capsys):
+    assert sizing.main(["--tables", str(TABLES)]) == 0
+    output = capsys.readouterr()
+    assert output.err == "" and "damping" in output.out
+
+
+# ---------------------------------------------------------------- tables
+
+def test_garbled_table(tmp_path, capsys):
+    for model in ("nfet_01v8", "nfet_01v8_lvt"):
+        table_path(tmp_path, model, "tt", 27).symlink_to(table_path(TABLES, model, "tt", 27))
+    data = table_path(TABLES, "pfet_01v8", "tt", 27).read_bytes()
+    garbled = table_path(tmp_path, "pfet_01v8", "tt", 27)
+    garbled.write_bytes(data[:len(data) // 2])
+    with pytest.raises(HusaroError, match="garbled"):
+        lookup("pfet_01v8", "tt", 27, tmp_path)
+    with pytest.raises(HusaroError, match="garbled"):
+        sizing.size(tmp_path)
+    assert sizing.main(["--tables", str(tmp_path)]) == 2
+    assert str(garbled) in capsys.readouterr().err
