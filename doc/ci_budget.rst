@@ -42,10 +42,13 @@ user plus system time of all its processes.
      - 37.4
      - 51.4
 
-The whole CI run therefore takes 0.9 core-minutes today, against the 120
-core-minutes that 60 minutes on 2 cores allow. The channel's benches and
-faults will take nearly all of it once they exist. The design review, finding
-R6, estimates about one minute for each extracted bench run, and each one is
+The whole CI run therefore took 0.9 core-minutes at that commit, against the
+120 core-minutes that 60 minutes on 2 cores allow. At commit fd7fd36, which
+adds the channel's sizing, schematic and benches, `bash .ci/run` in a fresh
+clone held to two cores by taskset took 285 s wall and 377 core-seconds, of
+which pytest (221 tests) took 162 s. The extracted runs of the channel's
+benches and its faults are still to come. The design review, finding R6,
+estimates about one minute for each extracted bench run, and each one is
 timed and entered here as soon as it runs.
 
 

@@ -202,8 +202,12 @@ def run_ngspice(folder, text):
     if shutil.which("ngspice") is None:
         raise HusaroError("ngspice is not on PATH")
     (folder / "deck.sp").write_text(text)
-    # The kit's binning by finger width needs the hsa behaviour.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+    # the kit's spinit, whose hsa behaviour bins the models by finger width
+    spinit = tech.kit_root() / "libs.tech" / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise HusaroError(f"the kit has no ngspice spinit at {spinit}")
+    (folder / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
