@@ -23,8 +23,14 @@ within a factor of two of the reset loop's own poles, and the loop's damping
 on the schematic stays between 0.67 and 0.77 at tt and 27 C for any switch
 width from 1.75 to 10 um. At 80 %,
 with a 0.5 um cascode, the damping lies between 0.91 and 0.99 (section 3).
-The price is an open-loop gain of about 7000 in place of 11 000, which costs
+The price is an open-loop gain of about 6900 in place of 11 000, which costs
 0.5 % of gain.
+
+Every device is drawn in pairs of fingers, and the devices of one mirror share
+one finger width, so that the row primitive can draw them. The split source is
+64 fingers of 3.22 um with its diode as one pair, the load 32 fingers of
+9.46 um with its diode as one pair, and the nfet mirror from IBIAS uses pairs
+of 4.83 um fingers for 5 uA each. Every finger lies on Magic's 0.01 um grid.
 
 The bias voltages come from the 10 uA at IBIAS through nfet mirrors and pfet
 diodes. The gates of the split source and of the load are filtered by 14
@@ -33,7 +39,7 @@ below 40 kHz. The two cascode gates are decoupled by MOS capacitors only,
 with a corner near 1 MHz, because a filter below 50 kHz there holds the kick
 of a full-scale charge for microseconds and spoils the recovery. Their noise
 reaches the output through the drain conductance of M1 and of the split
-source, and the diode of the nfet cascode gate (XMN5) gives 1.9 % of the noise
+source, and the diode of the nfet cascode gate (XMN5) gives 1.8 % of the noise
 power at tt and 27 C.
 
 The operating point at tt and 27 C, as the sizing predicts it, is given in
@@ -46,21 +52,21 @@ the following table.
    * - Quantity
      - Value
    * - M1
-     - W 800 um in 80 fingers, L 0.5 um, 399 uA, gm 8.43 mS, Cgg 2.20 pF
+     - W 800 um in 80 fingers, L 0.5 um, 399 uA, gm 8.42 mS, Cgg 2.21 pF
    * - IN in reset
      - 0.617 V
    * - M1 drain
-     - 0.292 V
+     - 0.258 V
    * - PRE after the restore, and at 120 fC
      - 1.293 V, 0.645 V
    * - OUT after the restore
-     - 0.753 V
+     - 0.754 V
    * - split source, load branch, follower
      - 318 uA, 80.9 uA, 62.0 uA
    * - open-loop gain, follower gain
-     - 7249, 0.9843
+     - 6881, 0.9843
    * - reset switch
-     - W 4.3 um, L 0.15 um, 348 Ohm
+     - W 4.3 um, L 0.15 um, 349 Ohm
 
 OUT rests at 0.74 to 0.77 V after the restore (pulse bench, every corner),
 lower than the 0.85 V that the sampling-cell benches plan for their first
@@ -72,7 +78,8 @@ sample.
 
 Each row of the specification was measured on the schematic at the three
 locked corners and at -20, 27 and 85 C by `signoff run
-signoff/csa_channel.toml` on 2026-12-22, at the commit that adds this record.
+signoff/csa_channel.toml` on 2026-12-22, at the commit that last changed this
+record.
 Every bench printed an M1 current of 350 to 450 uA and a preamplifier level
 inside its window. The worst value of each row is given in the following
 table, with its margin to the limit.
@@ -88,37 +95,37 @@ table, with its margin to the limit.
      - Margin
    * - gain
      - 4.59 to 6.21 mV/fC
-     - 5.186 mV/fC
+     - 5.196 mV/fC
      - ff, 85 C
      - 13 %
    * - rise_time
      - 60 ns
-     - 5.71 ns
-     - ss, 85 C, 20 fC
-     - 90 %
+     - 5.68 ns
+     - ff, 85 C, 120 fC
+     - 91 %
    * - enc
      - 2000 e
-     - 863.7 e
+     - 864.4 e
      - ff, 85 C
      - 57 %
    * - reset_recovery
      - 5 mV
-     - 1.094 mV
+     - 0.922 mV
      - ff, -20 C
-     - 78 %
+     - 82 %
    * - current
      - 600 uA
-     - 477.5 uA
+     - 478.3 uA
      - ff, 85 C
      - 20 %
    * - inl (stretch)
      - 1 %
-     - 0.359 %
+     - 0.315 %
      - ss, 85 C
-     - 64 %
+     - 68 %
 
-The goals beyond the specification are met: ENC is at most 864 e at 85 C
-against 1000 e, the current at most 478 uA against 500 uA, and every binding
+The goals beyond the specification are met: ENC is at most 864.4 e at 85 C
+against 1000 e, the current at most 478.3 uA against 500 uA, and every binding
 row keeps more than 10 % margin at its worst corner. The crosstalk row (a
 stretch row) needs two channels laid out side by side and is not measured.
 The area row waits for the layout.
@@ -141,76 +148,76 @@ the following table. Gain is read at 20 fC, rise time at 20 fC and at 120 fC
      - INL (%)
    * - tt
      - -20
-     - 5.202
-     - 4.57
-     - 682.1
-     - 1.043
-     - 470.2
-     - 0.119
+     - 5.208
+     - 4.50
+     - 681.4
+     - 0.899
+     - 471.0
+     - 0.106
    * - tt
      - 27
-     - 5.201
-     - 5.00
-     - 757.9
-     - 0.905
-     - 473.6
-     - 0.174
-   * - tt
-     - 85
-     - 5.194
-     - 5.67
-     - 860.0
-     - 0.553
-     - 475.6
-     - 0.325
-   * - ss
-     - -20
      - 5.209
-     - 4.63
-     - 678.9
-     - 0.971
-     - 468.6
-     - 0.120
+     - 4.96
+     - 758.0
+     - 0.722
+     - 474.3
+     - 0.156
+   * - tt
+     - 85
+     - 5.206
+     - 5.66
+     - 861.4
+     - 0.289
+     - 476.3
+     - 0.281
+   * - ss
+     - -20
+     - 5.216
+     - 4.51
+     - 678.6
+     - 0.841
+     - 469.4
+     - 0.109
    * - ss
      - 27
-     - 5.207
-     - 5.07
-     - 754.4
-     - 0.786
-     - 471.8
-     - 0.184
+     - 5.216
+     - 4.94
+     - 755.1
+     - 0.614
+     - 472.5
+     - 0.167
    * - ss
      - 85
-     - 5.201
-     - 5.71
-     - 855.9
-     - 0.419
-     - 473.6
-     - 0.359
+     - 5.214
+     - 5.65
+     - 858.2
+     - 0.170
+     - 474.2
+     - 0.315
    * - ff
      - -20
-     - 5.194
-     - 4.55
-     - 685.1
-     - 1.094
-     - 471.6
-     - 0.124
+     - 5.199
+     - 4.53
+     - 684.2
+     - 0.922
+     - 472.4
+     - 0.111
    * - ff
      - 27
-     - 5.192
+     - 5.199
      - 4.98
-     - 761.0
-     - 0.992
-     - 475.3
-     - 0.168
+     - 760.7
+     - 0.786
+     - 476.1
+     - 0.150
    * - ff
      - 85
-     - 5.186
-     - 5.67
-     - 863.7
-     - 0.662
-     - 477.5
-     - 0.301
+     - 5.196
+     - 5.68
+     - 864.4
+     - 0.391
+     - 478.3
+     - 0.258
 
 Every run was made with the resistors and capacitors of the kit at their
 typical values, because the locked corners set neither, and without
@@ -241,43 +248,43 @@ pytest run of 2026-12-22.
      - Schematic
    * - tt
      - -20
-     - 0.985
-     - 0.925
+     - 0.983
+     - 0.927
    * - tt
      - 27
-     - 0.991
-     - 0.951
+     - 0.989
+     - 0.953
    * - tt
      - 85
-     - 1.015
-     - 0.989
+     - 1.018
+     - 0.988
    * - ss
      - -20
      - 0.888
-     - 0.912
+     - 0.914
    * - ss
      - 27
-     - 0.920
-     - 0.976
+     - 0.917
+     - 0.978
    * - ss
      - 85
-     - 0.945
-     - 0.973
+     - 0.949
+     - 0.977
    * - ff
      - -20
-     - 1.067
-     - 0.926
+     - 1.066
+     - 0.928
    * - ff
      - 27
-     - 1.082
-     - 0.937
+     - 1.079
+     - 0.938
    * - ff
      - 85
-     - 1.054
-     - 0.957
+     - 1.057
+     - 0.958
 
 The simulated damping lies between 0.91 and 0.99 at every corner. The model
-reads within 10 % of it except at ff, -20 and 27 C, where it reads 14 to 15 %
+reads within 10 % of it except at ff, -20 and 27 C, where it reads 15 %
 high. Both cases are listed misses (misses:case:damping_model_ff).
 
 Before the tables held the junctions, the model read 0.1 more damping than
@@ -293,19 +300,19 @@ mend it (2.1 mV at 2.5 um, 1.3 mV at 3.5 um, but a damping of no more than
 
 The sizing recomputes the gain from 1/Cf (5.405 mV/fC for the kit's 185.09 fF)
 with the open-loop gain, the follower's gain and the charge that M1's
-gate-drain capacitance returns through the cascode (1.16 fF in parallel with
-Cf). It predicts 5.228 to 5.236 mV/fC over corners, and the pulse bench gives
-5.186 to 5.209 mV/fC. At tt and 27 C the prediction is 5.236 mV/fC against
-5.201 mV/fC simulated, 0.7 % apart (tests/test_csa_sizing.py holds them within
-1.5 %). Of the 3.8 % lost from 1/Cf at that point, the follower takes 1.6 %,
-the open-loop gain 0.9 % and the parallel capacitance 0.6 %, and the model
-leaves 0.7 % unaccounted for.
+gate-drain capacitance returns through the cascode (1.17 fF in parallel with
+Cf). It predicts 5.225 to 5.233 mV/fC over corners, and the pulse bench gives
+5.196 to 5.216 mV/fC. At tt and 27 C the prediction is 5.233 mV/fC against
+5.209 mV/fC simulated, 0.5 % apart (tests/test_csa_sizing.py holds them within
+1.5 %). Of the 3.6 % lost from 1/Cf at that point, the follower takes 1.6 %,
+the open-loop gain 1.0 % and the parallel capacitance 0.6 %, and the model
+leaves 0.4 % unaccounted for.
 
 The supply bench reads the current with PRST high, where OUT sits near 0.1 V
-and the follower's sink leaves saturation. The sizing predicts 486.1 uA in
+and the follower's sink leaves saturation. The sizing predicts 486.2 uA in
 reset and 496.1 uA in acquisition at tt and 27 C, and the bench gives
-473.6 uA. The difference is M1's current, 388 uA on the schematic against
-399 uA predicted.
+474.3 uA. Most of the difference is M1's current, 388 uA on the schematic
+against 399 uA predicted.
 
 
 5 Noise
@@ -327,23 +334,23 @@ following table, from the signoff run of section 2.
    * - XM1, input device
      - 688.8
      - 82.6
-     - 780.0
-     - 82.2
+     - 780.2
+     - 82.0
    * - XMS, split source
-     - 188.6
-     - 6.2
-     - 224.3
-     - 6.8
+     - 191.5
+     - 6.4
+     - 230.9
+     - 7.2
    * - XML, load
-     - 180.3
-     - 5.7
-     - 207.8
+     - 179.9
+     - 5.6
+     - 207.5
      - 5.8
    * - XMN5, nfet cascode gate diode
-     - 105.4
-     - 1.9
-     - 107.8
-     - 1.6
+     - 102.3
+     - 1.8
+     - 105.0
+     - 1.5
    * - XMNB, reference diode
      - 76.6
      - 1.0
@@ -351,5 +358,5 @@ following table, from the signoff run of section 2.
      - 1.0
 
 No strip of either bias filter is among the five. The split source and the
-load together give 261 e rms at 27 C, against the 1550 e of an unfiltered
+load together give 263 e rms at 27 C, against the 1550 e of an unfiltered
 mirror that the plan warns of.

@@ -15,8 +15,8 @@ C {devices/iopin.sym} -100 130 2 0 {name=p6 lab=AVDD sim_pinnumber=6}
 C {devices/iopin.sym} -100 570 2 0 {name=p7 lab=AVSS sim_pinnumber=7}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNB
 L=2
-W=19.3
-nf=2
+W=19.32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,8 +37,8 @@ N 20 500 20 530 {lab=}
 N 20 530 20 570 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPB
 L=4
-W=6.45
-nf=1
+W=6.44
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -57,8 +57,8 @@ N 280 200 280 170 {lab=}
 N 280 170 280 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 260 500 0 0 {name=MN2
 L=2
-W=19.3
-nf=2
+W=19.32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,8 +79,8 @@ N 280 350 320 350 {lab=}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MPL
 L=1
-W=18.9
-nf=1
+W=18.92
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,8 +99,8 @@ N 540 200 540 170 {lab=}
 N 540 170 540 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=MN3
 L=2
-W=9.65
-nf=1
+W=9.66
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,8 +121,8 @@ N 540 350 580 350 {lab=}
 C {devices/lab_pin.sym} 580 350 0 1 {name=l4 sig_type=std_logic lab=VBL}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MPC
 L=4
-W=2.2
-nf=1
+W=2.22
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +141,8 @@ N 800 200 800 170 {lab=}
 N 800 170 800 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=MN4
 L=2
-W=9.65
-nf=1
+W=9.66
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,8 +163,8 @@ N 800 350 840 350 {lab=}
 C {devices/lab_pin.sym} 840 350 0 1 {name=l6 sig_type=std_logic lab=VBPC}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MP5
 L=4
-W=3.2
-nf=1
+W=3.22
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,8 +181,8 @@ N 1060 200 1060 170 {lab=}
 N 1060 170 1060 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=MN5
 L=4
-W=0.7
-nf=1
+W=0.84
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,8 +205,8 @@ N 1060 350 1100 350 {lab=}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l8 sig_type=std_logic lab=VCN}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=CPC
 L=8
-W=49.45
-nf=5
+W=49.68
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,8 +224,8 @@ N 1320 200 1320 230 {lab=}
 N 1320 170 1320 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=CN
 L=4
-W=96.8
-nf=10
+W=107.88
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,8 +389,8 @@ C {devices/lab_wire.sym} 1120 1060 0 0 {name=l27 sig_type=std_logic lab=RS13}
 N 1160 1090 1160 1150 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1120 0 0 {name=CS
 L=8
-W=128.55
-nf=13
+W=128.52
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -554,7 +554,7 @@ C {devices/lab_wire.sym} 1120 1580 0 0 {name=l48 sig_type=std_logic lab=RL13}
 N 1160 1610 1160 1670 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1640 0 0 {name=CL
 L=8
-W=176.95
+W=176.94
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -584,8 +584,8 @@ N 800 1670 1160 1670 {lab=}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l52 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=ML
 L=1
-W=302.4
-nf=16
+W=302.72
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -603,7 +603,7 @@ N 1920 70 1920 50 {lab=}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l54 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 250 0 0 {name=MLC
 L=1
-W=70.95
+W=70.96
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -626,7 +626,7 @@ C {devices/lab_pin.sym} 1960 175 0 1 {name=l57 sig_type=std_logic lab=PL}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 420 0 0 {name=MC
 L=0.5
 W=41.7
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -667,8 +667,8 @@ N 1920 630 1920 650 {lab=}
 C {devices/lab_pin.sym} 1920 650 0 1 {name=l62 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 420 0 0 {name=MS
 L=4
-W=206.4
-nf=32
+W=206.08
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -724,7 +724,7 @@ N 2050 -230 2180 -230 {lab=}
 C {devices/lab_pin.sym} 2180 -230 0 1 {name=l67 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 330 0 0 {name=MF
 L=1
-W=59.05
+W=59.04
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -741,8 +741,8 @@ C {devices/lab_pin.sym} 2620 280 0 1 {name=l68 sig_type=std_logic lab=AVDD}
 N 2620 330 2620 360 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 520 0 0 {name=MK
 L=2
-W=115.8
-nf=12
+W=115.92
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

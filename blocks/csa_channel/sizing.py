@@ -61,6 +61,8 @@ FILTER_RESISTANCE = 500e3
 DECOUPLING_CORNER = 1e6
 
 FINGER    = 10.0
+FINGER_GRID = 0.01
+MIN_FINGER  = 0.42
 GRID      = 0.05
 STRIP     = 40.0
 STRIP_W   = 0.35
@@ -100,7 +102,8 @@ def round_grid(value):
 
 
 def fingers_for(width):
-    return max(1, math.ceil(width / FINGER - 1e-9))
+    """An even count of fingers of at most FINGER um, as the row primitive draws them in pairs."""
+    return 2 * max(1, math.ceil(width / (2 * FINGER) - 1e-9))
 
 
 # ---------------------------------------------------------------- tables
@@ -168,7 +171,9 @@ def size(folder):
     devices = {}
 
     def add(name, model, width, length, fingers):
-        devices[name] = Device(name, model, width, length, fingers)
+        # each finger on Magic's 0.01 um grid
+        finger = round(round(width / fingers / FINGER_GRID) * FINGER_GRID, 2)
+        devices[name] = Device(name, model, round(finger * fingers, 4), length, fingers)
         return devices[name]
 
     # input device, in two-finger units of 10 um, as wide as M1_GM_ID asks
@@ -176,22 +181,22 @@ def size(folder):
     width = 2 * FINGER * round(M1_CURRENT / density / (2 * FINGER))
     add("XM1", "nfet_01v8", width, 0.5, int(width / FINGER))
 
-    # split source and its diode, one finger for each 10 uA
+    # split source and its diode, in two-finger units of SPLIT_UNIT
     split = SPLIT_SHARE * M1_CURRENT
     density = table.density("pfet_01v8", SPLIT_GM_ID, 1.4, 0.0, 4.0)
-    finger = round_grid(SPLIT_UNIT / density)
+    unit = 2 * SPLIT_UNIT / 2 / density
     count = round(split / SPLIT_UNIT)
-    add("XMS", "pfet_01v8", round(finger * count, 4), 4.0, count)
-    add("XMPB", "pfet_01v8", finger, 4.0, 1)
-    add("XMP5", "pfet_01v8", round_grid(finger * CASCODE_BIAS / SPLIT_UNIT), 4.0, 1)
+    add("XMS", "pfet_01v8", unit * count, 4.0, 2 * count)
+    add("XMPB", "pfet_01v8", unit, 4.0, 2)
+    add("XMP5", "pfet_01v8", unit * CASCODE_BIAS / SPLIT_UNIT, 4.0, 2)
 
     # output branch: load, its diode and both cascodes
     load = M1_CURRENT - split
     density = table.density("pfet_01v8", LOAD_GM_ID, LOAD_DROP, 0.0, 1.0)
-    finger = round_grid(LOAD_UNIT / density)
+    unit = LOAD_UNIT / density
     count = round(load / LOAD_UNIT)
-    add("XML", "pfet_01v8", round(finger * count, 4), 1.0, count)
-    add("XMPL", "pfet_01v8", finger, 1.0, 1)
+    add("XML", "pfet_01v8", unit * count, 1.0, 2 * count)
+    add("XMPL", "pfet_01v8", unit, 1.0, 2)
 
     density = table.density("pfet_01v8", LOAD_CASCODE_GM_ID, 0.3, LOAD_DROP, 1.0)
     width = round_grid(load / density)
@@ -206,23 +211,23 @@ def size(folder):
     width = round_grid(FOLLOWER_CURRENT / density)
     add("XMF", "nfet_01v8_lvt", width, 1.0, fingers_for(width))
 
-    # nfet mirror from IBIAS, one finger for each 5 uA
+    # nfet mirror from IBIAS, in two-finger units of MIRROR_UNIT
     density = table.density("nfet_01v8", MIRROR_GM_ID, 0.7, 0.0, 2.0)
-    finger = round_grid(MIRROR_UNIT / density)
-    add("XMNB", "nfet_01v8", round(finger * 2, 4), 2.0, 2)
-    add("XMN2", "nfet_01v8", round(finger * 2, 4), 2.0, 2)
-    add("XMN3", "nfet_01v8", finger, 2.0, 1)
-    add("XMN4", "nfet_01v8", finger, 2.0, 1)
+    unit = MIRROR_UNIT / density
+    add("XMNB", "nfet_01v8", 2 * unit, 2.0, 4)
+    add("XMN2", "nfet_01v8", 2 * unit, 2.0, 4)
+    add("XMN3", "nfet_01v8", unit, 2.0, 2)
+    add("XMN4", "nfet_01v8", unit, 2.0, 2)
     count = round(FOLLOWER_CURRENT / MIRROR_UNIT)
-    add("XMK", "nfet_01v8", round(finger * count, 4), 2.0, count)
+    add("XMK", "nfet_01v8", unit * count, 2.0, 2 * count)
 
     # cascode gate diodes: VCN puts M1's drain at M1_DRAIN, VBPC leaves LOAD_DROP across the load
     target = table.vgs("nfet_01v8", load / cascode_n.width, 1.0, M1_DRAIN, CASCODE_LENGTH) + M1_DRAIN
-    width = round_grid(CASCODE_BIAS / (table.value("nfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0))
-    add("XMN5", "nfet_01v8", width, 4.0, 1)
+    width = CASCODE_BIAS / (table.value("nfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0)
+    add("XMN5", "nfet_01v8", max(width, 2 * MIN_FINGER), 4.0, 2)
     target = table.vgs("pfet_01v8", load / cascode_p.width, 0.3, LOAD_DROP, 1.0) + LOAD_DROP
-    width = round_grid(MIRROR_UNIT / (table.value("pfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0))
-    add("XMPC", "pfet_01v8", width, 4.0, 1)
+    width = MIRROR_UNIT / (table.value("pfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0)
+    add("XMPC", "pfet_01v8", max(width, 2 * MIN_FINGER), 4.0, 2)
 
     # reset switch for the damping target, two fingers
     devices["XMR"] = Device("XMR", "nfet_01v8", 2.0, 0.15, 2)
