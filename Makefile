@@ -11,7 +11,7 @@ PDK        ?= sky130A
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-GALLERY := input_device feedback_caps
+GALLERY := input_device feedback_caps current_mirror common_centroid mos_capacitor follower_pocket resistor_strips
 CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds)

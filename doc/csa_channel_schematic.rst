@@ -34,8 +34,8 @@ of 4.83 um fingers for 5 uA each. Every finger lies on Magic's 0.01 um grid.
 
 The bias voltages come from the 10 uA at IBIAS through nfet mirrors and pfet
 diodes. The gates of the split source and of the load are filtered by 14
-res_high_po strips of 40 um (534 kOhm) and pfet MOS capacitors, with a corner
-below 40 kHz. The two cascode gates are decoupled by MOS capacitors only,
+res_high_po strips of 40 um (571 kOhm at tt and 27 C) and pfet MOS capacitors,
+with a corner of 40 kHz. The two cascode gates are decoupled by MOS capacitors only,
 with a corner near 1 MHz, because a filter below 50 kHz there holds the kick
 of a full-scale charge for microseconds and spoils the recovery. Their noise
 reaches the output through the drain conductance of M1 and of the split
@@ -95,7 +95,7 @@ table, with its margin to the limit.
      - Margin
    * - gain
      - 4.59 to 6.21 mV/fC
-     - 5.196 mV/fC
+     - 5.197 mV/fC
      - ff, 85 C
      - 13 %
    * - rise_time
@@ -105,14 +105,14 @@ table, with its margin to the limit.
      - 91 %
    * - enc
      - 2000 e
-     - 864.4 e
+     - 864.7 e
      - ff, 85 C
      - 57 %
    * - reset_recovery
      - 5 mV
-     - 0.922 mV
+     - 0.858 mV
      - ff, -20 C
-     - 82 %
+     - 83 %
    * - current
      - 600 uA
      - 478.3 uA
@@ -120,11 +120,11 @@ table, with its margin to the limit.
      - 20 %
    * - inl (stretch)
      - 1 %
-     - 0.315 %
+     - 0.312 %
      - ss, 85 C
-     - 68 %
+     - 69 %
 
-The goals beyond the specification are met: ENC is at most 864.4 e at 85 C
+The goals beyond the specification are met: ENC is at most 864.7 e at 85 C
 against 1000 e, the current at most 478.3 uA against 500 uA, and every binding
 row keeps more than 10 % margin at its worst corner. The crosstalk row (a
 stretch row) needs two channels laid out side by side and is not measured.
@@ -148,76 +148,76 @@ the following table. Gain is read at 20 fC, rise time at 20 fC and at 120 fC
      - INL (%)
    * - tt
      - -20
-     - 5.208
+     - 5.209
      - 4.50
-     - 681.4
-     - 0.899
+     - 681.7
+     - 0.832
      - 471.0
-     - 0.106
+     - 0.105
    * - tt
      - 27
      - 5.209
      - 4.96
-     - 758.0
-     - 0.722
+     - 758.2
+     - 0.634
      - 474.3
-     - 0.156
+     - 0.154
    * - tt
      - 85
-     - 5.206
-     - 5.66
-     - 861.4
-     - 0.289
+     - 5.207
+     - 5.67
+     - 861.7
+     - 0.167
      - 476.3
-     - 0.281
+     - 0.278
    * - ss
      - -20
      - 5.216
      - 4.51
-     - 678.6
-     - 0.841
+     - 678.9
+     - 0.769
      - 469.4
-     - 0.109
+     - 0.108
    * - ss
      - 27
-     - 5.216
+     - 5.217
      - 4.94
-     - 755.1
-     - 0.614
+     - 755.4
+     - 0.520
      - 472.5
-     - 0.167
+     - 0.165
    * - ss
      - 85
-     - 5.214
-     - 5.65
-     - 858.2
-     - 0.170
+     - 5.215
+     - 5.66
+     - 858.4
+     - 0.039
      - 474.2
-     - 0.315
+     - 0.312
    * - ff
      - -20
-     - 5.199
+     - 5.200
      - 4.53
-     - 684.2
-     - 0.922
+     - 684.5
+     - 0.858
      - 472.4
-     - 0.111
+     - 0.110
    * - ff
      - 27
-     - 5.199
+     - 5.200
      - 4.98
-     - 760.7
-     - 0.786
+     - 761.0
+     - 0.703
      - 476.1
-     - 0.150
+     - 0.148
    * - ff
      - 85
-     - 5.196
+     - 5.197
      - 5.68
-     - 864.4
-     - 0.391
+     - 864.7
+     - 0.276
      - 478.3
-     - 0.258
+     - 0.255
 
 Every run was made with the resistors and capacitors of the kit at their
 typical values, because the locked corners set neither, and without
@@ -253,19 +253,19 @@ pytest run of 2026-12-22.
    * - tt
      - 27
      - 0.989
-     - 0.953
+     - 0.954
    * - tt
      - 85
      - 1.018
-     - 0.988
+     - 0.989
    * - ss
      - -20
      - 0.888
-     - 0.914
+     - 0.915
    * - ss
      - 27
      - 0.917
-     - 0.978
+     - 0.979
    * - ss
      - 85
      - 0.949
@@ -277,7 +277,7 @@ pytest run of 2026-12-22.
    * - ff
      - 27
      - 1.079
-     - 0.938
+     - 0.939
    * - ff
      - 85
      - 1.057
@@ -302,7 +302,7 @@ The sizing recomputes the gain from 1/Cf (5.405 mV/fC for the kit's 185.09 fF)
 with the open-loop gain, the follower's gain and the charge that M1's
 gate-drain capacitance returns through the cascode (1.17 fF in parallel with
 Cf). It predicts 5.225 to 5.233 mV/fC over corners, and the pulse bench gives
-5.196 to 5.216 mV/fC. At tt and 27 C the prediction is 5.233 mV/fC against
+5.197 to 5.217 mV/fC. At tt and 27 C the prediction is 5.233 mV/fC against
 5.209 mV/fC simulated, 0.5 % apart (tests/test_csa_sizing.py holds them within
 1.5 %). Of the 3.6 % lost from 1/Cf at that point, the follower takes 1.6 %,
 the open-loop gain 1.0 % and the parallel capacitance 0.6 %, and the model
@@ -332,12 +332,12 @@ following table, from the signoff run of section 2.
      - 85 C (e rms)
      - 85 C (%)
    * - XM1, input device
-     - 688.8
-     - 82.6
-     - 780.2
-     - 82.0
+     - 688.7
+     - 82.5
+     - 780.0
+     - 81.9
    * - XMS, split source
-     - 191.5
+     - 191.4
      - 6.4
      - 230.9
      - 7.2
@@ -352,10 +352,10 @@ following table, from the signoff run of section 2.
      - 105.0
      - 1.5
    * - XMNB, reference diode
-     - 76.6
-     - 1.0
-     - 87.5
-     - 1.0
+     - 77.8
+     - 1.1
+     - 88.6
+     - 1.1
 
 No strip of either bias filter is among the five. The split source and the
 load together give 263 e rms at 27 C, against the 1550 e of an unfiltered

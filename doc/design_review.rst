@@ -38,8 +38,8 @@ exists and passes.
      - The reset bench at every locked corner and temperature, on the
        schematic and after extraction, and a sizing test that prints the
        damping at each corner.
-     - closed on the schematic: the signoff run of 2026-12-22 reads 0.17 to
-       0.92 mV of recovery, and tests/test_csa_sizing.py simulates a damping
+     - closed on the schematic: the signoff run of 2026-12-22 reads 0.04 to
+       0.86 mV of recovery, and tests/test_csa_sizing.py simulates a damping
        of 0.91 to 0.99 at every corner with a 4.3 um switch (channel
        schematic record, section 3); open after extraction
    * - R2
@@ -76,7 +76,7 @@ exists and passes.
        capacitor bench of the gallery at tt, within 1 % on the schematic and
        after extraction once Magic's plate term is added. The sizing
        recomputes the gain as 5.225 to 5.233 mV/fC over corners, and the
-       pulse bench gives 5.196 to 5.216 mV/fC on the schematic (channel
+       pulse bench gives 5.197 to 5.217 mV/fC on the schematic (channel
        schematic record, section 4). The crossing run is not built yet
    * - R5
      - 5
@@ -87,7 +87,7 @@ exists and passes.
        50 kHz by a res_high_po strip and a MOS capacitor.
      - The noise bench with the contribution of each device printed at tt,
        and ENC at 85 C within the 1000 e budget or listed as a miss.
-     - closed on the schematic: ENC is at most 864.4 e at 85 C, and the
+     - closed on the schematic: ENC is at most 864.7 e at 85 C, and the
        split source and the load give 263 e rms at tt and 27 C (channel
        schematic record, section 5); open after extraction
    * - R6

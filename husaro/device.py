@@ -29,6 +29,9 @@ class Device:
     bottom_plate: db.DBox = None
     bottom_contact: db.DBox = None
     capm: db.DBox = None
+    strip: db.DBox = None
+    body: db.DBox = None
+    ends: list = field(default_factory=list)
 
     @property
     def key(self):
@@ -58,9 +61,13 @@ def load(layout, request, path):
         existing = layout.create_cell(name)
         existing.copy_tree(wrapper)
     kind = "mos" if request.generator.startswith(("nfet", "pfet")) else "mim"
+    if request.generator.startswith("res_"):
+        kind = "res"
     device = Device(request=request, cell=existing, box=existing.dbbox())
     if kind == "mos":
         _mos_terminals(layout, device)
+    elif kind == "res":
+        _res_terminals(layout, device)
     else:
         _mim_terminals(layout, device)
     return device
@@ -76,6 +83,19 @@ def _region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def _scratch_netlist(name, dbu, regions):
+    """A LayoutToNetlist over a scratch layout holding REGIONS, with its layers by name."""
+    scratch = db.Layout()
+    scratch.dbu = dbu
+    top = scratch.create_cell(name)
+    indexes = {}
+    for number, (key, region) in enumerate(regions.items()):
+        indexes[key] = scratch.layer(1000 + number, 0)
+        top.shapes(indexes[key]).insert(region)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(scratch, top, []))
+    return l2n, {key: l2n.make_layer(index, key) for key, index in indexes.items()}
+
+
 def _mos_terminals(layout, device):
     """Fingers, columns and gate pads of a MOS cell, from KLayout device extraction."""
     cell = device.cell
@@ -86,18 +106,9 @@ def _mos_terminals(layout, device):
     source_drain = layers["diff"] - layers["poly"]
     bulk = db.Region(cell.bbox().enlarged(1000, 1000))
 
-    scratch = db.Layout()
-    scratch.dbu = dbu
-    top = scratch.create_cell(cell.name)
     regions = {"sd": source_drain, "gate": gate, "poly": layers["poly"], "licon": layers["licon"],
                "li": layers["li"], "mcon": layers["mcon"], "met1": layers["met1"], "bulk": bulk}
-    indexes = {}
-    for number, (name, region) in enumerate(regions.items()):
-        indexes[name] = scratch.layer(1000 + number, 0)
-        top.shapes(indexes[name]).insert(region)
-
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(scratch, top, []))
-    named = {name: l2n.make_layer(index, name) for name, index in indexes.items()}
+    l2n, named = _scratch_netlist(cell.name, dbu, regions)
     extractor = db.DeviceExtractorMOS4Transistor("MOS")
     l2n.extract_devices(extractor, {"SD": named["sd"], "G": named["gate"], "P": named["poly"], "W": named["bulk"]})
     for lower, cut, upper in (("sd", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1")):
@@ -170,4 +181,54 @@ def _mim_terminals(layout, device):
     device.top_plate = top[0].bbox().to_dtype(dbu)
     device.bottom_contact = contact[0].bbox().to_dtype(dbu)
     device.bottom_plate = met3.bbox().to_dtype(dbu)
+    device.w, device.l = request.get("w"), request.get("l")
+
+
+def _res_terminals(layout, device):
+    """Strip, body and the two end contacts on met1 of a poly resistor, from KLayout device extraction."""
+    cell = device.cell
+    dbu = layout.dbu
+    request = device.request
+    poly = _region(layout, cell, "poly").merged()
+    marker = _region(layout, cell, "poly.res").merged()
+    if poly.count() != 1 or marker.count() != 1:
+        raise HusaroError(f"{request.key}: expected one poly strip and one resistor marker, "
+                          f"found {poly.count()} and {marker.count()}")
+    body = poly & marker
+    ends = poly - marker
+
+    regions = {"body": body, "ends": ends, "licon": _region(layout, cell, "licon"), "li": _region(layout, cell, "li"),
+               "mcon": _region(layout, cell, "mcon"), "met1": _region(layout, cell, "met1")}
+    l2n, named = _scratch_netlist(cell.name, dbu, regions)
+    extractor = db.DeviceExtractorResistor("RES", 1.0)
+    l2n.extract_devices(extractor, {"R": named["body"], "C": named["ends"]})
+    for lower, cut, upper in (("ends", "licon", "li"), ("li", "mcon", "met1")):
+        l2n.connect(named[lower], named[cut])
+        l2n.connect(named[cut], named[upper])
+    for name in ("ends", "li", "met1"):
+        l2n.connect(named[name])
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    strips = list(circuit.each_device()) if circuit else []
+    if len(strips) != 1:
+        raise HusaroError(f"{request.key}: extraction found {len(strips)} resistors, one was asked for")
+    strip = strips[0]
+    width, length = strip.parameter("W"), strip.parameter("L")
+    if abs(width - request.get("w")) > 0.002 or abs(length - request.get("l")) > 0.002:
+        raise HusaroError(f"{request.key}: extracted strip is W {width} L {length}, "
+                          f"asked for W {request.get('w')} L {request.get('l')}")
+
+    contacts = []
+    for terminal in ("A", "B"):
+        net = strip.net_for_terminal(strip.device_class().terminal_id(terminal))
+        boxes = [polygon.bbox().to_dtype(dbu) for polygon in
+                 l2n.shapes_of_net(net, named["met1"], True).merged().each()]
+        if len(boxes) != 1:
+            raise HusaroError(f"{request.key}: end {terminal} has {len(boxes)} met1 contacts, one is needed")
+        contacts += boxes
+
+    device.strip = poly.bbox().to_dtype(dbu)
+    device.body = marker.bbox().to_dtype(dbu)
+    device.ends = sorted(contacts, key=lambda box: box.center().y)
     device.w, device.l = request.get("w"), request.get("l")

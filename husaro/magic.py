@@ -21,12 +21,16 @@ MOS = {"nf_max": 200, "w_max": 100.0, "l_max": 100.0}
 SIZE_GRID = 0.01
 
 GENERATORS = {
-    "nfet_01v8":     {"class": "mos", "wmin": 0.42, "lmin": 0.15},
-    "nfet_01v8_lvt": {"class": "mos", "wmin": 0.42, "lmin": 0.15},
-    "pfet_01v8":     {"class": "mos", "wmin": 0.42, "lmin": 0.15},
-    "pfet_01v8_lvt": {"class": "mos", "wmin": 0.42, "lmin": 0.35},
-    "cap_mim_m3_1":  {"class": "mim", "wmin": 2.00, "lmin": 2.00, "wmax": 30.0, "lmax": 30.0},
+    "nfet_01v8":        {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "nfet_01v8_lvt":    {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8":        {"class": "mos", "wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8_lvt":    {"class": "mos", "wmin": 0.42, "lmin": 0.35},
+    "cap_mim_m3_1":     {"class": "mim", "wmin": 2.00, "lmin": 2.00, "wmax": 30.0, "lmax": 30.0},
+    "res_high_po_0p35": {"class": "res", "wmin": 0.35, "lmin": 0.50, "wmax": 0.35},
 }
+
+# the kit sets no longest strip, so the library keeps one
+RESISTOR = {"l_max": 100.0}
 
 MOS_FLAGS = ("topc", "botc", "guard")
 
@@ -85,6 +89,43 @@ def mim(generator, w, l):
     _on_grid(generator, "w", w)
     _on_grid(generator, "l", l)
     params = {"w": float(round(w, 2)), "l": float(round(l, 2)), "nx": 1, "ny": 1}
+    return Request(generator, tuple(sorted(params.items())))
+
+
+FINGER_ROUNDING = 0.001
+
+
+def finger(generator, w, nf):
+    """Finger width on the generator's grid for a total width w in nf fingers.
+
+    A total that does not split evenly is drawn a little wider or narrower, by at most
+    FINGER_ROUNDING of w, which LVS's size tolerance absorbs.
+    """
+    _rules(generator, "mos")
+    w = _number(generator, "w", w)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise HusaroError(f"{generator}: nf must be a whole number of at least 1, got {nf!r}")
+    if w <= 0:
+        raise HusaroError(f"{generator}: w must be positive, got {w}")
+    width = round(round(w / nf / SIZE_GRID) * SIZE_GRID, 2)
+    if abs(width * nf - w) > FINGER_ROUNDING * w + 1e-9:
+        raise HusaroError(f"{generator}: w = {w} um in {nf} fingers rounds to {width * nf:.2f} um, "
+                          f"more than the library's {FINGER_ROUNDING:.1%} rounding limit")
+    return width
+
+
+def resistor(generator, w, l):
+    """One poly resistor strip of w by l um, without the generator's guard ring."""
+    rules = _rules(generator, "res")
+    w = _number(generator, "w", w)
+    l = _number(generator, "l", l)
+    if w < rules["wmin"] - 1e-9:
+        raise HusaroError(f"{generator}: w = {w} um is below the kit's minimum of {rules['wmin']} um")
+    if w > rules["wmax"] + 1e-9:
+        raise HusaroError(f"{generator}: w = {w} um is above the kit's maximum of {rules['wmax']} um")
+    _within(generator, "l", l, rules["lmin"], RESISTOR["l_max"])
+    _on_grid(generator, "l", l)
+    params = {"w": float(round(w, 2)), "l": float(round(l, 2)), "m": 1, "nx": 1, "guard": 0, "snake": 0, "vias": 1}
     return Request(generator, tuple(sorted(params.items())))
 
 

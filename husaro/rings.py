@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# rings.py: substrate-tap guard rings
+# rings.py: substrate, n-well and deep n-well rings
 # ----------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -40,32 +40,8 @@ def substrate_ring(block, around, net, clearance=CLEARANCE, width=RING_WIDTH):
         raise HusaroError(f"ring clearance {clearance} um is below the library's minimum of {CLEARANCE} um")
     inner = wiring.box(around.left - clearance, around.bottom - clearance,
                        around.right + clearance, around.top + clearance)
-    outer = inner.enlarged(width, width)
-    ring = Ring(inner, outer, net)
-
-    implant = outer.enlarged(tech.TAP_IMPLANT_ENCLOSURE, tech.TAP_IMPLANT_ENCLOSURE)
-    hole = inner.enlarged(-tech.TAP_IMPLANT_ENCLOSURE, -tech.TAP_IMPLANT_ENCLOSURE)
-    block.draw_ring("psdm", implant, hole)
-    for layer in ("tap", "li", "met1"):
-        block.draw_ring(layer, outer, inner)
-
-    for name, side in ring.sides().items():
-        along_x = name in ("top", "bottom")
-        length = side.width() if along_x else side.height()
-        start = (side.left if along_x else side.bottom) + width + CORNER_KEEP
-        count = int((length - 2 * (width + CORNER_KEEP) - 0.17) / CUT_PITCH) + 1
-        if count < 1:
-            raise HusaroError(f"ring side {name} is too short for a contact")
-        middle = (side.center().y if along_x else side.center().x)
-        for number in range(count):
-            position = tech.snap(start + number * CUT_PITCH)
-            if along_x:
-                cut = wiring.box(position, middle - 0.085, position + 0.17, middle + 0.085)
-            else:
-                cut = wiring.box(middle - 0.085, position, middle + 0.085, position + 0.17)
-            block.draw("licon", cut)
-            block.draw("mcon", cut)
-    return ring
+    outer = _tap_ring(block, inner, width, "psdm")
+    return Ring(inner, outer, net)
 
 
 def tie(block, ring, pads):
@@ -75,3 +51,110 @@ def tie(block, ring, pads):
             block.draw("met1", wiring.box(pad.left, pad.bottom, pad.right, ring.inner.top + 0.01))
         else:
             block.draw("met1", wiring.box(pad.left, ring.inner.bottom - 0.01, pad.right, pad.top))
+
+
+# ---------------------------------------------------------------- n-well rings
+
+NWELL_TAP_ENCLOSURE = 0.18
+NWELL_WIDTH = 0.84
+NWELL_CLEARANCE = 0.70
+POCKET_GAP = 0.30
+DNWELL_OVER_HOLE = 1.03
+NWELL_OVER_DNWELL = 0.40
+
+
+@dataclass
+class WellRing(Ring):
+    """A tap ring in n-well, with the well's outer edge and its hole (None when filled)."""
+
+    well: object = None
+    hole: object = None
+
+
+@dataclass
+class Pocket:
+    """Deep n-well pocket: an isolated p-well tapped by one ring, enclosed by an n-well ring."""
+
+    body: Ring
+    wall: WellRing
+    dnwell: object
+
+    @property
+    def outer(self):
+        return self.wall.well
+
+
+def _tap_ring(block, inner, width, implant):
+    """Tap, li and met1 of a closed ring with licon and mcon along each side."""
+    outer = inner.enlarged(width, width)
+    block.draw_ring(implant, outer.enlarged(tech.TAP_IMPLANT_ENCLOSURE, tech.TAP_IMPLANT_ENCLOSURE),
+                    inner.enlarged(-tech.TAP_IMPLANT_ENCLOSURE, -tech.TAP_IMPLANT_ENCLOSURE))
+    for layer in ("tap", "li", "met1"):
+        block.draw_ring(layer, outer, inner)
+    ring = Ring(inner, outer, None)
+    for name, side in ring.sides().items():
+        along_x = name in ("top", "bottom")
+        length = side.width() if along_x else side.height()
+        start = (side.left if along_x else side.bottom) + width + CORNER_KEEP
+        count = int((length - 2 * (width + CORNER_KEEP) - 0.17) / CUT_PITCH) + 1
+        if count < 1:
+            raise HusaroError(f"ring side {name} is too short for a contact")
+        middle = side.center().y if along_x else side.center().x
+        for number in range(count):
+            position = tech.snap(start + number * CUT_PITCH)
+            if along_x:
+                cut = wiring.box(position, middle - 0.085, position + 0.17, middle + 0.085)
+            else:
+                cut = wiring.box(middle - 0.085, position, middle + 0.085, position + 0.17)
+            block.draw("licon", cut)
+            block.draw("mcon", cut)
+    return outer
+
+
+def nwell_ring(block, around, net, clearance=NWELL_CLEARANCE, width=RING_WIDTH, filled=False):
+    """An n+ tap ring in n-well around the box 'around'; filled puts the whole inside in the well too.
+
+    An open ring keeps its well at least the kit's n-well width, so its inner well edge lies
+    inside the clearance and n+ diffusion inside must keep 0.34 um from it.
+    """
+    if width < RING_WIDTH - 1e-9:
+        raise HusaroError(f"ring width {width} um is below the library's minimum of {RING_WIDTH} um")
+    if clearance < CLEARANCE - 1e-9:
+        raise HusaroError(f"ring clearance {clearance} um is below the library's minimum of {CLEARANCE} um")
+    margin = max(NWELL_TAP_ENCLOSURE, tech.snap((NWELL_WIDTH - width) / 2 + 0.0049))
+    if not filled and margin > clearance - 0.34 + 1e-9:
+        raise HusaroError(f"ring clearance {clearance} um leaves less than 0.34 um between the well "
+                          f"and the inside; an open n-well ring needs at least {margin + 0.34:.2f} um")
+    inner = wiring.box(around.left - clearance, around.bottom - clearance,
+                       around.right + clearance, around.top + clearance)
+    outer = _tap_ring(block, inner, width, "nsdm")
+    well = outer.enlarged(margin, margin)
+    hole = None if filled else inner.enlarged(-margin, -margin)
+    if filled:
+        block.draw("nwell", well)
+    else:
+        block.draw_ring("nwell", well, hole)
+    return WellRing(inner, outer, net, well=well, hole=hole)
+
+
+def pocket(block, around, body_net, well_net, clearance=CLEARANCE):
+    """Deep n-well under an isolated p-well around 'around', the p-well tapped to body_net.
+
+    The n-well ring overlaps the deep n-well edge, as the kit requires, and its tap ring sits
+    in the middle of that overlap.
+    """
+    if body_net == well_net:
+        raise HusaroError(f"pocket body and well are both on {body_net}; the pocket would isolate nothing")
+    body = substrate_ring(block, around, body_net, clearance=clearance)
+    hole = body.outer.enlarged(POCKET_GAP, POCKET_GAP)
+    dnwell = hole.enlarged(DNWELL_OVER_HOLE, DNWELL_OVER_HOLE)
+    well = dnwell.enlarged(NWELL_OVER_DNWELL, NWELL_OVER_DNWELL)
+
+    wall_width = DNWELL_OVER_HOLE + NWELL_OVER_DNWELL
+    offset = tech.snap((wall_width - RING_WIDTH) / 2)
+    tap_inner = hole.enlarged(offset, offset)
+    tap_outer = _tap_ring(block, tap_inner, RING_WIDTH, "nsdm")
+    block.draw_ring("nwell", well, hole)
+    block.draw("dnwell", dnwell)
+    wall = WellRing(tap_inner, tap_outer, well_net, well=well, hole=hole)
+    return Pocket(body=body, wall=wall, dnwell=dnwell)

@@ -169,3 +169,17 @@ class Row:
         self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(),
                               max(y + first.box.height(), dummy_y + dummy.box.height()))
         return self
+
+
+@dataclass
+class SharedGateRow(Row):
+    """A row whose units share one gate net, every gate contacted on the top bar."""
+
+    def __post_init__(self):
+        super().__post_init__()
+        gates = sorted({unit.gate for unit in self.units.values()})
+        if len(gates) != 1:
+            raise HusaroError(f"a shared-gate row needs one gate net, got {', '.join(gates)}")
+
+    def side(self, letter):
+        return (1, 0)

@@ -389,7 +389,7 @@ C {devices/lab_wire.sym} 1120 1060 0 0 {name=l27 sig_type=std_logic lab=RS13}
 N 1160 1090 1160 1150 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1120 0 0 {name=CS
 L=8
-W=128.52
+W=120.4
 nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -554,7 +554,7 @@ C {devices/lab_wire.sym} 1120 1580 0 0 {name=l48 sig_type=std_logic lab=RL13}
 N 1160 1610 1160 1670 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1640 0 0 {name=CL
 L=8
-W=176.94
+W=165.78
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -18,6 +18,7 @@ if str(ROOT) not in sys.path:
 
 from husaro import HusaroError  # noqa: E402
 from husaro import capacitor  # noqa: E402
+from husaro import resistor  # noqa: E402
 from husaro.sizing import CORNERS, TEMPERATURES, lookup  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "csa_channel.limits.toml"
@@ -57,7 +58,7 @@ DAMPING          = 1.0
 DAMPING_RANGE    = (0.8, 1.2)
 FILTER_CORNER    = 40e3
 FILTER_LIMIT     = 50e3
-FILTER_RESISTANCE = 500e3
+FILTER_RESISTANCE = 540e3
 DECOUPLING_CORNER = 1e6
 
 FINGER    = 10.0
@@ -65,19 +66,10 @@ FINGER_GRID = 0.01
 MIN_FINGER  = 0.42
 GRID      = 0.05
 STRIP     = 40.0
-STRIP_W   = 0.35
 
 # windows that every bench holds the operating point to
 M1_WINDOW  = (350e-6, 450e-6)
 PRE_WINDOW = (1.1, 1.45)
-
-# res_high_po of the kit at tt: body sheet resistance, head resistance per um of
-# width and the model's length and width corrections
-SHEET     = 325.0
-HEAD      = 345.8312
-LENGTH_DL = 0.247
-WIDTH_DW  = -0.001
-HEAD_DW   = 0.1558
 
 ELECTRON = 1.602177e-19
 
@@ -159,10 +151,8 @@ class Corner:
 # ---------------------------------------------------------------- sizing
 
 
-def strip_resistance(length=STRIP, width=STRIP_W):
-    body = SHEET * (length + LENGTH_DL) / (width + WIDTH_DW)
-    head = HEAD / (width + WIDTH_DW + HEAD_DW)
-    return body + head
+def strip_resistance(length=STRIP):
+    return resistor.strip_resistance(length)
 
 
 def size(folder):

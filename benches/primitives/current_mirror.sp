@@ -1,0 +1,17 @@
+* current_mirror.sp: output over input current against the 1:4 ratio
+xdut out in 0 current_mirror
+iin 0 in 10u
+vout out 0 0.7
+
+.control
+op
+let ratio = 4
+let iin_ua = 10
+let iout_ua = -i(vout) * 1e6
+let vin_mv = v(in) * 1000
+let ratio_error_pct = abs(iout_ua / iin_ua / ratio - 1) * 100
+echo "iout_ua = $&iout_ua"
+echo "vin_mv = $&vin_mv"
+echo "ratio_error_pct = $&ratio_error_pct"
+.endc
+.end

@@ -1,0 +1,5 @@
+** centroid_uneven.spice: pair with unequal finger counts
+.subckt common_centroid D1 D2 G S AVSS
+XM1 D1 G S AVSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
+XM2 D2 G S AVSS sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8
+.ends common_centroid

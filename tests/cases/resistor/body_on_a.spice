@@ -1,0 +1,5 @@
+** body_on_a.spice: a strip body off AVSS
+.subckt resistor_strips A B AVSS
+XRS1 A N1 AVSS sky130_fd_pr__res_high_po_0p35 L=40
+XRS2 N1 B A sky130_fd_pr__res_high_po_0p35 L=40
+.ends resistor_strips

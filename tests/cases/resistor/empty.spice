@@ -1,0 +1,3 @@
+** empty.spice: no strips at all
+.subckt resistor_strips A B AVSS
+.ends resistor_strips

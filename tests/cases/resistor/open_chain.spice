@@ -1,0 +1,5 @@
+** open_chain.spice: the chain never reaches B
+.subckt resistor_strips A B AVSS
+XRS1 A N1 AVSS sky130_fd_pr__res_high_po_0p35 L=40
+XRS2 N1 N2 AVSS sky130_fd_pr__res_high_po_0p35 L=40
+.ends resistor_strips
