@@ -57,11 +57,17 @@ $(BUILD)/netlist/csa_channel.spice: blocks/csa_channel/csa_channel.sch
 
 # Magic draws a block's devices inside its layout run, through the device
 # cache in build/devices, so both targets build the same files.
-devices layout: $(GDS)
+devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds
 
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY)
 	PYTHONPATH=. $(PYTHON) $<
+
+# The channel is assembled from the gallery's builders and its own two parts.
+CHANNEL_PARTS := $(wildcard blocks/csa_channel/*.py) $(wildcard blocks/primitives/*.py)
+
+$(BUILD)/gds/csa_channel.gds: $(BUILD)/netlist/csa_channel.spice $(CHANNEL_PARTS) $(LIBRARY)
+	PYTHONPATH=. $(PYTHON) blocks/csa_channel/layout.py
 
 # ---------------------------------------------------------------- views
 

@@ -22,7 +22,7 @@ At 90 % the pole at M1's drain (gm of the cascode over about 0.5 pF) sits
 within a factor of two of the reset loop's own poles, and the loop's damping
 on the schematic stays between 0.67 and 0.77 at tt and 27 C for any switch
 width from 1.75 to 10 um. At 80 %,
-with a 0.5 um cascode, the damping lies between 0.91 and 0.99 (section 3).
+with a 0.5 um cascode, the damping lies between 0.92 and 1.01 (section 3).
 The price is an open-loop gain of about 6900 in place of 11 000, which costs
 0.5 % of gain.
 
@@ -31,6 +31,9 @@ one finger width, so that the row primitive can draw them. The split source is
 64 fingers of 3.22 um with its diode as one pair, the load 32 fingers of
 9.46 um with its diode as one pair, and the nfet mirror from IBIAS uses pairs
 of 4.83 um fingers for 5 uA each. Every finger lies on Magic's 0.01 um grid.
+The layout keeps three dummies that LVS counts, because their source and drain
+sit on a signal net (XMCD on M1's drain, XMRD on PRE and XDMLC on the load's
+drain), so the schematic holds them too.
 
 The bias voltages come from the 10 uA at IBIAS through nfet mirrors and pfet
 diodes. The gates of the split source and of the load are filtered by 14
@@ -100,19 +103,19 @@ table, with its margin to the limit.
      - 13 %
    * - rise_time
      - 60 ns
-     - 5.68 ns
-     - ff, 85 C, 120 fC
-     - 91 %
+     - 5.87 ns
+     - ss, 85 C, 120 fC
+     - 90 %
    * - enc
      - 2000 e
-     - 864.7 e
+     - 863.8 e
      - ff, 85 C
      - 57 %
    * - reset_recovery
      - 5 mV
-     - 0.858 mV
+     - 0.902 mV
      - ff, -20 C
-     - 83 %
+     - 82 %
    * - current
      - 600 uA
      - 478.3 uA
@@ -120,11 +123,11 @@ table, with its margin to the limit.
      - 20 %
    * - inl (stretch)
      - 1 %
-     - 0.312 %
+     - 0.311 %
      - ss, 85 C
      - 69 %
 
-The goals beyond the specification are met: ENC is at most 864.7 e at 85 C
+The goals beyond the specification are met: ENC is at most 863.8 e at 85 C
 against 1000 e, the current at most 478.3 uA against 500 uA, and every binding
 row keeps more than 10 % margin at its worst corner. The crosstalk row (a
 stretch row) needs two channels laid out side by side and is not measured.
@@ -149,75 +152,75 @@ the following table. Gain is read at 20 fC, rise time at 20 fC and at 120 fC
    * - tt
      - -20
      - 5.209
-     - 4.50
-     - 681.7
-     - 0.832
+     - 4.65
+     - 681.1
+     - 0.874
      - 471.0
      - 0.105
    * - tt
      - 27
      - 5.209
-     - 4.96
-     - 758.2
-     - 0.634
+     - 5.13
+     - 757.5
+     - 0.689
      - 474.3
      - 0.154
    * - tt
      - 85
      - 5.207
-     - 5.67
-     - 861.7
-     - 0.167
+     - 5.87
+     - 860.7
+     - 0.242
      - 476.3
-     - 0.278
+     - 0.277
    * - ss
      - -20
      - 5.216
-     - 4.51
-     - 678.9
-     - 0.769
+     - 4.67
+     - 678.3
+     - 0.816
      - 469.4
      - 0.108
    * - ss
      - 27
      - 5.217
-     - 4.94
-     - 755.4
-     - 0.520
+     - 5.12
+     - 754.5
+     - 0.570
      - 472.5
      - 0.165
    * - ss
      - 85
      - 5.215
-     - 5.66
-     - 858.4
-     - 0.039
+     - 5.87
+     - 857.3
+     - 0.120
      - 474.2
-     - 0.312
+     - 0.311
    * - ff
      - -20
      - 5.200
-     - 4.53
-     - 684.5
-     - 0.858
+     - 4.67
+     - 684.0
+     - 0.902
      - 472.4
      - 0.110
    * - ff
      - 27
      - 5.200
-     - 4.98
-     - 761.0
-     - 0.703
+     - 5.14
+     - 760.3
+     - 0.757
      - 476.1
      - 0.148
    * - ff
      - 85
      - 5.197
-     - 5.68
-     - 864.7
-     - 0.276
+     - 5.86
+     - 863.8
+     - 0.330
      - 478.3
-     - 0.255
+     - 0.254
 
 Every run was made with the resistors and capacitors of the kit at their
 typical values, because the locked corners set neither, and without
@@ -249,42 +252,42 @@ pytest run of 2026-12-22.
    * - tt
      - -20
      - 0.983
-     - 0.927
+     - 0.973
    * - tt
      - 27
      - 0.989
-     - 0.954
+     - 1.012
    * - tt
      - 85
      - 1.018
-     - 0.989
+     - 1.002
    * - ss
      - -20
      - 0.888
-     - 0.915
+     - 0.916
    * - ss
      - 27
      - 0.917
-     - 0.979
+     - 0.926
    * - ss
      - 85
      - 0.949
-     - 0.977
+     - 0.932
    * - ff
      - -20
      - 1.066
-     - 0.928
+     - 0.955
    * - ff
      - 27
      - 1.079
-     - 0.939
+     - 0.969
    * - ff
      - 85
      - 1.057
-     - 0.958
+     - 0.994
 
-The simulated damping lies between 0.91 and 0.99 at every corner. The model
-reads within 10 % of it except at ff, -20 and 27 C, where it reads 15 %
+The simulated damping lies between 0.92 and 1.01 at every corner. The model
+reads within 10 % of it except at ff, -20 and 27 C, where it reads 11 to 12 %
 high. Both cases are listed misses (misses:case:damping_model_ff).
 
 Before the tables held the junctions, the model read 0.1 more damping than
@@ -332,31 +335,31 @@ following table, from the signoff run of section 2.
      - 85 C (e rms)
      - 85 C (%)
    * - XM1, input device
-     - 688.7
+     - 688.0
      - 82.5
-     - 780.0
+     - 779.0
      - 81.9
    * - XMS, split source
-     - 191.4
+     - 191.2
      - 6.4
-     - 230.9
+     - 230.5
      - 7.2
    * - XML, load
-     - 179.9
+     - 179.6
      - 5.6
-     - 207.5
+     - 207.1
      - 5.8
    * - XMN5, nfet cascode gate diode
      - 102.3
      - 1.8
-     - 105.0
+     - 105.1
      - 1.5
    * - XMNB, reference diode
-     - 77.8
-     - 1.1
-     - 88.6
+     - 77.5
+     - 1.0
+     - 88.3
      - 1.1
 
 No strip of either bias filter is among the five. The split source and the
-load together give 263 e rms at 27 C, against the 1550 e of an unfiltered
+load together give 262 e rms at 27 C, against the 1550 e of an unfiltered
 mirror that the plan warns of.

@@ -38,9 +38,9 @@ exists and passes.
      - The reset bench at every locked corner and temperature, on the
        schematic and after extraction, and a sizing test that prints the
        damping at each corner.
-     - closed on the schematic: the signoff run of 2026-12-22 reads 0.04 to
-       0.86 mV of recovery, and tests/test_csa_sizing.py simulates a damping
-       of 0.91 to 0.99 at every corner with a 4.3 um switch (channel
+     - closed on the schematic: the signoff run of 2026-12-22 reads 0.12 to
+       0.90 mV of recovery, and tests/test_csa_sizing.py simulates a damping
+       of 0.92 to 1.01 at every corner with a 4.3 um switch (channel
        schematic record, section 3); open after extraction
    * - R2
      - 2
@@ -87,8 +87,8 @@ exists and passes.
        50 kHz by a res_high_po strip and a MOS capacitor.
      - The noise bench with the contribution of each device printed at tt,
        and ENC at 85 C within the 1000 e budget or listed as a miss.
-     - closed on the schematic: ENC is at most 864.7 e at 85 C, and the
-       split source and the load give 263 e rms at tt and 27 C (channel
+     - closed on the schematic: ENC is at most 863.8 e at 85 C, and the
+       split source and the load give 262 e rms at tt and 27 C (channel
        schematic record, section 5); open after extraction
    * - R6
      - 6

@@ -12,6 +12,8 @@ RATIO_MAX = 16
 REFERENCE_UNITS_MAX = 4
 RISER_WIDTH = 1.00
 KINDS = ("nfet", "pfet")
+OUTPUTS_MAX = 6
+LETTERS = "ABCDEFG"
 
 
 def kind(generator):
@@ -20,6 +22,16 @@ def kind(generator):
         if generator.startswith(name):
             return name
     raise HusaroError(f"mirror device '{generator}' is neither an nfet nor a pfet")
+
+
+def riser(block, row, net, strap, bar):
+    """The diode's met2 riser from its strap to the gate bar, over the reference units."""
+    centers = [center for center, name in row.columns if name == net]
+    middle = (min(centers) + max(centers)) / 2
+    shape = wiring.box(middle - RISER_WIDTH / 2, strap.bottom, middle + RISER_WIDTH / 2, bar.top)
+    wiring.strap(block, "met2", shape)
+    wiring.cuts(block, "via1", wiring.box(shape.left, bar.bottom, shape.right, bar.top))
+    return shape
 
 
 @dataclass
@@ -96,11 +108,96 @@ class Mirror:
         if strap.bottom < max(other.bottom for other in row.straps.values()):
             raise HusaroError(f"mirror input strap {self.input} is not the top strap of the row")
 
-        # diode riser over the reference units
-        centers = [center for center, net in row.columns if net == self.input]
-        middle = (min(centers) + max(centers)) / 2
-        riser = wiring.box(middle - RISER_WIDTH / 2, strap.bottom, middle + RISER_WIDTH / 2, bar.top)
-        wiring.strap(block, "met2", riser)
-        wiring.cuts(block, "via1", wiring.box(riser.left, bar.bottom, riser.right, bar.top))
-        self.riser = riser
+        self.riser = riser(block, row, self.input, strap, bar)
+        return row
+
+
+# ---------------------------------------------------------------- bank
+
+def interleave(counts):
+    """A row pattern centring every letter's units: odd units in the middle, pairs wrapped round them.
+
+    Letters earlier in counts sit nearer the middle.
+    """
+    pattern = "".join(letter for letter, units in counts.items() if units % 2)
+    for letter, units in counts.items():
+        for _ in range(units // 2):
+            pattern = letter + pattern + letter
+    return pattern
+
+
+def _whole(name, value, high):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise HusaroError(f"mirror {name} must be a whole number, got {value!r}")
+    if not 1 <= value <= high:
+        raise HusaroError(f"mirror {name} {value} is outside the library's range of 1 to {high}")
+
+
+@dataclass
+class Bank:
+    """A diode-connected reference and several outputs on its gate, interleaved in one row.
+
+    outputs maps each output's drain net to its count of two-finger units. The reference
+    takes letter A and the outputs B, C and on in their given order; the input strap
+    takes the top band so that the diode riser crosses no other strap.
+    """
+
+    device: str
+    w: float
+    l: float
+    reference_units: int
+    outputs: dict
+    input: str = "IN"
+    rail: str = "AVSS"
+
+    def __post_init__(self):
+        kind(self.device)
+        _whole("reference_units", self.reference_units, REFERENCE_UNITS_MAX)
+        _whole("outputs", len(self.outputs), OUTPUTS_MAX)
+        for net, units in self.outputs.items():
+            _whole(f"output {net} units", units, RATIO_MAX)
+        nets = [self.input, self.rail, *self.outputs]
+        if len(set(nets)) != len(nets):
+            raise HusaroError(f"mirror bank nets input, rail and outputs must differ, got {', '.join(nets)}")
+        self.row = self._row()
+
+    def _row(self):
+        units = {"A": Unit(self.device, self.w, self.l, source=self.rail, drain=self.input, gate=self.input)}
+        counts = {"A": self.reference_units}
+        for letter, (net, count) in zip(LETTERS[1:], self.outputs.items()):
+            units[letter] = Unit(self.device, self.w, self.l, source=self.rail, drain=net, gate=self.input)
+            counts[letter] = count
+        order = (self.rail, *self.outputs, self.input)
+        return SharedGateRow(units, interleave(counts), order=order)
+
+    @property
+    def pattern(self):
+        return self.row.pattern
+
+    def letter(self, net):
+        """The pattern letter of the device whose drain is net."""
+        for letter, unit in self.row.units.items():
+            if unit.drain == net:
+                return letter
+        raise HusaroError(f"mirror bank has no device with drain {net}")
+
+    def requests(self):
+        return self.row.requests()
+
+    def fingers(self):
+        """Fingers of each drain net, the input first."""
+        return {unit.drain: 2 * self.pattern.count(letter) for letter, unit in self.row.units.items()}
+
+    # ------------------------------------------------------------ drawing
+
+    def draw(self, block, x, y):
+        """Draws the row and ties the input strap up to the shared gate bar on met2."""
+        row = self.row.draw(block, x, y)
+        strap = row.straps[self.input]
+        bars = [bar for letter in row.units for side, bar in row.gate_bars.get(letter, []) if side == "top"]
+        bar = bars[0]
+        for other in bars[1:]:
+            bar = bar + other
+
+        self.riser = riser(block, row, self.input, strap, bar)
         return row

@@ -76,6 +76,18 @@ def oxide(generator, finger, l, kit=None):
 
 # ---------------------------------------------------------------- capacitor
 
+def plate_strap(block, columns):
+    """Every source-drain column joined on met2 through a met1 pad; returns the met2 strap."""
+    low, high = columns[0].bottom + STRAP_INSET, columns[0].top - STRAP_INSET
+    for column in columns:
+        middle = column.center().x
+        pad = wiring.box(middle - PAD_WIDTH / 2, low, middle + PAD_WIDTH / 2, high)
+        block.draw("met1", pad)
+        wiring.cuts(block, "via1", pad)
+    strap = wiring.box(columns[0].center().x - PAD_WIDTH / 2, low, columns[-1].center().x + PAD_WIDTH / 2, high)
+    return wiring.strap(block, "met2", strap)
+
+
 @dataclass
 class MosCapacitor:
     """A MOS device used as a capacitor: the gate one plate, source, drain and body the other."""
@@ -123,15 +135,7 @@ class MosCapacitor:
         shift_x, shift_y = x - device.box.left, y - device.box.bottom
         columns = [column.moved(shift_x, shift_y) for column in device.columns]
 
-        # plate strap
-        low, high = columns[0].bottom + STRAP_INSET, columns[0].top - STRAP_INSET
-        for column in columns:
-            middle = column.center().x
-            pad = wiring.box(middle - PAD_WIDTH / 2, low, middle + PAD_WIDTH / 2, high)
-            block.draw("met1", pad)
-            wiring.cuts(block, "via1", pad)
-        strap = wiring.box(columns[0].center().x - PAD_WIDTH / 2, low, columns[-1].center().x + PAD_WIDTH / 2, high)
-        wiring.strap(block, "met2", strap)
+        strap = plate_strap(block, columns)
 
         # gate bar over the top pads
         pads = [pad.moved(shift_x, shift_y) for pad in device.gates_top]

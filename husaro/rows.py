@@ -13,6 +13,7 @@ STRAP_GAP = 0.30
 STRAP_MAX = 1.00
 BAR_HEIGHT = 0.40
 PAD_WIDTH = 0.26
+SHARED_GATE_DEVICES_MAX = 8
 
 
 @dataclass
@@ -38,6 +39,8 @@ class Row:
     gate_bars: dict = field(default_factory=dict)
     straps: dict = field(default_factory=dict)
     dummy_gates: list = field(default_factory=list)
+    order: tuple = ()
+    dummy_gates_bottom: list = field(default_factory=list)
 
     def __post_init__(self):
         if not self.pattern:
@@ -45,8 +48,7 @@ class Row:
         unknown = sorted(set(self.pattern) - set(self.units))
         if unknown:
             raise HusaroError(f"row pattern names {', '.join(unknown)}, which have no unit")
-        if len(self.units) > 2:
-            raise HusaroError(f"a row holds at most two devices, got {len(self.units)}")
+        self._check_count()
         shapes = {(unit.generator, unit.w, unit.l) for unit in self.units.values()}
         if len({shape[1:] for shape in shapes}) != 1 or len({shape[0] for shape in shapes}) != 1:
             raise HusaroError("every unit of a row must be the same device type, width and length")
@@ -54,6 +56,15 @@ class Row:
             if self.units[left].source != self.units[right].source:
                 raise HusaroError(f"units {left} and {right} abut on a shared source but have sources "
                                   f"{self.units[left].source} and {self.units[right].source}")
+        if self.order:
+            nets = {net for letter in self.pattern for net in (self.units[letter].source, self.units[letter].drain)}
+            if len(set(self.order)) != len(self.order) or set(self.order) != nets:
+                raise HusaroError(f"row strap order {', '.join(self.order)} must name each of the row's nets "
+                                  f"{', '.join(sorted(nets))} once")
+
+    def _check_count(self):
+        if len(self.units) > 2:
+            raise HusaroError(f"a row holds at most two devices, got {len(self.units)}")
 
     # ------------------------------------------------------------ devices
 
@@ -92,10 +103,14 @@ class Row:
         start = x + dummy_offset + pitch - offset
         dummy_y = tech.snap(y + (first.columns[0].bottom - first.box.bottom) - (dummy.columns[0].bottom - dummy.box.bottom))
         placed = []
+        # units with gate contacts on other sides differ in height, so every unit aligns its columns
+        base = first.columns[0].bottom - first.box.bottom
+        lift = {letter: tech.snap(base - (device.columns[0].bottom - device.box.bottom))
+                for letter, device in devices.items()}
         block.place(dummy, x, dummy_y)
         for index, letter in enumerate(self.pattern):
             unit_x = tech.snap(start + index * pitch)
-            block.place(devices[letter], unit_x, y)
+            block.place(devices[letter], unit_x, y + lift[letter])
             placed.append((devices[letter], unit_x))
         last_column = start + offset + len(self.pattern) * pitch
         right_x = tech.snap(last_column - dummy_offset)
@@ -116,8 +131,8 @@ class Row:
         nets += [tail, tail, tail]
         self.columns = [(tech.snap(center), net) for center, net in zip(centers, nets)]
 
-        # straps, one band a net
-        order = []
+        # straps, one band a net, bottom up
+        order = list(self.order)
         for _, net in self.columns:
             if net not in order:
                 order.append(net)
@@ -147,9 +162,11 @@ class Row:
                     continue
                 shift = unit_x - device.box.left
                 if top_side:
-                    pads += [("top", pad.moved(shift, y - device.box.bottom)) for pad in device.gates_top]
+                    pads += [("top", pad.moved(shift, y + lift[name] - device.box.bottom))
+                             for pad in device.gates_top]
                 if bottom_side:
-                    pads += [("bottom", pad.moved(shift, y - device.box.bottom)) for pad in device.gates_bottom]
+                    pads += [("bottom", pad.moved(shift, y + lift[name] - device.box.bottom))
+                             for pad in device.gates_bottom]
             for where in ("top", "bottom"):
                 chosen = [pad for side, pad in pads if side == where]
                 if not chosen:
@@ -165,6 +182,9 @@ class Row:
         # dummy gate pads, tied by the ring
         for dummy_x in (x, right_x):
             self.dummy_gates += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom) for pad in dummy.gates_top]
+            # short fingers get a bottom pad whatever was asked
+            self.dummy_gates_bottom += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom)
+                                        for pad in dummy.gates_bottom]
 
         self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(),
                               max(y + first.box.height(), dummy_y + dummy.box.height()))
@@ -174,6 +194,11 @@ class Row:
 @dataclass
 class SharedGateRow(Row):
     """A row whose units share one gate net, every gate contacted on the top bar."""
+
+    def _check_count(self):
+        if len(self.units) > SHARED_GATE_DEVICES_MAX:
+            raise HusaroError(f"a shared-gate row holds at most {SHARED_GATE_DEVICES_MAX} devices, "
+                              f"got {len(self.units)}")
 
     def __post_init__(self):
         super().__post_init__()

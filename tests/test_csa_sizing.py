@@ -50,6 +50,22 @@ def kind(instance):
     return None
 
 
+def dummy(instance):
+    """A layout dummy: a MOS device whose gate sits on a rail and whose source is its drain."""
+    if kind(instance) != "MOS":
+        return False
+    drain, gate, source = instance.nodes[:3]
+    return gate in ("AVSS", "AVDD") and drain == source
+
+
+def test_dummy_needs_rail_gate_and_shorted_channel():
+    device = netlist.Instance("XMD", ["D1", "AVSS", "D1", "AVSS"], "sky130_fd_pr__nfet_01v8")
+    assert dummy(device)
+    assert not dummy(netlist.Instance("XMD", ["D1", "VCN", "D1", "AVSS"], "sky130_fd_pr__nfet_01v8"))
+    assert not dummy(netlist.Instance("XMD", ["D1", "AVSS", "PRE", "AVSS"], "sky130_fd_pr__nfet_01v8"))
+    assert not dummy(netlist.Instance("XRD", ["A", "A", "AVSS"], "sky130_fd_pr__res_high_po_0p35"))
+
+
 def test_schematic_holds_the_sizes():
     circuit = netlist.read(NETLIST, "csa_channel")
     expected = dict(sizing.sizes(TABLES))
@@ -73,7 +89,8 @@ def test_schematic_holds_the_sizes():
             if instance.params.get(key, 1) != 1:
                 problems.append(f"{name}: {key} {instance.params[key]} in the schematic, 1 from the sizing")
     extra = [f"{name}: {kind(instance)} {instance.model} in the schematic, not in the sizing"
-             for name, instance in circuit.instances.items() if kind(instance) and name not in expected]
+             for name, instance in circuit.instances.items()
+             if kind(instance) and name not in expected and not dummy(instance)]
     assert not problems + extra, "\n".join(problems + extra)
 
 
@@ -115,8 +132,8 @@ def pencil(samples, step, order):
 # corners and temperatures (0.89 to 1.08 predicted). The simulated damping must
 # also lie in the window itself at every corner and temperature.
 MODEL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                               reason="at ff the three-node model reads the damping 14 to 15 % above the "
-                                      "schematic's (1.07 against 0.93 at -20 C, 1.08 against 0.94 at 27 C)")
+                               reason="at ff the three-node model reads the damping 11 to 12 % above the "
+                                      "schematic's (1.07 against 0.955 at -20 C, 1.08 against 0.969 at 27 C)")
 LOOP_CORNERS = [pytest.param(corner, temp, marks=MODEL_MISS if (corner, temp) in (("ff", -20), ("ff", 27)) else ())
                 for temp in sizing.TEMPERATURES for corner in sizing.CORNERS]
 

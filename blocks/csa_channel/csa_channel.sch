@@ -761,3 +761,57 @@ C {devices/lab_pin.sym} 2620 570 0 1 {name=l70 sig_type=std_logic lab=AVSS}
 N 2620 360 2620 425 {lab=}
 N 2620 425 2620 490 {lab=}
 N 2620 425 2700 425 {lab=}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=MCD
+L=0.5
+W=27.8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -330 0 0 {name=l71 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 3180 -300 0 0 {name=l72 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 3220 -270 0 0 {name=l73 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 3220 -300 0 0 {name=l74 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MRD
+L=0.15
+W=8.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 -330 0 0 {name=l75 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 3480 -300 0 0 {name=l76 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 3520 -270 0 0 {name=l77 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 3520 -300 0 0 {name=l78 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=DMLC
+L=1
+W=35.48
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3820 -330 0 0 {name=l79 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 3780 -300 0 0 {name=l80 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 3820 -270 0 0 {name=l81 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 3820 -300 0 0 {name=l82 sig_type=std_logic lab=AVDD}

@@ -1,0 +1,336 @@
+# ----------------------------------------------------------------
+# layout.py: channel layout from the primitive cells
+# ----------------------------------------------------------------
+
+import importlib.util
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from husaro import HusaroError  # noqa: E402
+from husaro import netlist  # noqa: E402
+from husaro import tech  # noqa: E402
+from husaro import wiring  # noqa: E402
+from husaro.block import Block  # noqa: E402
+
+HERE      = Path(__file__).parent
+GALLERY   = ROOT / "blocks" / "primitives"
+NETLIST   = ROOT / "build" / "netlist" / "csa_channel.spice"
+PORTS     = ("IN", "OUT", "PRST", "PHDR", "IBIAS", "AVDD", "AVSS")
+GAP       = 3.0
+STUB      = 1.2
+PAD       = 0.5
+TRACK     = 1.2
+RUN_PITCH = 1.2
+SIDE_GAP  = 4.0
+RUN_WIDTH = 0.4
+SHELVES   = (("input",), ("bias",), ("split_filter", "load_filter", "caps"), ("follower",), ("pfet",))
+
+
+@dataclass
+class Part:
+    """One cell of the channel: its builder, the subcircuit it reads, and the channel's nets on its pins."""
+
+    name: str
+    builder: Path
+    subcircuit: str
+    ports: tuple
+    nets: dict
+    instances: dict
+
+
+def parts():
+    strips = {f"XRS{index}": f"XRS{index}" for index in range(1, 15)}
+    loads = {f"XRL{index}": f"XRS{index}" for index in range(1, 15)}
+    chain_s = {"VBP": "A", "VBPF": "B", **{f"RS{index}": f"N{index}" for index in range(1, 14)}, "AVSS": "AVSS"}
+    chain_l = {"VBL": "A", "VBLF": "B", **{f"RL{index}": f"N{index}" for index in range(1, 14)}, "AVSS": "AVSS"}
+    return [
+        Part("input", GALLERY / "input_device.py", "input_device", ("D", "G", "AVSS"),
+             {"D1": "D", "IN": "G", "AVSS": "AVSS"}, {"XM1": "XM1"}),
+        Part("caps", GALLERY / "feedback_caps.py", "feedback_caps", ("IN", "PRE", "PHDR", "AVSS"),
+             {"IN": "IN", "PRE": "PRE", "PHDR": "PHDR", "AVSS": "AVSS"}, {"XCF": "XCF", "XC2": "XC2"}),
+        Part("split_filter", GALLERY / "resistor_strips.py", "resistor_strips", ("A", "B", "AVSS"),
+             chain_s, strips),
+        Part("load_filter", GALLERY / "resistor_strips.py", "resistor_strips", ("A", "B", "AVSS"),
+             chain_l, loads),
+        Part("follower", GALLERY / "follower_pocket.py", "follower_pocket", ("IN", "OUT", "BIAS", "AVDD", "AVSS"),
+             {"PRE": "IN", "OUT": "OUT", "IBIAS": "BIAS", "AVDD": "AVDD", "AVSS": "AVSS"},
+             {"XMF": "XMF", "XMK": "XMS"}),
+        Part("bias", HERE / "bias_nfet.py", None, (), {}, {}),
+        Part("pfet", HERE / "pfet_section.py", None, (), {}, {}),
+    ]
+
+
+# ---------------------------------------------------------------- part schematics
+
+def words(instance, nets):
+    nodes = [nets[node] for node in instance.nodes]
+    sizes = " ".join(f"{key.upper() if key in ('w', 'l') else key}={value:g}"
+                     for key, value in instance.params.items() if key in ("w", "l", "nf"))
+    return nodes, sizes
+
+
+def schematic(part, circuit, folder):
+    """The part's subcircuit, written from the channel's own instance lines."""
+    lines = [f"** {part.name}.spice: part of csa_channel, written by blocks/csa_channel/layout.py",
+             f".subckt {part.subcircuit} {' '.join(part.ports)}"]
+    for name, local in part.instances.items():
+        instance = circuit.instances.get(name)
+        if instance is None:
+            raise HusaroError(f"the channel netlist has no {name}, which part {part.name} draws")
+        missing = [node for node in instance.nodes if node not in part.nets]
+        if missing:
+            raise HusaroError(f"{name} of part {part.name} reaches {', '.join(missing)}, which the part does not hold")
+        nodes, sizes = words(instance, part.nets)
+        lines.append(f"{local} {' '.join(nodes)} {instance.model} {sizes}")
+    lines.append(f".ends {part.subcircuit}")
+    path = folder / f"csa_{part.name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def module(path):
+    spec = importlib.util.spec_from_file_location(f"husaro_part_{path.stem}", path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+# ---------------------------------------------------------------- pins
+
+def pins(block):
+    """Every label of a part's top cell: (text, drawing layer, point, box of the metal under it)."""
+    found = []
+    layout, top = block.layout, block.top
+    for name, info in tech.LAYERS.items():
+        if not name.endswith(".label"):
+            continue
+        index = layout.find_layer(*info)
+        if index is None:
+            continue
+        drawn = name.removesuffix(".label")
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[drawn]))).merged()
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            under = [polygon for polygon in metal.each() if polygon.inside(db.Point(point.x, point.y))]
+            if not under:
+                raise HusaroError(f"label {shape.text.string} of {top.name} is not on {drawn}")
+            found.append((shape.text.string, drawn, db.DPoint(point.x * layout.dbu, point.y * layout.dbu),
+                          under[0].bbox().to_dtype(layout.dbu)))
+    return found
+
+
+def strip_labels(block):
+    for name, info in tech.LAYERS.items():
+        index = block.layout.find_layer(*info)
+        if name.endswith(".label") and index is not None:
+            block.top.shapes(index).clear()
+
+
+# ---------------------------------------------------------------- build
+
+def build(path=NETLIST, build=None):
+    circuit = netlist.read(path, "csa_channel")
+    channel = Block("csa_channel", build=build)
+    folder = channel.build / "netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # parts with their pins, labels removed
+    cells = []
+    for part in parts():
+        if part.subcircuit:
+            cell = module(part.builder).build(schematic(part, circuit, folder), build=build)
+            local = {port: net for net, port in part.nets.items()}
+        else:
+            # a channel part reads the channel netlist itself and labels its pins with the channel's nets
+            cell = module(part.builder).build(path, build=build)
+            local = {text: text for text, *_ in pins(cell)}
+        found = [(local[text], layer, point, under) for text, layer, point, under in pins(cell) if text in local]
+        strip_labels(cell)
+        cells.append((part, cell, cell.box(), found))
+
+    # shelves stacked upwards, each gap tall enough for the runs of the pins that face it
+    by_name = {part.name: (part, cell, box, found) for part, cell, box, found in cells}
+    shelves = [[by_name[name] for name in shelf] for shelf in SHELVES]
+    placed = []
+    y = 0.0
+    for index, shelf in enumerate(shelves):
+        above = sum(facing(found, box, "top") for _, _, box, found in shelf)
+        if index + 1 < len(shelves):
+            above += sum(facing(found, box, "bottom") for _, _, box, found in shelves[index + 1])
+        x = 0.0
+        height = max(box.height() for _, _, box, _ in shelf)
+        first = len(placed)
+        for part, cell, box, found in shelf:
+            target = channel.layout.create_cell(f"csa_{part.name}")
+            target.copy_tree(cell.top)
+            shift = db.DVector(x - box.left, y - box.bottom)
+            channel.top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(shift)))
+            moved = box.moved(shift)
+            for net, layer, point, under in found:
+                placed.append(Pin(net, layer, point + shift, under.moved(shift), moved, nearest_side(point, box)))
+            x = moved.right + SIDE_GAP
+        for pin in placed[first:]:
+            pin.shelf = db.DBox(0.0, y, x - SIDE_GAP, y + height)
+        y += height + gap(above)
+    channel.top.flatten(-1, True)
+    channel.pins = placed
+    route(channel, placed)
+    return channel
+
+
+def facing(found, box, side):
+    return sum(nearest_side(point, box) == side for _, _, point, _ in found)
+
+
+def gap(runs):
+    return max(GAP, 2 * STUB + runs * RUN_PITCH)
+
+
+@dataclass
+class Pin:
+    net: str
+    layer: str
+    point: object
+    under: object
+    box: object
+    side: str
+    shelf: object = None
+
+
+# ---------------------------------------------------------------- routing
+# Each pin leaves its part by a stub on its own metal, climbs to met4, and runs on met4 to the
+# net's met3 track in the channel on the left or the right of the parts. Pins on a top or
+# bottom edge take a slot of their own in the gap, so that no two runs share a height.
+
+def route(channel, placed):
+    left = min(pin.box.left for pin in placed)
+    right = max(pin.box.right for pin in placed)
+    top = max(pin.box.top for pin in placed)
+
+    # slots in the gaps, counted from each part's edge outwards
+    slots = {}
+    stagger = {}
+    ends = []
+    for pin in sorted(placed, key=lambda pin: pin.point.y):
+        if pin.side in ("top", "bottom"):
+            key = (round(pin.shelf.top if pin.side == "top" else pin.shelf.bottom, 3), pin.side)
+            count = slots.get(key, 0)
+            slots[key] = count + 1
+            reach = STUB + count * RUN_PITCH
+            channel_side = "left" if pin.point.x - left < right - pin.point.x else "right"
+        else:
+            # pins on one side of a part climb at staggered distances, nearest first
+            key = (round(pin.box.left, 3), round(pin.box.bottom, 3), pin.side)
+            count = stagger.get(key, 0)
+            stagger[key] = count + 1
+            reach = STUB + count * RUN_PITCH
+            channel_side = pin.side
+        ends.append((pin, stub(channel, pin, reach), channel_side))
+
+    # tracks
+    used = {"left": [], "right": []}
+    for pin, _, side in ends:
+        if pin.net not in used[side]:
+            used[side].append(pin.net)
+    for side in used:
+        used[side].sort()
+    reach = STUB + max(list(stagger.values()) + [1]) * RUN_PITCH
+    tracks = {("left", net): left - reach - GAP - index * TRACK for index, net in enumerate(used["left"])}
+    tracks.update({("right", net): right + reach + GAP + index * TRACK for index, net in enumerate(used["right"])})
+
+    spans = {}
+    channel.vias = {}
+    for pin, end, side in ends:
+        climb(channel, pin.layer, end)
+        x = tracks[(side, pin.net)]
+        channel.draw("met4", wiring.box(min(x, end.x), end.y - RUN_WIDTH / 2, max(x, end.x),
+                                        end.y + RUN_WIDTH / 2))
+        via(channel, x, end.y)
+        low, high = spans.get((side, pin.net), (end.y, end.y))
+        spans[(side, pin.net)] = (min(low, end.y), max(high, end.y))
+
+    # nets on both sides joined above the parts
+    bridges = sorted(set(used["left"]) & set(used["right"]))
+    first = top + STUB + max([count for (edge, side), count in slots.items() if side == "top"] + [0]) * RUN_PITCH
+    for index, net in enumerate(bridges):
+        y = first + index * RUN_PITCH
+        for side in ("left", "right"):
+            low, high = spans[(side, net)]
+            spans[(side, net)] = (low, max(high, y))
+            via(channel, tracks[(side, net)], y)
+        channel.draw("met4", wiring.box(tracks[("left", net)] - PAD / 2, y - PAD / 2,
+                                        tracks[("right", net)] + PAD / 2, y + PAD / 2))
+
+    for (side, net), (low, high) in spans.items():
+        x = tracks[(side, net)]
+        channel.draw("met3", wiring.box(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2))
+    channel.tracks = tracks
+    for net in PORTS:
+        for side in ("left", "right"):
+            if (side, net) in spans:
+                low, high = spans[(side, net)]
+                wiring.label(channel, "met3", net, wiring.point(tracks[(side, net)], (low + high) / 2))
+                break
+
+
+def via(channel, x, y):
+    """Met3 and met4 pads with a via3; where a pad of the same track lies close by, the metal joins it."""
+    pad = wiring.box(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    channel.draw("met3", pad)
+    channel.draw("met4", pad)
+    placed = channel.vias.setdefault(round(x, 3), [])
+    if all(abs(y - other) > PAD + tech.CUT["via3"][1] for other in placed):
+        wiring.cuts(channel, "via3", pad)
+        placed.append(y)
+
+
+def nearest_side(point, box):
+    distances = {"left": point.x - box.left, "right": box.right - point.x,
+                 "bottom": point.y - box.bottom, "top": box.top - point.y}
+    return min(distances, key=distances.get)
+
+
+def stub(channel, pin, reach):
+    """Metal from the label out of the part's box by REACH; returns the stub's end."""
+    point, under, box, side, layer = pin.point, pin.under, pin.box, pin.side, pin.layer
+    across = under.height() if side in ("left", "right") else under.width()
+    half = max(min(PAD / 2, across / 2), tech.WIDTH[layer] / 2)
+    if side == "left":
+        end = db.DPoint(box.left - reach, point.y)
+        area = wiring.box(end.x - PAD / 2, point.y - half, point.x, point.y + half)
+    elif side == "right":
+        end = db.DPoint(box.right + reach, point.y)
+        area = wiring.box(point.x, point.y - half, end.x + PAD / 2, point.y + half)
+    elif side == "top":
+        end = db.DPoint(point.x, pin.shelf.top + reach)
+        area = wiring.box(point.x - half, point.y, point.x + half, end.y + PAD / 2)
+    else:
+        end = db.DPoint(point.x, pin.shelf.bottom - reach)
+        area = wiring.box(point.x - half, end.y - PAD / 2, point.x + half, point.y)
+    channel.draw(layer, area)
+    return wiring.point(end.x, end.y)
+
+
+def climb(channel, layer, end):
+    pad = wiring.box(end.x - PAD / 2, end.y - PAD / 2, end.x + PAD / 2, end.y + PAD / 2)
+    if layer == "met4":
+        channel.draw("met4", pad)
+    else:
+        wiring.via_stack(channel, pad, layer, "met4")
+
+
+if __name__ == "__main__":
+    try:
+        gds, report = build().write()
+    except HusaroError as error:
+        sys.exit(f"csa_channel layout: {error}")
+    print(f"csa_channel layout: wrote {gds} and {report}")

@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------
+# test_channel_layout.py: channel assembly from its parts
+# ----------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from husaro import HusaroError
+from husaro import netlist
+
+ROOT    = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "csa_channel.spice"
+
+spec = importlib.util.spec_from_file_location("csa_layout", ROOT / "blocks" / "csa_channel" / "layout.py")
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+
+
+@pytest.fixture(scope="module")
+def channel(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST.relative_to(ROOT)} does not exist: build it with 'make netlist'", pytrace=False)
+    return layout.build(NETLIST, build=tmp_path_factory.mktemp("channel"))
+
+
+def labels(block):
+    found = {}
+    for name in ("met3",):
+        index = block.layer(f"{name}.label")
+        for shape in block.top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = name
+    return found
+
+
+# ---------------------------------------------------------------- assembly
+
+def test_every_port_labelled_on_met3(channel):
+    assert set(labels(channel)) == set(layout.PORTS)
+
+
+def test_every_part_pin_reaches_a_track(channel):
+    nets = {pin.net for pin in channel.pins}
+    assert {"IN", "PRE", "D1", "VCN", "VBP", "VBPF", "VBL", "VBLF", "VBPC", "OUT", "IBIAS"} <= nets
+    assert all(any(key[1] == pin.net for key in channel.tracks) for pin in channel.pins)
+
+
+def test_part_schematics_hold_the_channel_sizes(channel, tmp_path):
+    circuit = netlist.read(NETLIST, "csa_channel")
+    for part in layout.parts():
+        if not part.subcircuit:
+            continue
+        written = netlist.read(layout.schematic(part, circuit, tmp_path), part.subcircuit)
+        for name, local in part.instances.items():
+            assert written.instances[local].params.get("w") == circuit.instances[name].params.get("w")
+            assert written.instances[local].params.get("l") == circuit.instances[name].params.get("l")
+
+
+# ---------------------------------------------------------------- refusals
+
+def test_missing_instance_is_named(tmp_path):
+    text = NETLIST.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("XCF ")]
+    broken = tmp_path / "broken.spice"
+    broken.write_text("\n".join(lines) + "\n")
+    circuit = netlist.read(broken, "csa_channel")
+    caps = next(part for part in layout.parts() if part.name == "caps")
+    with pytest.raises(HusaroError, match="no XCF, which part caps draws"):
+        layout.schematic(caps, circuit, tmp_path)
+
+
+def test_foreign_net_is_named(tmp_path):
+    text = NETLIST.read_text().replace("XC2 IN PHDR", "XC2 IN OUT")
+    moved = tmp_path / "moved.spice"
+    moved.write_text(text)
+    circuit = netlist.read(moved, "csa_channel")
+    caps = next(part for part in layout.parts() if part.name == "caps")
+    with pytest.raises(HusaroError, match="XC2 of part caps reaches OUT"):
+        layout.schematic(caps, circuit, tmp_path)
+
+
+@pytest.mark.parametrize("x, y, side", [(0.5, 5.0, "left"), (9.5, 5.0, "right"), (5.0, 0.4, "bottom"),
+                                        (5.0, 9.7, "top")])
+def test_nearest_side(x, y, side):
+    assert layout.nearest_side(db.DPoint(x, y), db.DBox(0, 0, 10, 10)) == side
