@@ -98,7 +98,49 @@ given in the following table.
      - 16.4
      - 44.9
 
-One run of a channel bench on the schematic therefore takes 0.8 to 2.4
+Once the layout joined the channel's configuration, each bench was timed
+again on the extracted netlist, by the same command without --schematic, on
+2026-12-22. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15
+
+   * - Step
+     - Runs
+     - Wall (s)
+     - Core (s)
+   * - pulse bench at tt, extracted
+     - 6
+     - 11.2
+     - 48.9
+   * - noise bench at tt, extracted
+     - 3
+     - 11.8
+     - 29.7
+   * - reset bench at tt, extracted
+     - 3
+     - 16.2
+     - 42.2
+   * - supply bench at tt, extracted
+     - 3
+     - 4.8
+     - 8.0
+   * - linearity bench at tt, extracted
+     - 3
+     - 34.8
+     - 97.2
+   * - signoff run signoff/csa_channel.toml, with DRC, LVS and extraction
+     - 54
+     - 160
+     - 944
+
+An extracted run takes 2.7 to 32 core-seconds, four to fourteen times a run on
+the schematic, because Magic's netlist holds every finger and every coupling
+capacitance as a device of its own. The channel's whole sign-off run takes
+15.7 core-minutes of the 90 that the plan allows for all sign-off runs.
+
+One run of a channel bench on the schematic takes 0.8 to 2.4
 core-seconds. The core time of the tables is the sum of the sweeps' own run
 times, as the table builder prints it. They are the largest new step, about
 2 core-minutes.

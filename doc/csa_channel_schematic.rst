@@ -7,9 +7,8 @@ The channel (csa_channel) is a cascoded common-source preamplifier with a
 capacitor on PHDR and an lvt nfet source follower. Its devices are sized by
 blocks/csa_channel/sizing.py from gm/ID tables of ngspice sweeps, and its
 schematic, blocks/csa_channel/csa_channel.sch, is netlisted by xschem in
-batch (`make netlist`). The layout is not drawn yet, so every figure below is
-measured on the schematic and every row of the specification stays pending
-until the extracted layout meets it.
+batch (`make netlist`). Every figure below is measured on the schematic. The
+figures after extraction are given in the channel layout record.
 
 
 1 Circuit
@@ -81,10 +80,11 @@ sample.
 
 Each row of the specification was measured on the schematic at the three
 locked corners and at -20, 27 and 85 C by `signoff run
-signoff/csa_channel.toml` on 2026-12-22, at the commit that last changed this
-record.
-Every bench printed an M1 current of 350 to 450 uA and a preamplifier level
-inside its window. The worst value of each row is given in the following
+signoff/csa_channel.toml` on 2026-12-22 at commit a124758, before the layout
+joined the configuration (`signoff sim` with --schematic repeats it).
+Every bench of that commit printed an M1 current of 350 to 450 uA and a
+preamplifier level inside its window. The benches now hold the current from
+vdd to its window instead, because extraction renumbers M1's fingers. The worst value of each row is given in the following
 table, with its margin to the limit.
 
 .. list-table::

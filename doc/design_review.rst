@@ -41,7 +41,9 @@ exists and passes.
      - closed on the schematic: the signoff run of 2026-12-22 reads 0.12 to
        0.90 mV of recovery, and tests/test_csa_sizing.py simulates a damping
        of 0.92 to 1.01 at every corner with a 4.3 um switch (channel
-       schematic record, section 3); open after extraction
+       schematic record, section 3). After extraction the signoff run of
+       2026-12-22 reads 0.11 to 1.61 mV (channel layout record, section 2);
+       the damping has not been simulated on the extracted netlist
    * - R2
      - 2
      - With PRST low the input has no DC path, so .noise and .op can pass an
@@ -53,7 +55,10 @@ exists and passes.
      - A test that runs the noise and supply benches on a copy without the
        servo or the reset and finds no figure.
      - closed: tests/test_csa_benches.py runs both copies on the channel's
-       schematic, and neither prints its figure
+       schematic, and neither prints its figure. Because Magic's extraction
+       renumbers M1's fingers, every bench now holds the current from vdd to
+       440 to 550 uA (M1's 350 to 450 uA and about 95 uA of reference, bias
+       and follower) in place of M1's own current
    * - R3
      - 3
      - The half-width input fault cannot fail ENC or rise time, which move by
@@ -77,7 +82,11 @@ exists and passes.
        after extraction once Magic's plate term is added. The sizing
        recomputes the gain as 5.225 to 5.233 mV/fC over corners, and the
        pulse bench gives 5.197 to 5.217 mV/fC on the schematic (channel
-       schematic record, section 4). The crossing run is not built yet
+       schematic record, section 4). After extraction the gain is 4.861 to
+       4.883 mV/fC, 5.9 % above the minimum. Of the 6.4 % lost against the
+       schematic, Magic's capm term accounts for about 4.4 % (channel layout
+       record, section 2). The crossing run is
+       not built yet
    * - R5
      - 5
      - An unfiltered 1:40 bias mirror adds about 1550 e, for about 1650 e in
@@ -89,7 +98,8 @@ exists and passes.
        and ENC at 85 C within the 1000 e budget or listed as a miss.
      - closed on the schematic: ENC is at most 863.8 e at 85 C, and the
        split source and the load give 262 e rms at tt and 27 C (channel
-       schematic record, section 5); open after extraction
+       schematic record, section 5). After extraction ENC is at most 867.0 e
+       at 85 C, but the contributor list names single fingers
    * - R6
      - 6
      - CI takes 90 to 130 minutes on 2 cores, against the 60 minutes allowed.
@@ -99,7 +109,9 @@ exists and passes.
        by more than 1 %.
      - The CI budget table with one timed extracted run of each bench, and
        the total in the CI log.
-     - open
+     - partly closed: each channel bench is timed after extraction (CI time
+       budget, section 2), and the channel's whole sign-off run takes
+       15.7 core-minutes; mismatch and the faults are not run yet
    * - R7
      - 7
      - A first sample taken at the reset level stores an inverted signal.
@@ -118,7 +130,8 @@ exists and passes.
      - CI prints the pending list, which holds no wildcard row for a block
        that has been run.
      - partly closed: exact rows for primitives, csa_channel and cds_cell
-       in signoff/pending; the locked list is not narrowed yet
+       in signoff/pending, where the channel keeps only its area row; the
+       locked list is not narrowed yet
 
 
 2 Bench stimuli

@@ -38,8 +38,11 @@ def labels(block):
 
 # ---------------------------------------------------------------- assembly
 
-def test_every_port_labelled_on_met3(channel):
-    assert set(labels(channel)) == set(layout.PORTS)
+def test_every_port_and_probed_net_labelled_on_met3(channel):
+    found = set(labels(channel))
+    assert set(layout.PORTS) <= found
+    assert {"PRE", "D1", "VCN"} <= found
+    assert found == {pin.net for pin in channel.pins}
 
 
 def test_every_part_pin_reaches_a_track(channel):

@@ -32,7 +32,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN    = 300.15
 ELECTRON  = 1.602177e-19
 SHAPING   = 50e-9
-M1_UA     = 400.0
+DIODE_UA  = 480.0
 BIAS_UA   = 10.0
 
 
@@ -110,14 +110,14 @@ def test_recovery_reads_the_tail(tmp_path, tail_v, tail_tau):
 
 # ---------------------------------------------------------------- supply
 
-LOAD_UA = 150.0
+LOAD_UA = 40.0
 
 
 # The reference source of the deck hangs on avdd, so the current from vdd holds
 # the 10 uA into IBIAS once; adding the current of vbias would count it twice.
 def test_supply_current(tmp_path):
     figures, _ = run_standin(tmp_path, "supply.sp", "standin_supply.spice", gain_open=1e4, load_ua=LOAD_UA)
-    assert figure(figures, "current_ua") == pytest.approx(M1_UA + LOAD_UA + BIAS_UA, rel=0.005)
+    assert figure(figures, "current_ua") == pytest.approx(DIODE_UA + LOAD_UA + BIAS_UA, rel=0.005)
 
 
 # ---------------------------------------------------------------- linearity

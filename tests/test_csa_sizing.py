@@ -184,7 +184,7 @@ def test_damping_of_poles(poles, expected):
 # ---------------------------------------------------------------- limits
 
 STEP = 0.001
-WINDOW = re.compile(r"\$?m1_ua < ([\d.]+) or \$?m1_ua > ([\d.]+) or \$?pre_dc\w* < ([\d.]+) or \$?pre_dc\w* > ([\d.]+)")
+WINDOW = re.compile(r"\$?supply_ua < ([\d.]+) or \$?supply_ua > ([\d.]+) or \$?pre_dc\w* < ([\d.]+) or \$?pre_dc\w* > ([\d.]+)")
 
 
 @pytest.mark.parametrize("bench", ["pulse", "reset", "linearity", "noise"])
@@ -193,7 +193,7 @@ def test_windows_match_bench(bench):
     assert found, f"{bench}.sp holds no operating point window"
     for window in found:
         m1_low, m1_high, pre_low, pre_high = map(float, window)
-        assert (m1_low * 1e-6, m1_high * 1e-6) == pytest.approx(sizing.M1_WINDOW)
+        assert (m1_low * 1e-6, m1_high * 1e-6) == pytest.approx(sizing.SUPPLY_WINDOW)
         assert (pre_low, pre_high) == pytest.approx(sizing.PRE_WINDOW)
 
 
@@ -214,15 +214,17 @@ def test_real_point_passes(nominal):
     ("acquisition_current", 2, 1e-6, 0.1, "current in acquisition"),
 ])
 def test_limit_just_past(nominal, figure, index, scale, offset, label):
+    # a current at the 600 uA limit also lies outside the benches' 440 to 550 uA window
     edge = sizing.limits()[index]
-    found = moved(nominal, **{figure: (edge + offset) * scale})
+    found = [text for text in moved(nominal, **{figure: (edge + offset) * scale}) if "bench window" not in text]
     assert len(found) == 1 and found[0].startswith(label), found
-    assert moved(nominal, **{figure: (edge - offset) * scale}) == []
+    assert [text for text in moved(nominal, **{figure: (edge - offset) * scale}) if "bench window" not in text] == []
 
 
 @pytest.mark.parametrize("figure, window, step, label", [
     ("damping", sizing.DAMPING_RANGE, STEP, "damping"),
     ("m1_current", sizing.M1_WINDOW, 0.1e-6, "M1 current"),
+    ("acquisition_current", sizing.SUPPLY_WINDOW, 0.1e-6, "supply current"),
     ("restored", sizing.PRE_WINDOW, STEP, "restored level"),
 ])
 def test_window_just_past(nominal, figure, window, step, label):

@@ -23,12 +23,14 @@ iq4   0     in pulse(0 45u 1272n 10p 10p 1.99n)
 iq5   0     in pulse(0 60u 1642n 10p 10p 1.99n)
 
 .control
-save v(out) v(xdut.pre) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(xdut.pre) i(vdd)
 tran 0.1n 1845n
-meas tran m1_id find @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] at=161.5n
+meas tran supply find i(vdd) at=161.5n
 meas tran pre_dc find v(xdut.pre) at=161.5n
-let m1_ua = m1_id * 1e6
-echo "m1_ua = $&m1_ua"
+* Magic's extraction renumbers M1's fingers, so the current from vdd stands in
+* for M1's: its 350 to 450 uA plus about 95 uA of reference, bias and follower.
+let supply_ua = -supply * 1e6
+echo "supply_ua = $&supply_ua"
 echo "pre_dc_v = $&pre_dc"
 
 * steps
@@ -56,8 +58,8 @@ let step_mean = mean(step)
 let slope = mean((charge - charge_mean) * (step - step_mean)) / mean((charge - charge_mean) ^ 2)
 let offset = step_mean - slope * charge_mean
 let inl_pct = vecmax(abs(step - offset - slope * charge)) / step[4] * 100
-if m1_ua < 350 or m1_ua > 450 or pre_dc < 1.1 or pre_dc > 1.45
-  echo "window: operating point outside 350 to 450 uA and 1.1 to 1.45 V, no figure"
+if supply_ua < 440 or supply_ua > 550 or pre_dc < 1.1 or pre_dc > 1.45
+  echo "window: operating point outside 440 to 550 uA and 1.1 to 1.45 V, no figure"
 else
   echo "inl_pct = $&inl_pct"
 end

@@ -44,18 +44,20 @@ echo "peak_uv_per_e = $&peak_uv_per_e"
 alter vbase dc = out_base
 alter @gservo[gain] = 1n
 op
-let m1_ua = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] * 1e6
+* Magic's extraction renumbers M1's fingers, so the current from vdd stands in
+* for M1's: its 350 to 450 uA plus about 95 uA of reference, bias and follower.
+let supply_ua = -i(vdd) * 1e6
 let pre_dc_v = v(xdut.pre)
-echo "m1_ua = $&m1_ua"
-set m1_ua = $&m1_ua
+echo "supply_ua = $&supply_ua"
+set supply_ua = $&supply_ua
 set pre_dc_v = $&pre_dc_v
 echo "pre_dc_v = $&pre_dc_v"
 
 noise v(s3) iqin dec 20 1k 1g 1
 setplot noise2
 let enc_e = onoise_total / $peak_per_e
-if $m1_ua < 350 or $m1_ua > 450 or $pre_dc_v < 1.1 or $pre_dc_v > 1.45
-  echo "window: operating point outside 350 to 450 uA and 1.1 to 1.45 V, no figure"
+if $supply_ua < 440 or $supply_ua > 550 or $pre_dc_v < 1.1 or $pre_dc_v > 1.45
+  echo "window: operating point outside 440 to 550 uA and 1.1 to 1.45 V, no figure"
 else
   echo "enc_e = $&enc_e"
   print all

@@ -12,14 +12,16 @@ iqin  0     in pulse(0 {qin/2n} 162n 10p 10p 1.99n)
 .csparam qin_c = {qin}
 
 .control
-save v(out) v(xdut.pre) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(xdut.pre) i(vdd)
 tran 0.1n 365n
 
 * operating point just before the charge
-meas tran m1_id find @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] at=161.5n
+meas tran supply find i(vdd) at=161.5n
 meas tran pre_dc find v(xdut.pre) at=161.5n
-let m1_ua = m1_id * 1e6
-echo "m1_ua = $&m1_ua"
+* Magic's extraction renumbers M1's fingers, so the current from vdd stands in
+* for M1's: its 350 to 450 uA plus about 95 uA of reference, bias and follower.
+let supply_ua = -supply * 1e6
+echo "supply_ua = $&supply_ua"
 echo "pre_dc_v = $&pre_dc"
 
 * step from just before the charge to 200 ns after it
@@ -33,8 +35,8 @@ meas tran t90 when v(out)=$&level90 fall=1 td=161.9n
 let gain_mv_fc = step * 1e3 / (qin_c * 1e15)
 let rise_ns = (t90 - t10) * 1e9
 
-if m1_ua < 350 or m1_ua > 450 or pre_dc < 1.1 or pre_dc > 1.45
-  echo "window: operating point outside 350 to 450 uA and 1.1 to 1.45 V, no figure"
+if supply_ua < 440 or supply_ua > 550 or pre_dc < 1.1 or pre_dc > 1.45
+  echo "window: operating point outside 440 to 550 uA and 1.1 to 1.45 V, no figure"
 else
   echo "gain_mv_fc = $&gain_mv_fc"
   echo "rise_ns = $&rise_ns"

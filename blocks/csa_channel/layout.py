@@ -30,6 +30,8 @@ TRACK     = 1.2
 RUN_PITCH = 1.2
 SIDE_GAP  = 4.0
 RUN_WIDTH = 0.4
+FLIPPED   = ("bias",)
+QUIET     = ("AVSS", "IN", "AVDD")
 SHELVES   = (("input",), ("bias",), ("split_filter", "load_filter", "caps"), ("follower",), ("pfet",))
 
 
@@ -172,11 +174,15 @@ def build(path=NETLIST, build=None):
         for part, cell, box, found in shelf:
             target = channel.layout.create_cell(f"csa_{part.name}")
             target.copy_tree(cell.top)
-            shift = db.DVector(x - box.left, y - box.bottom)
-            channel.top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(shift)))
-            moved = box.moved(shift)
+            # a flipped part is mirrored left to right, so that its pins face the other channel
+            mirror = db.DTrans(db.DTrans.M90) if part.name in FLIPPED else db.DTrans()
+            turned = mirror * box
+            trans = db.DTrans(db.DVector(x - turned.left, y - turned.bottom)) * mirror
+            channel.top.insert(db.DCellInstArray(target.cell_index(), trans))
+            moved = trans * box
             for net, layer, point, under in found:
-                placed.append(Pin(net, layer, point + shift, under.moved(shift), moved, nearest_side(point, box)))
+                point = trans * point
+                placed.append(Pin(net, layer, point, trans * under, moved, nearest_side(point, moved)))
             x = moved.right + SIDE_GAP
         for pin in placed[first:]:
             pin.shelf = db.DBox(0.0, y, x - SIDE_GAP, y + height)
@@ -217,6 +223,11 @@ def route(channel, placed):
     top = max(pin.box.top for pin in placed)
 
     # slots in the gaps, counted from each part's edge outwards
+    # a pin on a top or bottom edge joins the channel that its net's other pins use, where it is one
+    sides = {}
+    for pin in placed:
+        if pin.side in ("left", "right"):
+            sides[pin.net] = pin.side if sides.get(pin.net, pin.side) == pin.side else None
     slots = {}
     stagger = {}
     ends = []
@@ -226,7 +237,7 @@ def route(channel, placed):
             count = slots.get(key, 0)
             slots[key] = count + 1
             reach = STUB + count * RUN_PITCH
-            channel_side = "left" if pin.point.x - left < right - pin.point.x else "right"
+            channel_side = sides.get(pin.net) or ("left" if pin.point.x - left < right - pin.point.x else "right")
         else:
             # pins on one side of a part climb at staggered distances, nearest first
             key = (round(pin.box.left, 3), round(pin.box.bottom, 3), pin.side)
@@ -241,8 +252,9 @@ def route(channel, placed):
     for pin, _, side in ends:
         if pin.net not in used[side]:
             used[side].append(pin.net)
+    # IN runs between the two quiet rails, nearest the parts
     for side in used:
-        used[side].sort()
+        used[side].sort(key=lambda net: (QUIET.index(net) if net in QUIET else len(QUIET), net))
     reach = STUB + max(list(stagger.values()) + [1]) * RUN_PITCH
     tracks = {("left", net): left - reach - GAP - index * TRACK for index, net in enumerate(used["left"])}
     tracks.update({("right", net): right + reach + GAP + index * TRACK for index, net in enumerate(used["right"])})
@@ -274,7 +286,9 @@ def route(channel, placed):
         x = tracks[(side, net)]
         channel.draw("met3", wiring.box(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2))
     channel.tracks = tracks
-    for net in PORTS:
+
+    # ports, and the inner nets that the benches probe by name
+    for net in sorted({net for _, net in spans}):
         for side in ("left", "right"):
             if (side, net) in spans:
                 low, high = spans[(side, net)]

@@ -69,6 +69,7 @@ STRIP     = 40.0
 
 # windows that every bench holds the operating point to
 M1_WINDOW  = (350e-6, 450e-6)
+SUPPLY_WINDOW = (440e-6, 550e-6)
 PRE_WINDOW = (1.1, 1.45)
 
 ELECTRON = 1.602177e-19
@@ -425,6 +426,9 @@ def faults(point, devices, strips, table, gain_range, current_limit):
         found.append(f"current in acquisition {point['acquisition_current'] * 1e6:.1f} uA above {current_limit}")
     if not DAMPING_RANGE[0] <= point["damping"] <= DAMPING_RANGE[1]:
         found.append(f"damping {point['damping']:.2f} outside {DAMPING_RANGE[0]} to {DAMPING_RANGE[1]}")
+    for name, label in (("current", "supply current in reset"), ("acquisition_current", "supply current")):
+        if not SUPPLY_WINDOW[0] <= point[name] <= SUPPLY_WINDOW[1]:
+            found.append(f"{label} {point[name] * 1e6:.1f} uA outside the bench window")
     if not M1_WINDOW[0] <= point["m1_current"] <= M1_WINDOW[1]:
         found.append(f"M1 current {point['m1_current'] * 1e6:.1f} uA outside the bench window")
     if not PRE_WINDOW[0] <= point["restored"] <= PRE_WINDOW[1]:

@@ -3,7 +3,7 @@
 * drop D of PRE from its restored level pre_rest becomes a step of D - bend D^2 at OUT.
 .subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS
 * bias
-IM1   AVDD  DM1   400u
+IM1   AVDD  DM1   480u
 XM1   DM1   DM1   AVSS  AVSS  sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
 RIB   IBIAS AVSS  50k   noisy=0
 * amplifier

@@ -1,9 +1,9 @@
 * standin_supply.spice: ideal charge amplifier drawing a known supply current
-* The amplifier of standin_gain.spice; AVDD feeds M1's 400 uA and a load of load_ua, and
-* IBIAS takes the bench's 10 uA into 50 kOhm, so the channel draws 410 uA + load_ua.
+* The amplifier of standin_gain.spice; AVDD feeds the diode's 480 uA and a load of load_ua,
+* and IBIAS takes the bench's 10 uA into 50 kOhm, so the channel draws 490 uA + load_ua.
 .subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS
 * bias
-IM1   AVDD  DM1   400u
+IM1   AVDD  DM1   480u
 XM1   DM1   DM1   AVSS  AVSS  sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
 RIB   IBIAS AVSS  50k   noisy=0
 * amplifier

@@ -4,7 +4,7 @@
 * (PHDR falls 596 to 597 ns). The tail rises over 598 to 600 ns, so that OUT has no step.
 .subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS
 * bias
-IM1   AVDD  DM1   400u
+IM1   AVDD  DM1   480u
 XM1   DM1   DM1   AVSS  AVSS  sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
 RIB   IBIAS AVSS  50k   noisy=0
 * amplifier
