@@ -199,6 +199,12 @@ The values at each corner and temperature are given in the following table.
      - 478.7
      - 0.160
 
+The noise bench's post script, run again on the logs of that sign-off run
+with the fingers gathered under the schematic's instances, gives at tt and
+27 C: M1 688.8 e rms (81.8 % of the noise power), the split source 191.0 e
+(6.3 %), the load 181.3 e (5.7 %), the cascode gate diode 113.1 e (2.2 %) and
+the reference diode 77.9 e (1.0 %).
+
 The gain falls by about 6.4 % from the schematic's 5.21 mV/fC at tt and 27 C. The extraction puts
 11.2 fF of wiring between IN and PRE, of which about 8.6 fF is the capm term
 that Magic's extraction adds beside the Cf unit (signoff/pending,
@@ -224,7 +230,4 @@ The following items are not done yet.
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.
-- After extraction the noise contributors are listed by finger (x106, x107
-  ...), because each finger is a device of its own, so the list no longer
-  names the channel's devices.
 - The noise bench has not been run with "rc" extraction.

@@ -99,7 +99,9 @@ exists and passes.
      - closed on the schematic: ENC is at most 863.8 e at 85 C, and the
        split source and the load give 262 e rms at tt and 27 C (channel
        schematic record, section 5). After extraction ENC is at most 867.0 e
-       at 85 C, but the contributor list names single fingers
+       at 85 C, and the contributor list, which gathers the extracted fingers
+       under the schematic's instances, puts M1 at 81.8 % of the noise power
+       at tt and 27 C
    * - R6
      - 6
      - CI takes 90 to 130 minutes on 2 cores, against the 60 minutes allowed.

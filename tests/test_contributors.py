@@ -2,6 +2,7 @@
 # test_contributors.py: noise contributors read from noise.sp logs
 # ----------------------------------------------------------------
 
+import importlib.util
 import math
 import re
 import subprocess
@@ -118,3 +119,42 @@ def test_sum_just_inside_passes():
     result = run(LOGS / "sum_inside.log")
     assert result.returncode == 0, result.stderr
     assert "add up to 100.90 %" in result.stdout
+
+
+# ---------------------------------------------------------------- extracted netlists
+
+def report_of(log, schematic):
+    spec = importlib.util.spec_from_file_location("contributors", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module, module.report(log, schematic)
+
+
+def test_fingers_gather_under_the_schematic_instance():
+    _, lines = report_of(LOGS / "extracted" / "run.log", LOGS / "schematic.spice")
+    rows = [LINE.match(line) for line in lines if line.startswith("noise contributor: ")]
+    assert [row[1] for row in rows][:2] == ["xm1", "xms"]
+    # two fingers of 1.5e-4 V rms each at 0.25 uV per electron: sqrt(2) x 600 e
+    assert float(rows[0][2]) == pytest.approx(math.sqrt(2) * 600.0, abs=0.05)
+
+
+def test_unmatched_strip_is_named_by_its_model():
+    _, lines = report_of(LOGS / "extracted" / "run.log", LOGS / "schematic.spice")
+    assert any(line.startswith("noise contributor: unmatched_res_high_po_0p35 ") for line in lines), lines
+
+
+def test_device_missing_from_the_netlist_fails(tmp_path):
+    (tmp_path / "run.log").write_text((LOGS / "extracted" / "run.log").read_text())
+    cells = (LOGS / "extracted" / "cells.spice").read_text().replace("X2 d1 vbpf", "X9 d1 vbpf")
+    (tmp_path / "cells.spice").write_text(cells)
+    module = report_of(LOGS / "extracted" / "run.log", LOGS / "schematic.spice")[0]
+    with pytest.raises(module.LogError, match="x2.msky130_fd_pr__pfet_01v8 is not in the run's netlist"):
+        module.report(tmp_path / "run.log", LOGS / "schematic.spice")
+
+
+def test_garbled_schematic_fails(tmp_path):
+    garbled = tmp_path / "schematic.spice"
+    garbled.write_text(".subckt csa_channel IN OUT\nXM1 D1 IN AVSS AVSS sky130_fd_pr__nfet_01v8 W=\n.ends\n")
+    module = report_of(LOGS / "extracted" / "run.log", LOGS / "schematic.spice")[0]
+    with pytest.raises(module.LogError, match="cannot read parameter"):
+        module.report(LOGS / "extracted" / "run.log", garbled)

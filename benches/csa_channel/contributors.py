@@ -10,8 +10,10 @@ LOG defaults to $SIGNOFF_DIR/run.log, as signoff runs it as the bench's post scr
 whole-device totals of ngspice's integrated-noise plot (onoise_total.m.xdut.xm1.msky130...,
 onoise_total_r.xdut.xrs3.x0.rbody) are summed in power by instance of the channel, with the
 numbered strips of one resistor (xrs1, xrs2 ...) under one name (xrs), and converted to
-electrons rms with the shaper's peak per electron. The printed lines hold no " = ", so that
-signoff does not take them for figures.
+electrons rms with the shaper's peak per electron. Where the run's netlist (cells.spice beside
+the log) is Magic's extraction, each device is named after the schematic's instance whose model
+and nets it shares, so that the fingers of M1 add up under xm1. The printed lines hold no " = ",
+so that signoff does not take them for figures.
 """
 
 import math
@@ -20,6 +22,14 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from husaro import HusaroError  # noqa: E402
+from husaro import netlist  # noqa: E402
+
+SCHEMATIC = ROOT / "build" / "netlist" / "csa_channel.spice"
 SHOWN     = 5
 TOLERANCE = 0.01
 TOTAL     = "onoise_total"
@@ -91,38 +101,73 @@ def whole_devices(noise):
     return devices
 
 
-def instance(device):
-    """The channel's instance of a flattened device, xm1 for m.xdut.xm1.msky130_fd_pr__nfet_01v8."""
+def instance(device, names=None):
+    """The channel's instance of a flattened device, xm1 for m.xdut.xm1.msky130_fd_pr__nfet_01v8.
+
+    NAMES maps the devices of an extracted netlist to the schematic's instances; a device that
+    matches none is counted with the others of its model."""
     parts = device.split(".")
     kind = parts[0][0].lower()
     path = parts[1:] if len(parts) > 1 and len(parts[0]) == 1 else parts
     if len(path) > 1 and path[0].lower() == "xdut":
         path = path[1:]
     name = path[0].lower()
-    if kind == "r":
+    if names:
+        if name not in names:
+            raise LogError(f"device {device} is not in the run's netlist")
+        name = names[name]
+    if kind == "r" and not name.startswith("unmatched_"):
         name = re.sub(r"\d+$", "", name) or name
     return name
 
 
-def contributors(devices):
+def terminals(item):
+    """A device's model with its nets, drain and source as a set, all in lower case."""
+    nodes = [node.lower() for node in item.nodes]
+    model = item.model.lower().removeprefix("sky130_fd_pr__")
+    if "fet" in model:
+        return (model, nodes[1], frozenset((nodes[0], nodes[2])), nodes[3])
+    return (model, frozenset(nodes[:2]))
+
+
+def schematic_names(cells, schematic):
+    """The schematic's instance for each device of the run's netlist, or its model where none fits."""
+    if not cells.is_file():
+        return {}
+    try:
+        run = netlist.read(cells, "csa_channel")
+        drawn = netlist.read(schematic, "csa_channel")
+    except HusaroError as error:
+        raise LogError(str(error)) from None
+    known = {}
+    for name, item in drawn.instances.items():
+        known.setdefault(terminals(item), []).append(name.lower())
+    names = {}
+    for name, item in run.instances.items():
+        found = known.get(terminals(item), [])
+        names[name.lower()] = found[0] if len(found) == 1 else f"unmatched_{terminals(item)[0]}"
+    return names
+
+
+def contributors(devices, names=None):
     """Noise power in V^2 by instance, largest first."""
     powers = {}
     for device, value in devices.items():
         if value < 0:
             raise LogError(f"device {device} has a negative noise total ({value:g})")
-        key = instance(device)
+        key = instance(device, names)
         powers[key] = powers.get(key, 0.0) + value * value
     return sorted(powers.items(), key=lambda item: (-item[1], item[0]))
 
 
 # ---------------------------------------------------------------- report
 
-def report(path):
+def report(path, schematic=SCHEMATIC):
     peak, total, noise = read_log(path)
     devices = whole_devices(noise)
     if not devices:
         raise LogError(f"no device lines ({TOTAL}.DEVICE) in {path}")
-    ranking = contributors(devices)
+    ranking = contributors(devices, schematic_names(path.parent / "cells.spice", schematic))
     share = sum(power for _, power in ranking) / total ** 2
     if abs(share - 1) > TOLERANCE:
         raise LogError(f"{len(devices)} device totals add up to {share * 100:.2f} % of {TOTAL} squared, "

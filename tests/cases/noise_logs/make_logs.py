@@ -79,6 +79,29 @@ def main():
     for name, text in logs.items():
         (HERE / f"{name}.log").write_text(text)
 
+    # an extracted run: M1 in two fingers, a strip whose nets match no schematic instance
+    extracted = HERE / "extracted"
+    extracted.mkdir(exist_ok=True)
+    fingers = [mos("x0", 1.5e-4), mos("x1", 1.5e-4), mos("x2", 4e-5, "pfet_01v8"), strip("x3", 2e-5)]
+    total = math.sqrt(2 * 1.5e-4 ** 2 + 4e-5 ** 2 + 2 * 2e-5 ** 2)
+    (extracted / "run.log").write_text(log("run.log: an extracted run, M1 drawn as fingers x0 and x1", total=total,
+                                           devices=fingers))
+    (extracted / "cells.spice").write_text(
+        f"* cells.spice: {ORIGIN}, a netlist as Magic extracts it\n"
+        ".subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS\n"
+        "X0 AVSS IN d1 AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
+        "X1 d1 IN AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
+        "X2 d1 vbpf AVDD AVDD sky130_fd_pr__pfet_01v8 w=3.22 l=4\n"
+        "X3 vbp net_2_555 AVSS sky130_fd_pr__res_high_po_0p35 l=40\n"
+        ".ends\n")
+    (HERE / "schematic.spice").write_text(
+        f"* schematic.spice: {ORIGIN}, the schematic of the extracted run\n"
+        ".subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS\n"
+        "XM1 D1 IN AVSS AVSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2\n"
+        "XMS D1 VBPF AVDD AVDD sky130_fd_pr__pfet_01v8 L=4 W=3.22 nf=1\n"
+        "XRS1 VBP RS1 AVSS sky130_fd_pr__res_high_po_0p35 L=40\n"
+        ".ends\n")
+
 
 if __name__ == "__main__":
     main()
