@@ -135,6 +135,10 @@ again on the extracted netlist, by the same command without --schematic, on
      - 160
      - 944
 
+At commit 2066153, which put the layout into the channel's configuration,
+`bash .ci/run` in a fresh clone held to two cores by taskset took 1001 s wall
+and 20.7 core-minutes, against the 60 minutes allowed.
+
 An extracted run takes 2.7 to 32 core-seconds, four to fourteen times a run on
 the schematic, because Magic's netlist holds every finger and every coupling
 capacitance as a device of its own. The channel's whole sign-off run takes

@@ -112,8 +112,9 @@ exists and passes.
      - The CI budget table with one timed extracted run of each bench, and
        the total in the CI log.
      - partly closed: each channel bench is timed after extraction (CI time
-       budget, section 2), and the channel's whole sign-off run takes
-       15.7 core-minutes; mismatch and the faults are not run yet
+       budget, section 2), the channel's whole sign-off run takes
+       15.7 core-minutes and the whole CI run at commit 2066153 took 1001 s
+       on two cores; mismatch and the faults are not run yet
    * - R7
      - 7
      - A first sample taken at the reset level stores an inverted signal.
