@@ -65,9 +65,12 @@ def test_enc_of_series_resistor(tmp_path):
     figures, output = run_standin(tmp_path, "noise.sp", "standin_noise.spice", gain_open=1e4, rseries=resistance)
     assert figure(figures, "enc_e") == pytest.approx(expected, rel=0.05)
 
-    # the resistor is then the only contributor
-    (tmp_path / "run.log").write_text(output)
-    result = subprocess.run([sys.executable, str(CONTRIBUTORS), str(tmp_path / "run.log")], cwd=ROOT,
+    # the resistor is then the only contributor; the log goes to a folder of its own, because
+    # the script would map the devices of a cells.spice beside it to the channel's schematic
+    log = tmp_path / "log" / "run.log"
+    log.parent.mkdir()
+    log.write_text(output)
+    result = subprocess.run([sys.executable, str(CONTRIBUTORS), str(log)], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     first = result.stdout.splitlines()[0].split()
