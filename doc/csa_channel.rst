@@ -1,6 +1,6 @@
-==========================
-Charge-sensitive channel
-==========================
+=====================
+Channel layout record
+=====================
 
 The channel's layout is assembled by blocks/csa_channel/layout.py from seven
 parts. Every part reads its device sizes from the xschem netlist of the

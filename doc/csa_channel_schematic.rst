@@ -1,6 +1,6 @@
-=============================================
-Charge-sensitive channel at schematic level
-=============================================
+========================
+Channel schematic record
+========================
 
 The channel (csa_channel) is a cascoded common-source preamplifier with a
 185 fF MiM feedback capacitor, an nfet reset switch, a 125 fF restore
