@@ -186,8 +186,9 @@ class Row:
             self.dummy_gates_bottom += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom)
                                         for pad in dummy.gates_bottom]
 
-        self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(),
-                              max(y + first.box.height(), dummy_y + dummy.box.height()))
+        # a lifted unit reaches above the first one
+        top = max(y + lift[letter] + devices[letter].box.height() for letter in devices)
+        self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(), max(top, dummy_y + dummy.box.height()))
         return self
 
 

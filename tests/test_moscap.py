@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# test_moscap.py: MOS capacitor against Cox W L by hand
+# test_moscap.py: MOS capacitor against the kit's Cox W L
 # ----------------------------------------------------------------
 
 import re
