@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------
 
 PYTHON_EXE ?= python3
-PYTHON     ?= $(PYTHON_EXE)
 BUILD      := build
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -11,16 +10,38 @@ PDK        ?= sky130A
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-GALLERY := input_device feedback_caps current_mirror common_centroid mos_capacitor follower_pocket resistor_strips
+GALLERY := input_device feedback_caps current_mirror common_centroid mos_capacitor follower_pocket resistor_strips capacitor_chain
 CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
-GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds)
+ROWS    := nfet_short_a nfet_short_aa nfet_odd nfet_least pfet_row pfet_odd pfet_least
+GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all sizing netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
+.PHONY: all setup sizing netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
 all: sizing netlist layout
+
+# ---------------------------------------------------------------- set-up
+
+# PYTHON named on the command line or in the environment is used as it is.
+# Otherwise every step runs in build/venv, which sees the site packages of
+# PYTHON_EXE (where klayout is installed) and holds the package and pytest.
+VENV := $(BUILD)/venv
+
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(abspath $(VENV))/bin/python
+SETUP  := $(VENV)/.stamp
+endif
+
+setup: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(VENV)/bin/python -c "import klayout.db" || { echo "setup: klayout.db does not import from the site packages of $(PYTHON_EXE)"; exit 1; }
+	touch $@
 
 # ---------------------------------------------------------------- sizing
 
@@ -30,11 +51,11 @@ SIZING_JOBS ?= $(shell nproc)
 
 sizing: $(BUILD)/sizing/csa_channel.json
 
-$(BUILD)/sizing/tables.stamp: $(wildcard husaro/sizing/*.py) husaro/tech.py
+$(BUILD)/sizing/tables.stamp: $(wildcard husaro/sizing/*.py) husaro/tech.py | $(SETUP)
 	PYTHONPATH=. $(PYTHON) -m husaro.sizing.tables --out $(BUILD)/sizing --jobs $(SIZING_JOBS)
 	touch $@
 
-$(BUILD)/sizing/csa_channel.json: blocks/csa_channel/sizing.py $(BUILD)/sizing/tables.stamp signoff/csa_channel.limits.toml
+$(BUILD)/sizing/csa_channel.json: blocks/csa_channel/sizing.py $(BUILD)/sizing/tables.stamp signoff/csa_channel.limits.toml | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $< --tables $(BUILD)/sizing --json $@ | tee $(BUILD)/sizing/csa_channel.txt
 
 # ---------------------------------------------------------------- netlist
@@ -60,13 +81,17 @@ $(BUILD)/netlist/csa_channel.spice: blocks/csa_channel/csa_channel.sch
 devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds
 
 .SECONDEXPANSION:
-$(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY)
+$(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $<
+
+# One script draws every row of the gallery of sizes, a cell from its schematic.
+$(ROWS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: blocks/primitives/device_rows.py blocks/primitives/%.spice $(LIBRARY) | $(SETUP)
+	PYTHONPATH=. $(PYTHON) $< $*
 
 # The channel is assembled from the gallery's builders and its own two parts.
 CHANNEL_PARTS := $(wildcard blocks/csa_channel/*.py) $(wildcard blocks/primitives/*.py)
 
-$(BUILD)/gds/csa_channel.gds: $(BUILD)/netlist/csa_channel.spice $(CHANNEL_PARTS) $(LIBRARY)
+$(BUILD)/gds/csa_channel.gds: $(BUILD)/netlist/csa_channel.spice $(CHANNEL_PARTS) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) blocks/csa_channel/layout.py
 
 # ---------------------------------------------------------------- views
@@ -87,7 +112,7 @@ $(CONFIGS:%=signoff-%): signoff-%: netlist layout views
 
 # pytest exits with 5 when it collects nothing, which fails here like any
 # other non-zero exit.
-test: sizing netlist
+test: sizing netlist | $(SETUP)
 	@mkdir -p $(BUILD)/test
 	@status=0; \
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests 2>&1 | tee $(BUILD)/test/pytest.log || status=$$?; \
@@ -104,7 +129,7 @@ check:
 # ---------------------------------------------------------------- benchmark
 
 # Both gallery cells from an empty device cache, timed as whole processes.
-benchmark:
+benchmark: | $(SETUP)
 	@scratch=$$(mktemp -d); \
 	/usr/bin/time -f "gallery layout from an empty cache: %e s wall, %U s user, %S s system" \
 	    sh -c "for cell in $(GALLERY); do HUSARO_BUILD=$$scratch PYTHONPATH=. $(PYTHON) blocks/primitives/\$$cell.py >/dev/null || exit 1; done"; \

@@ -182,3 +182,132 @@ configuration of its block.
      - every channel bench
      - built in the pulse, noise, reset and linearity benches; the supply
        bench holds PHDR at 1.0 V
+
+
+3 First review of the library
+=============================
+
+The library was tried as a new user would try it: probe cells were built with
+its rows, units, rings and wiring, signed off for DRC and LVS, and every file
+was read. The cases found are given in the following table with their fix and
+the cell or test that fails without it. Severity 1 leaves a cell that fails
+DRC or LVS, 2 a wrong result without a word, and 3 a check that cannot fail.
+Each gallery cell named below is clean in DRC and LVS in ``signoff run
+signoff/primitives.toml`` of 2026-12-22 at the commit that closes the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Closed by
+   * - 1.1
+     - 1
+     - Rows of 1.3 by 0.15 um nfet fingers fail LVS with floating gates, and
+       DRC with via1 cuts beyond a narrow gate bar. Below 0.3 um Magic puts
+       neighbouring gate pads on alternate sides, and the row joined only the
+       top pads.
+     - Gate bars are drawn by net on both sides, each spanning every pad of
+       the net, and joined by a met3 riser. Dummy pads on both sides are tied
+       to the ring, and the mirror riser cuts only where it crosses a bar. Two
+       gate nets are refused below 0.3 um.
+     - cells nfet_short_a and nfet_short_aa, tests/test_rows.py (gates by
+       extraction, riser cuts, 0.25 and 0.3 um)
+   * - 1.2
+     - 1
+     - A pfet row in the substrate ring breaks psdm.1 (0.23 um against
+       0.38 um), and its n-well floats (nwell.4, LU.3, LVS).
+     - Rings keep the kit's spacings to what is inside them. A substrate ring
+       refuses an untapped n-well, and rings.guard puts an n-well ring on the
+       supply round p+ diffusion.
+     - cells pfet_row, pfet_odd and pfet_least, tests/test_rows.py (measured
+       implant spacing, untapped well, mixed diffusion)
+   * - 1.3
+     - 2
+     - A device of odd finger count cannot be asked for.
+     - Unit.fingers takes any whole count. An odd unit closes the pattern, its
+       right dummy sits on the drain and is mirrored where needed.
+     - cell nfet_odd (3 fingers) and pfet_odd (7), tests of 3 and 7 fingers
+       and of the 79-finger input device
+   * - 1.4
+     - 2
+     - A row of 0.42 um fingers is refused.
+     - A row of two nets takes its straps beside the device below 0.94 um. A
+       row of more nets gives its least width (1.56 um for three).
+     - cells nfet_least and pfet_least, tests at 0.93 and 0.94 um and at 1.55
+       and 1.56 um
+   * - 2.1
+     - 2
+     - "8OO", "10x" and "1e" read as numbers, "1mil" as 0.001.
+     - Letters are taken only after a scale suffix, and mil is 25.4e-6, as
+       ngspice reads it.
+     - tests/test_netlist.py
+   * - 2.2
+     - 2
+     - The input device draws 80 fingers for nf 80.5, and nf 0 divides by
+       zero.
+     - Refusals name the count or the finger and its limit. An odd count is
+       drawn whole.
+     - tests/test_input_device.py (80.5, 0, 10.01 um, 79)
+   * - 2.3
+     - 2
+     - An empty cell reports 4.0 um2.
+     - Block.area() raises.
+     - tests/test_area.py
+   * - 2.4
+     - 2
+     - A contacted side without gate pads is skipped.
+     - The pad count must match nf, topc and botc, or the alternate pattern
+       of short fingers.
+     - tests/test_rows.py
+   * - 2.5
+     - 2
+     - After a kit or Magic update, old device cells are reused.
+     - The device key holds the kit's release and Magic's version, and a
+       missing version fails.
+     - tests/test_magic.py
+   * - 2.6
+     - 3
+     - The extraction helper of one MiM unit ignores Magic's exit and returns
+       0.0 when no line parses.
+     - Both fail. The tech file's overlap, fringe and sidewall terms give the
+       term by hand (8.60 fF against 8.56 fF extracted beside a 9.47 um unit).
+     - tests/test_capacitor.py
+   * - 2.7
+     - 1
+     - A net on the top plate of one capacitor and the bottom plate of another
+       gets two labels that nothing joins.
+     - The array joins the two plates of such a net with via3 on one edge, or
+       refuses the net when both edges would cross another net.
+     - cell capacitor_chain and its bench, tests/test_capacitor.py
+   * - 2.8
+     - 3
+     - The cap-high and cap-low columns come from the code's own constants.
+     - The bench is run at the kit's hh and ll sections and the table is held
+       to it within 1 %.
+     - tests/test_capacitor.py
+   * - 2.9
+     - 3
+     - The gm test accepts 4 to 10 mS, so a halved gm passes.
+     - An EKV estimate (8.32 mS) within 30 %.
+     - tests/test_input_device.py
+   * - 2.10
+     - 3
+     - Pickers are tested in one order only.
+     - Via orientation, the array's largest unit and a row of two letters are
+       tested in both orders.
+     - tests/test_wiring.py, tests/test_capacitor.py, tests/test_rows.py
+   * - 2.11
+     - 3
+     - The strap-band test, the area test and one row test cannot fail.
+     - Each compares measured geometry.
+     - tests/test_layout.py, tests/test_area.py, tests/test_rows.py
+   * - 2.12
+     - 3
+     - Several limits have no case just past them, and the ring's cut count
+       rounds toward zero.
+     - Cases just past each limit, and the cut count uses floor.
+     - tests/test_capacitor.py, tests/test_rows.py

@@ -2,14 +2,22 @@
 Primitive gallery
 =======================
 
-The gallery holds one cell for each Husaro primitive, signed off like a block
-by ``signoff run signoff/primitives.toml`` with the project's own limits. Every
-figure below was measured on the netlist that Magic extracted from the layout.
-The figures of sections 1 and 2 come from the sign-off run of 2026-12-22 in a
-clean clone of commit 2d7c724 (the run on commit c8c4c7b gave the same
-figures), and those of sections 3 to 7 from the sign-off run of 2026-12-22 at
-the commit that adds them. Every cell is clean in the kit's KLayout deck and
-in Magic's full rules, and matches its schematic in LVS.
+The gallery holds one cell for each Husaro primitive, judged like a block by
+``signoff run signoff/primitives.toml`` with the project's own limits. The run
+ends in SIGNOFF OPEN, because the rows feedback_cf, restore_c2 and
+mos_capacitance of sections 2 and 6 are missed and stand on signoff/pending.
+
+The figures below are of three kinds, and the text names the source of each.
+Extracted figures are bench results on the netlist that Magic extracted from
+the layout. Those of sections 1 to 7, the DRC and LVS results and the cell
+sizes come from ``signoff run signoff/primitives.toml`` as ``make check`` ran
+it on 2026-12-22 in a clean clone of commit 3012f68, which wrote them to
+build/signoff/primitives/spec/values.csv and build/area/NAME.json. In that run
+every cell of sections 1 to 7 was clean in the kit's KLayout deck and in
+Magic's full rules, and matched its schematic in LVS. Schematic figures are
+bench results on blocks/primitives/NAME.spice with the kit's tt models, each
+made by the test named beside it. Design values are calculations, given with
+their inputs.
 
 
 1 Input device
@@ -42,9 +50,19 @@ The cell has the following pins.
      - source, body and tap ring
 
 The bench forces 400 uA with the drain at 0.8 V and reads gm from the slope
-of the drain current. The limit of 7.0 mS keeps the white series noise of M1
-near 650 e at 85 C with the 10 pF detector. The results are given in the
-following table.
+of the drain current. The limit of 7.0 mS bounds the series noise of M1 with
+the 10 pF detector behind the channel's 50 ns CR-RC shaper. For a white
+density en, ENC^2 = (e^2/8) en^2 C^2 / (tau q^2), with e = 2.718. The
+long-channel density en^2 = 4kT (2/3) / gm gives en = 1.37 nV/sqrt(Hz) at
+85 C and 7.0 mS, and so 368 e with C = 10 pF. The kit's model is noisier. An
+ngspice .noise run of the bench's circuit on the schematic at tt and 85 C,
+with the gate at the 400 uA bias (gm 7.31 mS) and the drain current as
+output, gives 2.08 nV/sqrt(Hz) referred to the gate at 100 MHz, or 559 e by
+the same formula. Its whole spectrum, flicker noise included, weighted by the
+shaper and integrated from 1 kHz to 10 GHz gives 642 e, the figure that the
+row's description gives. The run was made on 2026-12-22 at commit 3012f68 from a
+scratch deck, which is not committed. The extracted results of the bench are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -105,19 +123,87 @@ The drawn values at each cap corner are given in the following table.
      - 142.90
      - 108.71
 
-A schematic-level simulation of the bench with the kit's typical models gives
-185.09 fF and 125.14 fF, equal to the formula. After extraction the bench
-reads 193.85 fF and 131.21 fF. Magic's sky130 extraction counts the met4 top
-plate as coupled to the met3 bottom plate through the capm plate that
-shields it, which adds 8.56 fF beside a lone 9.47 um kit unit and about
-5.9 fF beside a lone 7.76 um unit. With that term added to the formula, the
-extracted values agree within 1 %, so the wiring of the array adds about
-0.2 fF across each capacitor. Both rows stand on signoff/pending as tool
-items until the extraction is mended or the project signs off on its own
-extraction.
+The typical column is the formula. The high and low columns are the bench
+run on the schematic at the sections hh (cap high) and ll (cap low) of the
+kit's sky130.lib.spice, which set ca to 2.23 and 1.78 fF/um2 and dw to 0.245
+and 0.055 um. The runs read 210.470 and 142.898 fF high, 161.492 and
+108.712 fF low, and are repeated by
+``PYTHONPATH=. python -m pytest tests/test_capacitor.py -k cap_corner``, which
+fails when a figure of the table lies more than 1 % from its run.
+
+On the schematic the bench reads 185.09 fF and 125.14 fF, equal to the
+formula (test_schematic_simulation_matches_formula in tests/test_capacitor.py).
+After extraction the bench reads 193.85 fF and 131.21 fF
+(``signoff run signoff/primitives.toml``). Magic's extraction puts 8.56 fF
+between the plates of a lone 9.47 um kit unit and 5.89 fF between those of a
+lone 7.76 um unit (lone_unit_coupling in tests/test_capacitor.py, run on
+2026-12-22 at commit 3012f68). The coefficients of the
+kit's Magic tech file, sky130A.tech, give the same term by hand from the
+unit's shapes, as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 14 14
+
+   * - Term
+     - Coefficient (tech file line)
+     - 9.47 um unit (fF)
+     - 7.76 um unit (fF)
+   * - Overlap, met4 top plate over met3
+     - 84.03 aF/um2 (5305)
+     - 6.928
+     - 4.564
+   * - Fringe, met4 edges to met3 beside them
+     - 70.52 aF/um (5306)
+     - 1.230
+     - 0.999
+   * - Sidewall, top plate to the met4 contact strip
+     - 94.0 aF/um at 0.57 um (5273)
+     - 0.443
+     - 0.360
+   * - Sum
+     -
+     - 8.602
+     - 5.923
+   * - Magic's extraction
+     -
+     - 8.560
+     - 5.889
+
+The fringe term takes Magic's fall-off with the reach d of met3 beyond each
+met4 edge, 0.6366 atan(0.02 x 84.03 x d), where met3 reaches 0.395 um beyond
+three edges and 1.855 um beyond the fourth. The sums lie 0.5 % and 0.6 % above
+the extraction. Leaving out the fringe term would miss by 14 to 16 %, and the
+sidewall term by 5 to 6 %, so the test holds the sum within 2 %
+(``PYTHONPATH=. python -m pytest tests/test_capacitor.py -k tech_file_term``).
+The overlap and fringe terms, about 94 % of the total, couple met4 to met3
+through the capm plate, which shields met3 from met4 in silicon, and the
+sidewall term couples the top plate to the unit's own contact strip, which
+the kit's model already holds. With the hand term added to the formula, the extracted bench
+reads within 0.12 % (193.69 fF against 193.85 fF, 131.06 fF against
+131.21 fF), so the array's wiring adds about 0.15 fF across each capacitor.
+Both rows stand on signoff/pending as tool items until the extraction is
+mended or the project signs off on its own extraction.
 
 The cell is clean in DRC and LVS. Its area is 1988 um2 (39.39 um by 50.48 um),
 most of it in the dummy ring.
+
+A net can be the top plate of one capacitor and the bottom plate of another,
+as in a series chain. The array then joins that net's met3 and met4 tracks
+with via3 on one edge, either on the met3 edge in the east, with its met4
+tracks run out to it, or on the met4 edge in the west when the east edge
+would cross another net's track. A net that would cross another net on both
+edges is refused. The cell capacitor_chain holds three 6 um units in series
+from A to D, so that B is joined in the west and C in the east. It is clean in
+DRC and LVS. Its bench reads each capacitance from the plate current at
+1 MHz, 75.645 fF on the schematic, and 79.56, 79.93 and 79.64 fF after
+extraction at tt, ss and ff, a spread of 0.46 % against the 1 % limit of the
+row chain_spread. Each reads about 3.7 fF over the formula for the extraction
+term above, and B to C about 0.3 fF more, because the tracks of B and C run
+side by side in the channels on both sides of CB. These figures come from
+``signoff run`` of a configuration that holds the cell, its bench and its row
+as given for signoff/primitives.toml. Its area is 1379.4 um2 (28.98 um by
+47.60 um).
 
 
 3 Current mirror
@@ -130,8 +216,8 @@ whose gate is tied to the substrate ring. A met2 riser joins the reference's
 drain to the gate bar.
 
 The bench forces 10 uA into IN with OUT held at 0.7 V, and reports the
-distance of Iout/Iin from the 1:4 ratio of the sizes. The results are given
-in the following table.
+distance of Iout/Iin from the 1:4 ratio of the sizes. The extracted results
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +256,8 @@ tested for its centroids, but it is not a gallery cell and has not been
 through DRC or LVS.
 
 The bench holds both drains at 0.9 V and G at 0.7 V and reports the distance
-of I(D1)/I(D2) from the size ratio of 1. It reads below 1e-9 % at every corner
-and temperature, because the simulation holds no gradient and no mismatch.
+of I(D1)/I(D2) from the size ratio of 1. After extraction it reads below
+1e-9 % at every corner and temperature, because the simulation holds no gradient and no mismatch.
 The figure therefore checks only that both devices are drawn and wired alike.
 The cell measures 18.33 um by 6.90 um (126.4 um2).
 
@@ -185,10 +271,12 @@ tied to the substrate ring. Strips are 0.83 um apart, the kit's 0.48 um
 spacing. The design value is the kit's tt model at the simulation temperature,
 body and heads together, including the model's narrowing of strips under
 0.69 um (an effective width of 0.326 um at 0.35 um). It is 570.65 kOhm at
-27 C, 558.8 kOhm at -20 C and 589.5 kOhm at 85 C.
+27 C, 558.8 kOhm at -20 C and 589.5 kOhm at 85 C, as husaro/resistor.py
+computes it and test_strip_resistance_by_hand and test_channel_filter_value
+in tests/test_resistor.py hold it to the hand calculation.
 
-The bench forces 1 uA from A to B. The distance from the design value is
-0.0 % at tt, 3.24 % at ss and 3.47 % at ff, at each temperature, against the
+The bench forces 1 uA from A to B. After extraction the distance from the
+design value is 0.0 % at tt, 3.24 % at ss and 3.47 % at ff, at each temperature, against the
 5 % limit. The process corners move the strips' effective width, and that
 shift is left in the figure. The cell measures 14.59 um by 46.83 um
 (683.2 um2).
@@ -205,11 +293,15 @@ a gallery cell.
 
 The design value is Cox W L plus the overlap of both edges, 3270.8 fF, from
 the kit's tt model (toxe 4.148 nm, Cox 8.325 fF/um2, cgso = cgdo =
-0.2449 fF/um). The bench biases the gate at 1.2 V and reads the capacitance at
-10 kHz. It reads 6.58 % below the design value at tt, 6.72 % at ss and 6.45 %
-at ff, against the 5 % limit. On the schematic it reads 3003.7 fF, 8.2 %
-below. The kit's model uses capMod 2, whose charge-centroid term lowers the
-capacitance in inversion below Cox, and the extracted wiring adds about 52 fF.
+0.2449 fF/um), as test_design_value_by_hand in tests/test_moscap.py computes
+it. The bench biases the gate at 1.2 V and reads the capacitance at 10 kHz.
+After extraction it reads 6.58 % below the design value at tt, 6.72 % at ss
+and 6.45 % at ff, against the 5 % limit. On the schematic it reads 3003.7 fF,
+8.2 % below (test_bench_capacitance_against_design_value in
+tests/test_moscap.py, an expected failure that gives this figure in its
+reason). The kit's model uses capMod 2, whose charge-centroid term lowers the
+capacitance in inversion below Cox. The extracted wiring adds about 52 fF,
+since 6.58 % below 3270.8 fF is 3055.5 fF, 51.8 fF above the schematic.
 The row stays on signoff/pending. The channel's sizing takes the capacitance
 from the gm/ID tables, which hold the same model, so the filter corners it
 computes are not affected. The cell measures 45.75 um by 13.01 um (594.9 um2).
@@ -228,6 +320,88 @@ the tap ring, so the follower's body pin is OUT in the schematic and no well
 device appears in LVS.
 
 The bench sets the sink to about 60 uA and IN to about 1.29 V, and reports
-the small-signal gain from IN to OUT. It reads 0.98516 to 0.98595 over every
-corner and temperature, against the 0.985 minimum. The margin is 0.016 % at
+the small-signal gain from IN to OUT. After extraction it reads 0.98516 to
+0.98594 over every corner and temperature, against the 0.985 minimum. The margin is 0.016 % at
 its worst (ff, -20 C). The cell measures 45.12 um by 17.81 um (803.4 um2).
+
+
+8 Rows of one device
+====================
+
+Seven cells draw one device in a row at the sizes that the channel and users
+ask for: the kit's least length and width, odd and even finger counts, nfet and
+pfet. blocks/primitives/device_rows.py builds each cell from its schematic
+(blocks/primitives/NAME.spice), and the cells are given in the following
+table. Each is clean in DRC and LVS in ``signoff run signoff/primitives.toml``
+of 2026-12-22 at the commit that adds them. The cells have no bench, since a
+row of one device has no figure beyond its connections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 20 16
+
+   * - Cell
+     - Device
+     - Drawn as
+     - Size (um)
+   * - nfet_short_a
+     - nfet_01v8, 2 fingers of 1.3 by 0.15 um
+     - one two-finger unit
+     - 5.73 by 3.85
+   * - nfet_short_aa
+     - nfet_01v8, 4 fingers of 1.3 by 0.15 um
+     - two two-finger units
+     - 6.69 by 3.85
+   * - nfet_odd
+     - nfet_01v8, 3 fingers of 1.3 by 0.15 um
+     - one three-finger unit
+     - 6.21 by 3.85
+   * - nfet_least
+     - nfet_01v8, 2 fingers of 0.42 by 0.15 um
+     - straps beside the device
+     - 5.73 by 4.37
+   * - pfet_row
+     - pfet_01v8, 2 fingers of 1.0 by 0.5 um
+     - one two-finger unit
+     - 9.44 by 5.38
+   * - pfet_odd
+     - pfet_01v8, 7 fingers of 2.1 by 0.5 um
+     - one seven-finger unit
+     - 13.39 by 6.48
+   * - pfet_least
+     - pfet_01v8, 2 fingers of 0.42 by 0.15 um
+     - straps beside the device
+     - 7.58 by 6.20
+
+Below 0.3 um of length, Magic's generator puts the gate contacts of
+neighbouring fingers on opposite sides of the device, whatever the contact
+flags ask, and the first finger's contact is at the bottom. A row then draws a
+gate bar on both sides for each gate net, each spanning every pad of the net,
+and joins the two bars with a met3 riser that lands on each bar through via1
+and via2. Two gate nets in one row would share both sides, so such a row is
+refused below 0.3 um. A caller that joins the bars itself (the channel's reset
+switch) passes join_gates=False.
+
+A unit of odd finger count ends on its drain, so it can only close a pattern.
+The right dummy then sits on that drain with its gate on the ring, and it is
+drawn mirrored where the last finger's contact is at the bottom, so that
+neighbouring contacts still alternate. Such a dummy is not shorted on every
+terminal, so it is listed in the schematic (XMD of nfet_odd and pfet_odd).
+
+A row strap is a met2 band across the columns of its net, and the bands of a
+row are stacked inside the fingers, each at least 0.32 um high and 0.30 um
+apart. A row of two nets takes its straps beside the device where the fingers
+are narrower than 0.94 um: each column of the lower net reaches down, and each
+of the upper net up, on met2 to a strap beyond the gate bars. A row of three
+or more nets cannot cross its straps that way and needs fingers of at least
+0.32 N + 0.30 (N - 1) um for N nets, 1.56 um for three. The refusal gives that
+width.
+
+Every ring keeps the kit's spacings to the shapes inside it, and may stand
+further off than its clearance on a side to do so: a p+ tap ring keeps 0.38 um
+from p+ implant inside (0.505 um from its own tap edge), 0.27 um from
+diffusion and 0.13 um from n-well, and an n+ tap ring the same to n+ implant
+and diffusion. A substrate ring refuses to close round an n-well that holds no
+n+ tap, and rings.guard draws the ring that its contents ask for: a filled
+n-well ring tied to the supply round p+ diffusion, else a substrate ring. The
+pfet cells hold that n-well ring on AVDD inside a substrate ring on AVSS.

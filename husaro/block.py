@@ -47,6 +47,12 @@ class Block:
 
     def place(self, device, x, y, flip_x=False, flip_y=False):
         """An instance of a device cell with its box's lower left corner at (x, y), mirrored if asked."""
+        transform = self.transform(device, x, y, flip_x, flip_y)
+        self.top.insert(db.DCellInstArray(device.cell.cell_index(), transform))
+        return transform
+
+    def transform(self, device, x, y, flip_x=False, flip_y=False):
+        """The transformation that place() gives a device cell."""
         box = device.box
         if flip_x and flip_y:
             transform = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, y + box.top))
@@ -56,7 +62,6 @@ class Block:
             transform = db.DCplxTrans(1, 0, True, db.DVector(x - box.left, y + box.top))
         else:
             transform = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, y - box.bottom))
-        self.top.insert(db.DCellInstArray(device.cell.cell_index(), transform))
         return transform
 
     # ------------------------------------------------------------ shapes
@@ -94,6 +99,8 @@ class Block:
 
     def area(self):
         outline = self.box()
+        if outline.empty():
+            raise HusaroError(f"cell {self.name} has no drawn shapes, so it has no area")
         return {"cell": self.name, "width_um": round(outline.width(), 3), "height_um": round(outline.height(), 3),
                 "area_um2": round(outline.width() * outline.height(), 3)}
 
@@ -106,9 +113,10 @@ class Block:
         partial = gds.with_name(gds.stem + ".partial.gds")
         try:
             self.layout.write(str(partial))
+            area = self.area()
             os.replace(partial, gds)
         finally:
             if partial.exists():
                 partial.unlink()
-        report.write_text(json.dumps(self.area(), indent=2) + "\n")
+        report.write_text(json.dumps(area, indent=2) + "\n")
         return gds, report

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from husaro import HusaroError
 from husaro import magic
+from husaro import netlist
 from husaro import tech
 from husaro import wiring
 
@@ -73,6 +74,18 @@ class Capacitor:
 
     def drawn(self, corner="typical"):
         return self.units * capacitance(self.side, self.side, corner)
+
+
+def from_schematic(circuit, names):
+    """One square unit a capacitor, sized from the schematic: names maps each instance to its name."""
+    found = []
+    for instance, name in names.items():
+        width, length = netlist.size(circuit, instance, "w", "l")
+        if abs(width - length) > 1e-9:
+            raise HusaroError(f"{instance} is {width} by {length} um; the array draws square units")
+        top, bottom = circuit.instances[instance].nodes[:2]
+        found.append(Capacitor(name, width, 1, top=top, bottom=bottom))
+    return found
 
 
 @dataclass
@@ -221,26 +234,53 @@ class Array:
                     else:
                         stub = wiring.box(middle - STUB_WIDTH / 2, source.top - 0.5, middle + STUB_WIDTH / 2, track.top)
                     block.draw(layer, stub)
-                if layer == "met4":
-                    span = wiring.box(west, track.bottom, max(xs) + STUB_WIDTH / 2, track.top)
-                else:
-                    span = wiring.box(min(xs) - STUB_WIDTH / 2, track.bottom, east, track.top)
-                wiring.strap(block, layer, span)
+                span = wiring.box(min(xs) - STUB_WIDTH / 2, track.bottom, max(xs) + STUB_WIDTH / 2, track.top)
                 tracks.setdefault((net, layer), []).append(span)
 
-        # joins and pins
+        # Each net is joined on one edge, met4 in the west or met3 in the east, and its
+        # tracks run out to that edge. A net on top and bottom plates takes the east edge
+        # with via3 under its met4 tracks, or the west edge if the east one would cross.
+        sides = {"met4": west, "met3": east}
+        joins = {}
+
+        def crossed(net, layer, spans):
+            low = min(span.bottom for span in spans)
+            high = max(span.top for span in spans)
+            for (other, own), other_spans in tracks.items():
+                if other != net and joins.get(other, own) == layer and any(
+                        low < span.top and span.bottom < high for span in other_spans):
+                    return other
+            return None
+
+        chained = {capacitor.top for capacitor in self.capacitors} & {capacitor.bottom for capacitor in self.capacitors}
+        for net in sorted(chained):
+            spans = tracks[(net, "met3")] + tracks[(net, "met4")]
+            joins[net] = next((layer for layer in ("met3", "met4") if crossed(net, layer, spans) is None), "met3")
+
+        # tracks, edge joins and pins
+        nets = {}
         for (net, layer), spans in tracks.items():
-            if layer == "met4":
-                edge = wiring.box(west, min(span.bottom for span in spans), west + TRACK_WIDTH, max(span.top for span in spans))
-            else:
-                edge = wiring.box(east - TRACK_WIDTH, min(span.bottom for span in spans), east, max(span.top for span in spans))
+            reach = sides[joins.get(net, layer)]
+            for span in spans:
+                span = wiring.box(min(span.left, reach), span.bottom, max(span.right, reach), span.top)
+                wiring.strap(block, layer, span)
+                nets.setdefault(net, []).append((layer, span))
+        for net, pieces in nets.items():
+            layer = joins.get(net, pieces[0][0])
+            spans = [span for _, span in pieces]
+            reach = sides[layer]
+            edge = wiring.box(reach - TRACK_WIDTH if layer == "met3" else reach, min(span.bottom for span in spans),
+                              reach if layer == "met3" else reach + TRACK_WIDTH, max(span.top for span in spans))
             if len(spans) > 1:
-                for other, other_spans in tracks.items():
-                    if other != (net, layer) and other[1] == layer and any(
-                            edge.bottom < span.top and span.bottom < edge.top for span in other_spans):
-                        raise HusaroError(f"the edge join of {net} on {layer} would cross {other[0]}")
+                other = crossed(net, layer, spans)
+                if other is not None:
+                    raise HusaroError(f"the edge join of {net} on {layer} would cross {other}")
                 block.draw(layer, edge)
-            wiring.label(block, layer, net, wiring.point(edge.center().x, spans[0].center().y))
+            for own, span in pieces:
+                if own != layer:
+                    wiring.cuts(block, "via3", wiring.box(edge.left, span.bottom, edge.right, span.top))
+            first = next(span for own, span in pieces if own == layer)
+            wiring.label(block, layer, net, wiring.point(edge.center().x, first.center().y))
             self.pins[net] = (layer, edge)
 
         corner_device, _, shift = placed[(0, 0)]

@@ -44,11 +44,7 @@ def abba(a, b, repeat=1):
 
 def unit_centers(row, y=None):
     """Centre of every unit of a drawn row as (letter, x, y), the x of its drain column."""
-    if not row.columns:
-        raise HusaroError("the row is not drawn yet")
-    middle = row.box.center().y if y is None else y
-    # two dummy columns lead, then each unit's source and drain
-    return [(letter, row.columns[3 + 2 * index][0], middle) for index, letter in enumerate(row.pattern)]
+    return row.unit_centers(y)
 
 
 def top_bar(row):

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from husaro import HusaroError
+from husaro import magic
 from husaro import tech
 
 # ---------------------------------------------------------------- device
@@ -32,6 +33,7 @@ class Device:
     strip: db.DBox = None
     body: db.DBox = None
     ends: list = field(default_factory=list)
+    alternating: bool = False
 
     @property
     def key(self):
@@ -45,6 +47,8 @@ class Device:
 
 def load(layout, request, path):
     """Copy the device from its GDS into layout, flattened into one cell named by its key."""
+    if request.generator not in magic.GENERATORS:
+        raise HusaroError(f"unknown device '{request.generator}': the library draws {', '.join(magic.GENERATORS)}")
     name = request.key
     existing = layout.cell(name)
     if existing is None:
@@ -60,9 +64,7 @@ def load(layout, request, path):
                 wrapper.shapes(index).erase(shape)
         existing = layout.create_cell(name)
         existing.copy_tree(wrapper)
-    kind = "mos" if request.generator.startswith(("nfet", "pfet")) else "mim"
-    if request.generator.startswith("res_"):
-        kind = "res"
+    kind = magic.GENERATORS[request.generator]["class"]
     device = Device(request=request, cell=existing, box=existing.dbbox())
     if kind == "mos":
         _mos_terminals(layout, device)
@@ -152,6 +154,29 @@ def _mos_terminals(layout, device):
     device.gates_top = sorted((box for box in gates if box.center().y > middle), key=lambda box: box.left)
     device.gates_bottom = sorted((box for box in gates if box.center().y < middle), key=lambda box: box.left)
     device.w, device.l, device.nf = request.get("w"), request.get("l"), request.get("nf")
+    device.alternating = _pad_sides(device)
+
+
+def _pad_sides(device):
+    """True when the gate pads alternate sides; raises unless they match nf, topc and botc.
+
+    Below about 0.3 um of length, Magic puts the gate contacts of neighbouring fingers on
+    opposite sides whatever topc and botc ask, the first finger's at the bottom.
+    """
+    request = device.request
+    fingers, top, bottom = request.get("nf"), len(device.gates_top), len(device.gates_bottom)
+    if (top, bottom) == (fingers * request.get("topc"), fingers * request.get("botc")):
+        return False
+    centers = [column.center().x for column in device.columns]
+    middles = [(left + right) / 2 for left, right in zip(centers, centers[1:])]
+    expected_bottom = middles[0::2]
+    expected_top = middles[1::2]
+    if (fingers >= 2 and len(device.gates_bottom) == len(expected_bottom) and len(device.gates_top) == len(expected_top)
+            and all(abs(pad.center().x - x) < 0.01 for pad, x in zip(device.gates_bottom, expected_bottom))
+            and all(abs(pad.center().x - x) < 0.01 for pad, x in zip(device.gates_top, expected_top))):
+        return True
+    raise HusaroError(f"{request.key}: found {top} gate pads on top and {bottom} at the bottom for nf {fingers}, "
+                      f"topc {request.get('topc')} and botc {request.get('botc')}")
 
 
 def _mim_terminals(layout, device):

@@ -2,9 +2,11 @@
 # magic.py: device cells from Magic's sky130 generators
 # ----------------------------------------------------------------
 
+import functools
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -34,6 +36,9 @@ RESISTOR = {"l_max": 100.0}
 
 MOS_FLAGS = ("topc", "botc", "guard")
 
+# below this length the generator puts neighbouring fingers' gate pads on alternate sides
+ALTERNATE_BELOW = 0.30
+
 
 @dataclass(frozen=True)
 class Request:
@@ -44,7 +49,8 @@ class Request:
 
     @property
     def key(self):
-        text = json.dumps([self.generator, sorted(self.params)], sort_keys=True)
+        """Name of the cached cell. It holds the kit's and Magic's releases, so an update of either draws anew."""
+        text = json.dumps([self.generator, sorted(self.params), *versions()], sort_keys=True)
         return f"{self.generator}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
 
     def get(self, name, default=None):
@@ -223,3 +229,45 @@ def _keep_log(log, cache):
     if log.exists():
         shutil.copy(log, kept)
     return kept
+
+
+# ---------------------------------------------------------------- versions
+
+def versions():
+    """The kit's name and release and Magic's release, each read once a process."""
+    kit = tech.kit_name()
+    return kit, kit_version(str(tech.kit_root(kit))), magic_version()
+
+
+@functools.cache
+def kit_version(root):
+    """open_pdks release and commit that installed the kit at root."""
+    path = Path(root) / ".config" / "nodeinfo.json"
+    try:
+        info = json.loads(path.read_text())
+        release, commit = info["build"]["open_pdks"], info["commit"]["open_pdks"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise HusaroError(f"cannot read the kit's open_pdks version from {path}: {error!r}") from None
+    if not (isinstance(release, str) and release.strip() and isinstance(commit, str) and commit.strip()):
+        raise HusaroError(f"{path} gives no open_pdks version, got {release!r} and {commit!r}")
+    return f"open_pdks {release.strip()} {commit.strip()}"
+
+
+MAGIC_VERSION = re.compile(r"^\d+\.\d+\.\d+$")
+
+
+@functools.cache
+def magic_version():
+    """Magic's release as `magic --version` prints it, such as 8.3.629."""
+    magic = shutil.which("magic")
+    if magic is None:
+        raise HusaroError("Magic is not on PATH; it draws every device")
+    try:
+        result = subprocess.run([magic, "--version"], capture_output=True, text=True, timeout=60,
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise HusaroError(f"{magic} --version did not finish within 60 s") from None
+    text = result.stdout.strip()
+    if result.returncode != 0 or not MAGIC_VERSION.match(text):
+        raise HusaroError(f"{magic} --version gave no release (exit {result.returncode}): {text[:200]!r}")
+    return text

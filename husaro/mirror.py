@@ -4,7 +4,10 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from husaro import HusaroError
+from husaro import tech
 from husaro import wiring
 from husaro.rows import SharedGateRow, Unit
 
@@ -24,13 +27,27 @@ def kind(generator):
     raise HusaroError(f"mirror device '{generator}' is neither an nfet nor a pfet")
 
 
-def riser(block, row, net, strap, bar):
-    """The diode's met2 riser from its strap to the gate bar, over the reference units."""
+def riser(block, row, net, strap, bars):
+    """The diode's met2 riser from its strap to the top gate bars, over the reference units.
+
+    Via1 cuts go only where the riser crosses a bar, since the bars of a short row may leave gaps.
+    """
     centers = [center for center, name in row.columns if name == net]
     middle = (min(centers) + max(centers)) / 2
-    shape = wiring.box(middle - RISER_WIDTH / 2, strap.bottom, middle + RISER_WIDTH / 2, bar.top)
+    top = max(bar.top for bar in bars)
+    shape = wiring.box(middle - RISER_WIDTH / 2, strap.bottom, middle + RISER_WIDTH / 2, top)
     wiring.strap(block, "met2", shape)
-    wiring.cuts(block, "via1", wiring.box(shape.left, bar.bottom, shape.right, bar.top))
+    crossed = 0
+    joined = db.Region()
+    for bar in bars:
+        joined.insert(bar.to_itype(block.layout.dbu))
+    for polygon in joined.merged().each():
+        bar = polygon.bbox().to_dtype(block.layout.dbu)
+        left, right = max(shape.left, bar.left), min(shape.right, bar.right)
+        if right - left >= tech.CUT["via1"][0] + 2 * tech.CUT["via1"][2][0] - 1e-9:
+            crossed += wiring.cuts(block, "via1", wiring.box(left, bar.bottom, right, bar.top))
+    if not crossed:
+        raise HusaroError(f"the riser of {net} at {middle:.3f} um crosses no gate bar wide enough for a via1 cut")
     return shape
 
 
@@ -99,16 +116,13 @@ class Mirror:
         """Draws the row and ties the reference's drain strap up to the gate bar on met2."""
         row = self.row.draw(block, x, y)
         strap = row.straps[self.input]
-        bars = [bar for letter in ("A", "B") for side, bar in row.gate_bars.get(letter, []) if side == "top"]
+        bars = [bar for side, bar in row.gates.get(self.input, []) if side == "top"]
         if not bars:
             raise HusaroError("mirror row has no top gate bar")
-        bar = bars[0]
-        for other in bars[1:]:
-            bar = bar + other
         if strap.bottom < max(other.bottom for other in row.straps.values()):
             raise HusaroError(f"mirror input strap {self.input} is not the top strap of the row")
 
-        self.riser = riser(block, row, self.input, strap, bar)
+        self.riser = riser(block, row, self.input, strap, bars)
         return row
 
 
@@ -194,10 +208,9 @@ class Bank:
         """Draws the row and ties the input strap up to the shared gate bar on met2."""
         row = self.row.draw(block, x, y)
         strap = row.straps[self.input]
-        bars = [bar for letter in row.units for side, bar in row.gate_bars.get(letter, []) if side == "top"]
-        bar = bars[0]
-        for other in bars[1:]:
-            bar = bar + other
+        bars = [bar for side, bar in row.gates.get(self.input, []) if side == "top"]
+        if not bars:
+            raise HusaroError("mirror bank row has no top gate bar")
 
-        self.riser = riser(block, row, self.input, strap, bar)
+        self.riser = riser(block, row, self.input, strap, bars)
         return row

@@ -8,14 +8,20 @@ from pathlib import Path
 
 from husaro import HusaroError
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+# letters may follow a scale suffix (10uF), as ngspice ignores them, but never a bare number
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|mil|[tgkmunpfa])[a-z]*)?$", re.I)
 # a word, where a value in quotes or braces may hold spaces: ad='int((nf+1)/2) * W/nf * 0.29'
 WORD   = re.compile(r"""[^\s'{}]+='[^']*'|[^\s'{}]+=\{[^{}]*\}|[^\s'{}]+""")
 
 
 def value(text):
-    """A SPICE number with its scale suffix; sizes of sky130 devices are in um already."""
+    """A SPICE number with its scale suffix; sizes of sky130 devices are in um already.
+
+    The suffixes are ngspice's, mil included (1mil is 25.4e-6). Letters after a number that
+    are no scale suffix (8OO, 10x, 1e) are a typing error and refused.
+    """
     match = NUMBER.match(text.strip())
     if not match:
         raise HusaroError(f"'{text}' is not a number")

@@ -2,7 +2,10 @@
 # rings.py: substrate, n-well and deep n-well rings
 # ----------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
+
+import klayout.db as db
 
 from husaro import HusaroError
 from husaro import tech
@@ -11,6 +14,8 @@ from husaro import wiring
 RING_WIDTH = 0.29
 CLEARANCE = 0.30
 CUT_PITCH = 0.51
+# licon and mcon are both 0.17 um, stacked in one place
+CUT_SIZE = tech.CUT["licon"][0]
 CORNER_KEEP = 0.30
 
 
@@ -32,16 +37,82 @@ class Ring:
         }
 
 
+# ---------------------------------------------------------------- spacing to the inside
+# least distance from the ring's inner edge (its tap, li and met1) to each layer inside,
+# by the ring's implant; an implant edge lies TAP_IMPLANT_ENCLOSURE inside the tap's
+
+TAP_TO_DIFF = 0.27
+IMPLANT_SPACE = 0.38
+PTAP_TO_NWELL = 0.13
+
+INSIDE = {
+    "psdm": {"psdm": IMPLANT_SPACE + tech.TAP_IMPLANT_ENCLOSURE, "nsdm": tech.TAP_IMPLANT_ENCLOSURE,
+             "diff": TAP_TO_DIFF, "tap": TAP_TO_DIFF, "nwell": PTAP_TO_NWELL,
+             "li": tech.SPACE["li"], "met1": tech.SPACE["met1"]},
+    "nsdm": {"nsdm": IMPLANT_SPACE + tech.TAP_IMPLANT_ENCLOSURE, "psdm": tech.TAP_IMPLANT_ENCLOSURE,
+             "diff": TAP_TO_DIFF, "tap": TAP_TO_DIFF,
+             "li": tech.SPACE["li"], "met1": tech.SPACE["met1"]},
+}
+
+
+def inner_edge(block, around, implant, clearance):
+    """The ring's inner box: 'around' grown by clearance, and further on a side where a shape inside needs it."""
+    probe = db.Region(around.to_itype(block.layout.dbu))
+    grow = {"left": clearance, "bottom": clearance, "right": clearance, "top": clearance}
+    for layer, space in INSIDE[implant].items():
+        inside = block.region(layer) & probe
+        if inside.is_empty():
+            continue
+        found = inside.bbox().to_dtype(block.layout.dbu)
+        grow["left"] = max(grow["left"], space - (found.left - around.left))
+        grow["bottom"] = max(grow["bottom"], space - (found.bottom - around.bottom))
+        grow["right"] = max(grow["right"], space - (around.right - found.right))
+        grow["top"] = max(grow["top"], space - (around.top - found.top))
+    # round outwards onto the grid
+    grow = {side: tech.snap(value + tech.GRID / 2 - 1e-9) for side, value in grow.items()}
+    return wiring.box(around.left - grow["left"], around.bottom - grow["bottom"],
+                      around.right + grow["right"], around.top + grow["top"])
+
+
+def _untapped_wells(block, around):
+    """N-well shapes touching 'around' that hold no n+ tap."""
+    probe = db.Region(around.to_itype(block.layout.dbu))
+    wells = block.region("nwell").merged().interacting(probe)
+    taps = block.region("tap") & block.region("nsdm")
+    return [well for well in wells.each() if (db.Region(well) & taps).is_empty()]
+
+
 def substrate_ring(block, around, net, clearance=CLEARANCE, width=RING_WIDTH):
-    """A p+ tap ring with li and met1 on top, closed around the box 'around'."""
+    """A p+ tap ring with li and met1 on top, closed around the box 'around'.
+
+    The ring keeps the kit's spacings to what is drawn inside, so it may stand further off
+    than clearance on a side. An n-well inside must already hold its own n+ tap.
+    """
     if width < RING_WIDTH - 1e-9:
         raise HusaroError(f"ring width {width} um is below the library's minimum of {RING_WIDTH} um")
     if clearance < CLEARANCE - 1e-9:
         raise HusaroError(f"ring clearance {clearance} um is below the library's minimum of {CLEARANCE} um")
-    inner = wiring.box(around.left - clearance, around.bottom - clearance,
-                       around.right + clearance, around.top + clearance)
+    wells = _untapped_wells(block, around)
+    if wells:
+        where = wells[0].bbox().to_dtype(block.layout.dbu)
+        raise HusaroError(f"the n-well at {where} inside the substrate ring of {net} has no n+ tap; "
+                          "draw an n-well ring round the pfets first (rings.nwell_ring)")
+    inner = inner_edge(block, around, "psdm", clearance)
     outer = _tap_ring(block, inner, width, "psdm")
     return Ring(inner, outer, net)
+
+
+def guard(block, around, net, clearance=CLEARANCE):
+    """The ring that what lies inside asks for: a filled n-well ring round p+ diffusion, else a substrate ring."""
+    probe = db.Region(around.to_itype(block.layout.dbu))
+    diffusion = block.region("diff").interacting(probe)
+    pdiff = diffusion & block.region("psdm")
+    ndiff = diffusion & block.region("nsdm")
+    if not pdiff.is_empty() and not ndiff.is_empty():
+        raise HusaroError(f"the box {around} holds both n+ and p+ diffusion; guard each kind with its own ring")
+    if not pdiff.is_empty():
+        return nwell_ring(block, around, net, clearance=max(clearance, CLEARANCE), filled=True)
+    return substrate_ring(block, around, net, clearance=clearance)
 
 
 def tie(block, ring, pads):
@@ -96,16 +167,17 @@ def _tap_ring(block, inner, width, implant):
         along_x = name in ("top", "bottom")
         length = side.width() if along_x else side.height()
         start = (side.left if along_x else side.bottom) + width + CORNER_KEEP
-        count = int((length - 2 * (width + CORNER_KEEP) - 0.17) / CUT_PITCH) + 1
+        count = math.floor((length - 2 * (width + CORNER_KEEP) - CUT_SIZE) / CUT_PITCH + 1e-9) + 1
         if count < 1:
             raise HusaroError(f"ring side {name} is too short for a contact")
         middle = side.center().y if along_x else side.center().x
         for number in range(count):
             position = tech.snap(start + number * CUT_PITCH)
+            half = CUT_SIZE / 2
             if along_x:
-                cut = wiring.box(position, middle - 0.085, position + 0.17, middle + 0.085)
+                cut = wiring.box(position, middle - half, position + CUT_SIZE, middle + half)
             else:
-                cut = wiring.box(middle - 0.085, position, middle + 0.085, position + 0.17)
+                cut = wiring.box(middle - half, position, middle + half, position + CUT_SIZE)
             block.draw("licon", cut)
             block.draw("mcon", cut)
     return outer
@@ -125,8 +197,12 @@ def nwell_ring(block, around, net, clearance=NWELL_CLEARANCE, width=RING_WIDTH, 
     if not filled and margin > clearance - 0.34 + 1e-9:
         raise HusaroError(f"ring clearance {clearance} um leaves less than 0.34 um between the well "
                           f"and the inside; an open n-well ring needs at least {margin + 0.34:.2f} um")
-    inner = wiring.box(around.left - clearance, around.bottom - clearance,
-                       around.right + clearance, around.top + clearance)
+    probe = db.Region(around.to_itype(block.layout.dbu))
+    ndiff = (block.region("diff") & block.region("nsdm")).interacting(probe)
+    if filled and not ndiff.is_empty():
+        raise HusaroError(f"a filled n-well ring round {around} would put n+ diffusion at "
+                          f"{ndiff.bbox().to_dtype(block.layout.dbu)} in the well")
+    inner = inner_edge(block, around, "nsdm", clearance)
     outer = _tap_ring(block, inner, width, "nsdm")
     well = outer.enlarged(margin, margin)
     hole = None if filled else inner.enlarged(-margin, -margin)

@@ -11,14 +11,23 @@ from husaro import wiring
 
 STRAP_GAP = 0.30
 STRAP_MAX = 1.00
+STRAP_MIN = 0.32
 BAR_HEIGHT = 0.40
 PAD_WIDTH = 0.26
 SHARED_GATE_DEVICES_MAX = 8
+FINGERS_MAX = magic.MOS["nf_max"]
+
+# straps beside the device, for fingers too narrow for stacked bands
+BESIDE_STRAP = 0.40
+BESIDE_CLEARANCE = 0.30
+
+# met3 riser that joins a gate net's top and bottom bars
+RISER_WIDTH = 0.40
 
 
 @dataclass
 class Unit:
-    """One letter of a row pattern: a two-finger device and the nets of its terminals."""
+    """One letter of a row pattern: a device of 'fingers' fingers and the nets of its terminals."""
 
     generator: str
     w: float
@@ -26,11 +35,18 @@ class Unit:
     source: str
     drain: str
     gate: str
+    fingers: int = 2
 
 
 @dataclass
 class Row:
-    """Two-finger units abutted on shared source columns, a two-finger dummy at each end."""
+    """Units abutted on shared source columns, a two-finger dummy at each end.
+
+    A unit of an odd finger count ends on its drain, so it can only close the pattern, and the
+    right dummy then sits on that drain. Where Magic puts the gate pads of neighbouring fingers
+    on alternate sides (short lengths), each gate net gets a bar on both sides, and join_gates
+    joins the two with a met3 riser over the row; False leaves that join to the caller.
+    """
 
     units: dict
     pattern: str
@@ -41,6 +57,10 @@ class Row:
     dummy_gates: list = field(default_factory=list)
     order: tuple = ()
     dummy_gates_bottom: list = field(default_factory=list)
+    join_gates: bool = True
+    gates: dict = field(default_factory=dict)
+    risers: dict = field(default_factory=dict)
+    placements: list = field(default_factory=list)
 
     def __post_init__(self):
         if not self.pattern:
@@ -52,6 +72,16 @@ class Row:
         shapes = {(unit.generator, unit.w, unit.l) for unit in self.units.values()}
         if len({shape[1:] for shape in shapes}) != 1 or len({shape[0] for shape in shapes}) != 1:
             raise HusaroError("every unit of a row must be the same device type, width and length")
+        for letter, unit in self.units.items():
+            fingers = unit.fingers
+            if not isinstance(fingers, int) or isinstance(fingers, bool) or not 1 <= fingers <= FINGERS_MAX:
+                raise HusaroError(f"unit {letter} fingers must be a whole number from 1 to {FINGERS_MAX}, "
+                                  f"got {fingers!r}")
+        for position, letter in enumerate(self.pattern[:-1]):
+            if self.units[letter].fingers % 2:
+                raise HusaroError(f"unit {letter} at position {position + 1} of {self.pattern} has "
+                                  f"{self.units[letter].fingers} fingers; an odd unit ends on its drain, "
+                                  "so it can only close the pattern")
         for left, right in zip(self.pattern, self.pattern[1:]):
             if self.units[left].source != self.units[right].source:
                 raise HusaroError(f"units {left} and {right} abut on a shared source but have sources "
@@ -66,6 +96,22 @@ class Row:
         if len(self.units) > 2:
             raise HusaroError(f"a row holds at most two devices, got {len(self.units)}")
 
+    @property
+    def fingers(self):
+        """Fingers of each letter in the pattern."""
+        return {letter: self.units[letter].fingers * self.pattern.count(letter) for letter in self.units}
+
+    @property
+    def tail(self):
+        """The net of the last column, the right dummy's net."""
+        last = self.units[self.pattern[-1]]
+        return last.drain if last.fingers % 2 else last.source
+
+    @property
+    def dummy_pads(self):
+        """Every gate pad of both dummies, for a ring tie."""
+        return self.dummy_gates + self.dummy_gates_bottom
+
     # ------------------------------------------------------------ devices
 
     def side(self, letter):
@@ -77,7 +123,7 @@ class Row:
     def request(self, letter):
         unit = self.units[letter]
         top, bottom = self.side(letter)
-        return magic.mos(unit.generator, unit.w, unit.l, nf=2, topc=top, botc=bottom)
+        return magic.mos(unit.generator, unit.w, unit.l, nf=unit.fingers, topc=top, botc=bottom)
 
     def dummy_request(self):
         unit = next(iter(self.units.values()))
@@ -93,54 +139,146 @@ class Row:
         devices = {letter: block.device(self.request(letter)) for letter in self.units}
         dummy = block.device(self.dummy_request())
         first = devices[self.pattern[0]]
-        pitch = first.pitch
-        if abs(dummy.pitch - pitch) > 0.002:
-            raise HusaroError("dummy pitch differs from the unit's pitch")
+        step = dummy.pitch / 2
+        for letter, device in devices.items():
+            if abs(device.pitch - device.nf * step) > 0.002:
+                raise HusaroError(f"dummy pitch of {dummy.pitch:.3f} um differs from unit {letter}'s "
+                                  f"{device.pitch / device.nf * 2:.3f} um for two fingers")
 
         # place dummies and units
-        offset = first.columns[0].center().x - first.box.left
+        offset = {letter: device.columns[0].center().x - device.box.left for letter, device in devices.items()}
         dummy_offset = dummy.columns[0].center().x - dummy.box.left
-        start = x + dummy_offset + pitch - offset
+        first_column = x + dummy_offset + 2 * step
         dummy_y = tech.snap(y + (first.columns[0].bottom - first.box.bottom) - (dummy.columns[0].bottom - dummy.box.bottom))
-        placed = []
         # units with gate contacts on other sides differ in height, so every unit aligns its columns
         base = first.columns[0].bottom - first.box.bottom
         lift = {letter: tech.snap(base - (device.columns[0].bottom - device.box.bottom))
                 for letter, device in devices.items()}
         block.place(dummy, x, dummy_y)
-        for index, letter in enumerate(self.pattern):
-            unit_x = tech.snap(start + index * pitch)
-            block.place(devices[letter], unit_x, y + lift[letter])
-            placed.append((devices[letter], unit_x))
-        last_column = start + offset + len(self.pattern) * pitch
-        right_x = tech.snap(last_column - dummy_offset)
-        block.place(dummy, right_x, dummy_y)
+        placed = []
+        column_x = first_column
+        for letter in self.pattern:
+            device = devices[letter]
+            unit_x = tech.snap(column_x - offset[letter])
+            block.place(device, unit_x, y + lift[letter])
+            placed.append((letter, device, unit_x, tech.snap(column_x)))
+            column_x += device.nf * step
+        last_column = column_x
+        self.placements = [(letter, column, device.nf) for letter, device, _, column in placed]
+
+        # the neighbour of a bottom pad must have its pad on top
+        last = devices[self.pattern[-1]]
+        flip = last.alternating and last.nf % 2 == 1
+        if flip:
+            right_x = tech.snap(last_column - (dummy.box.right - dummy.columns[-1].center().x))
+        else:
+            right_x = tech.snap(last_column - dummy_offset)
+        block.place(dummy, right_x, dummy_y, flip_x=flip)
 
         # columns and their nets
         column = first.columns[0]
         bottom = y + column.bottom - first.box.bottom
         top = y + column.top - first.box.bottom
-        first_column = start + offset
-        centers = [first_column - pitch, first_column - pitch / 2]
-        centers += [first_column + k * pitch / 2 for k in range(2 * len(self.pattern) + 1)]
-        centers += [last_column + pitch / 2, last_column + pitch]
-        head, tail = self.units[self.pattern[0]].source, self.units[self.pattern[-1]].source
-        nets = [head, head]
-        for letter in self.pattern:
-            nets += [self.units[letter].source, self.units[letter].drain]
-        nets += [tail, tail, tail]
-        self.columns = [(tech.snap(center), net) for center, net in zip(centers, nets)]
+        head, tail = self.units[self.pattern[0]].source, self.tail
+        self.columns = [(tech.snap(first_column - 2 * step), head), (tech.snap(first_column - step), head)]
+        for letter, device, _, start in placed:
+            unit = self.units[letter]
+            for index in range(device.nf):
+                self.columns.append((tech.snap(start + index * step), unit.drain if index % 2 else unit.source))
+        self.columns += [(tech.snap(last_column + k * step), tail) for k in range(3)]
 
-        # straps, one band a net, bottom up
+        # straps
         order = list(self.order)
         for _, net in self.columns:
             if net not in order:
                 order.append(net)
         band = (top - bottom - STRAP_GAP * (len(order) - 1)) / len(order)
-        height = min(band, STRAP_MAX)
-        if height < 0.32:
+        beside = band < STRAP_MIN
+        if beside and len(order) > 2:
+            least = STRAP_MIN * len(order) + STRAP_GAP * (len(order) - 1) + (first.w - (top - bottom))
             raise HusaroError(f"fingers of {first.w} um leave {band:.3f} um for each of {len(order)} straps, "
-                              "at least 0.32 um is needed")
+                              f"at least {STRAP_MIN} um is needed: a row of {len(order)} nets needs fingers of "
+                              f"at least {least:.2f} um, and only a row of two nets takes its straps beside")
+
+        # gate pads by net and side
+        pads = {}
+        for letter, device, unit_x, _ in placed:
+            top_side, bottom_side = self.side(letter)
+            shift_x, shift_y = unit_x - device.box.left, y + lift[letter] - device.box.bottom
+            gate = self.units[letter].gate
+            if top_side or device.alternating:
+                pads.setdefault((gate, "top"), []).extend(pad.moved(shift_x, shift_y) for pad in device.gates_top)
+            if bottom_side or device.alternating:
+                pads.setdefault((gate, "bottom"), []).extend(pad.moved(shift_x, shift_y)
+                                                             for pad in device.gates_bottom)
+        for where in ("top", "bottom"):
+            nets = sorted(net for net, side in pads if side == where and pads[(net, side)])
+            if len(nets) > 1:
+                raise HusaroError(f"gate nets {' and '.join(nets)} both have pads on the {where} side: at L = "
+                                  f"{first.l} um Magic puts the gate pads of neighbouring fingers on alternate sides, "
+                                  f"so a row of two gate nets needs L of at least {magic.ALTERNATE_BELOW} um")
+        alternating = any(device.alternating for device in devices.values())
+
+        if beside:
+            self._beside(block, order, bottom, top, pads, first)
+        else:
+            self._bands(block, order, bottom, top, band)
+
+        # dummy gate pads, tied by the ring
+        for dummy_x, mirrored in ((x, False), (right_x, flip)):
+            transform = block.transform(dummy, dummy_x, dummy_y, flip_x=mirrored)
+            for pad in dummy.gates_top:
+                self.dummy_gates.append(transform * pad)
+            # short fingers get a bottom pad whatever was asked
+            for pad in dummy.gates_bottom:
+                self.dummy_gates_bottom.append(transform * pad)
+
+        # gate bars
+        for letter, unit in self.units.items():
+            top_side, bottom_side = self.side(letter)
+            chosen_pads = []
+            for name, device, unit_x, _ in placed:
+                if name != letter:
+                    continue
+                shift = unit_x - device.box.left, y + lift[name] - device.box.bottom
+                if top_side or device.alternating:
+                    chosen_pads += [("top", pad.moved(*shift)) for pad in device.gates_top]
+                if bottom_side or device.alternating:
+                    chosen_pads += [("bottom", pad.moved(*shift)) for pad in device.gates_bottom]
+            for where in ("top", "bottom"):
+                chosen = [pad for side, pad in chosen_pads if side == where]
+                if not chosen:
+                    continue
+                if self.join_gates and alternating:
+                    # both bars span every pad of the net, so a riser can land on both
+                    span = pads[(unit.gate, "top")] + pads[(unit.gate, "bottom")]
+                    left, right = min(pad.left for pad in span), max(pad.right for pad in span)
+                else:
+                    left, right = min(pad.left for pad in chosen), max(pad.right for pad in chosen)
+                if where == "top":
+                    low, high = chosen[0].bottom, chosen[0].bottom + BAR_HEIGHT
+                else:
+                    low, high = chosen[0].top - BAR_HEIGHT, chosen[0].top
+                bar = wiring.box(left, low, right, high)
+                block.draw("met1", bar)
+                self.gate_bars.setdefault(letter, []).append((where, bar))
+                self.gates.setdefault(unit.gate, []).append((where, bar))
+        if self.join_gates and alternating:
+            for net in sorted(self.gates):
+                self._join(block, net)
+
+        # a lifted unit reaches above the first one
+        high = max(y + lift[letter] + devices[letter].box.height() for letter in devices)
+        box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(), max(high, dummy_y + dummy.box.height()))
+        for shapes in (self.straps.values(), [bar for bars in self.gates.values() for _, bar in bars]):
+            for shape in shapes:
+                box = box + shape
+        self.box = box
+        return self
+
+    def _bands(self, block, order, bottom, top, band):
+        """One strap a net across the columns, bottom up, with a via1 pad on each of its columns."""
+        height = min(band, STRAP_MAX)
         for number, net in enumerate(order):
             middle = bottom + band / 2 + number * (band + STRAP_GAP)
             low, high = tech.snap(middle - height / 2), tech.snap(middle + height / 2)
@@ -153,43 +291,80 @@ class Row:
             self.straps[net] = wiring.strap(block, "met2", wiring.box(min(xs) - PAD_WIDTH / 2, low,
                                                                       max(xs) + PAD_WIDTH / 2, high))
 
-        # gate bars
-        for letter, unit in self.units.items():
-            top_side, bottom_side = self.side(letter)
-            pads = []
-            for (device, unit_x), name in zip(placed, self.pattern):
-                if name != letter:
-                    continue
-                shift = unit_x - device.box.left
-                if top_side:
-                    pads += [("top", pad.moved(shift, y + lift[name] - device.box.bottom))
-                             for pad in device.gates_top]
-                if bottom_side:
-                    pads += [("bottom", pad.moved(shift, y + lift[name] - device.box.bottom))
-                             for pad in device.gates_bottom]
-            for where in ("top", "bottom"):
-                chosen = [pad for side, pad in pads if side == where]
-                if not chosen:
-                    continue
-                if where == "top":
-                    low, high = chosen[0].bottom, chosen[0].bottom + BAR_HEIGHT
-                else:
-                    low, high = chosen[0].top - BAR_HEIGHT, chosen[0].top
-                bar = wiring.box(min(pad.left for pad in chosen), low, max(pad.right for pad in chosen), high)
-                block.draw("met1", bar)
-                self.gate_bars.setdefault(letter, []).append((where, bar))
+    def _beside(self, block, order, bottom, top, pads, first):
+        """Straps below and above the device: the first net's columns reach down, the second's up."""
+        middle = (bottom + top) / 2
+        low_pad, high_pad = tech.snap(middle - STRAP_MIN / 2), tech.snap(middle + STRAP_MIN / 2)
+        tops = [pad.bottom + BAR_HEIGHT for (_, side), found in pads.items() if side == "top" for pad in found]
+        bottoms = [pad.top - BAR_HEIGHT for (_, side), found in pads.items() if side == "bottom" for pad in found]
+        ceiling = max(tops + [top]) + BESIDE_CLEARANCE
+        floor = min(bottoms + [bottom]) - BESIDE_CLEARANCE
+        for net, downward in ((order[0], True), (order[1], False)):
+            xs = [center for center, name in self.columns if name == net]
+            if downward:
+                low, high = tech.snap(floor - BESIDE_STRAP), tech.snap(floor)
+            else:
+                low, high = tech.snap(ceiling), tech.snap(ceiling + BESIDE_STRAP)
+            for center in xs:
+                pad = wiring.box(center - PAD_WIDTH / 2, low_pad, center + PAD_WIDTH / 2, high_pad)
+                block.draw("met1", pad)
+                wiring.cuts(block, "via1", pad)
+                stub = wiring.box(center - PAD_WIDTH / 2, low if downward else low_pad,
+                                  center + PAD_WIDTH / 2, high_pad if downward else high)
+                block.draw("met2", stub)
+            self.straps[net] = wiring.strap(block, "met2", wiring.box(min(xs) - PAD_WIDTH / 2, low,
+                                                                      max(xs) + PAD_WIDTH / 2, high))
+        self.beside = (order[0], order[1])
 
-        # dummy gate pads, tied by the ring
-        for dummy_x in (x, right_x):
-            self.dummy_gates += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom) for pad in dummy.gates_top]
-            # short fingers get a bottom pad whatever was asked
-            self.dummy_gates_bottom += [pad.moved(dummy_x - dummy.box.left, dummy_y - dummy.box.bottom)
-                                        for pad in dummy.gates_bottom]
+    def _join(self, block, net):
+        """A met3 riser from the net's bottom bar to its top bar, on a via1 and via2 landing at each end."""
+        bars = dict(self.gates[net])
+        if "top" not in bars or "bottom" not in bars:
+            return
+        upper, lower = bars["top"], bars["bottom"]
+        beside = getattr(self, "beside", None)
+        if beside:
+            # land where no strap stub crosses the bar: on a down column at the top, an up column below
+            down, up = beside
+            top_x = self._landing_x(upper, down)
+            bottom_x = self._landing_x(lower, up)
+        else:
+            top_x = bottom_x = tech.snap(max(upper.left, lower.left) + RISER_WIDTH / 2)
+        landings = []
+        for bar, center in ((upper, top_x), (lower, bottom_x)):
+            landing = wiring.box(center - RISER_WIDTH / 2, bar.bottom, center + RISER_WIDTH / 2, bar.top)
+            block.draw("met1", landing + bar)
+            block.draw("met2", landing)
+            block.draw("met3", landing)
+            wiring.cuts(block, "via1", landing)
+            wiring.cuts(block, "via2", landing)
+            landings.append(landing)
+        high, low = landings
+        riser = [wiring.strap(block, "met3", wiring.box(high.left, low.bottom, high.right, high.top))]
+        if abs(top_x - bottom_x) > 1e-6:
+            riser.append(wiring.strap(block, "met3", wiring.box(min(high.left, low.left), low.bottom,
+                                                                max(high.right, low.right), low.top)))
+        self.risers[net] = riser
 
-        # a lifted unit reaches above the first one
-        top = max(y + lift[letter] + devices[letter].box.height() for letter in devices)
-        self.box = wiring.box(x, min(y, dummy_y), right_x + dummy.box.width(), max(top, dummy_y + dummy.box.height()))
-        return self
+    def _landing_x(self, bar, net):
+        """The column of net nearest the bar's middle where a landing clears every dummy pad."""
+        pads = self.dummy_pads
+        for center in sorted((center for center, name in self.columns[2:-2] if name == net),
+                             key=lambda center: abs(center - bar.center().x)):
+            landing = wiring.box(center - RISER_WIDTH / 2, bar.bottom, center + RISER_WIDTH / 2, bar.top)
+            span = landing + bar
+            if all(span.left - pad.right >= tech.SPACE["met1"] or pad.left - span.right >= tech.SPACE["met1"]
+                   or pad.bottom >= span.top or pad.top <= span.bottom for pad in pads):
+                return center
+        raise HusaroError(f"no column of {net} near the gate bar {bar} leaves room for the riser's landing")
+
+    def unit_centers(self, y=None):
+        """Centre of every unit as (letter, x, y), the middle of its columns."""
+        if not self.placements:
+            raise HusaroError("the row is not drawn yet")
+        middle = self.box.center().y if y is None else y
+        step = (self.columns[1][0] - self.columns[0][0])
+        return [(letter, tech.snap(start + fingers * step / 2), middle) for letter, start, fingers in self.placements]
 
 
 @dataclass

@@ -103,17 +103,17 @@ def gallery():
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
-def run_bench(folder, bench, subcircuit, names, control=()):
-    """A gallery bench on a netlist with the kit's typical models; extra control lines go before .endc."""
+def run_bench(folder, bench, subcircuit, names, control=(), section="tt"):
+    """A gallery bench on a netlist with the kit's models of SECTION; extra control lines go before .endc."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH", pytrace=False)
     library = tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = Path(bench).read_text().splitlines()
     end = lines.index(".endc")
-    deck = [lines[0], f".lib {library} tt", f".include {subcircuit}"] + lines[1:end] + list(control) + lines[end:]
+    deck = [lines[0], f".lib {library} {section}", f".include {subcircuit}"] + lines[1:end] + list(control) + lines[end:]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     # the kit's binning by finger width needs the hsa behaviour
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}

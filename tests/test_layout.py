@@ -120,22 +120,13 @@ def test_abutting_units_with_different_sources_are_refused():
         Row(units, "AB")
 
 
-def test_row_with_one_strap_height_too_few_is_refused(build_folder, row_maker):
+def test_two_net_row_one_strap_height_too_few_goes_beside(build_folder, row_maker):
     row = row_maker(0.93, 0.5)
     block = Block("narrow", build=build_folder)
     block.prepare(row.requests())
-    with pytest.raises(HusaroError, match=r"fingers of 0\.93 um leave \S+ um for each of 2 straps, at least 0\.32 um"):
-        row.draw(block, 0.0, 0.0)
-
-
-def test_strap_band_in_the_message_is_below_the_minimum(build_folder, row_maker):
-    row = row_maker(0.93, 0.5)
-    block = Block("narrow", build=build_folder)
-    block.prepare(row.requests())
-    with pytest.raises(HusaroError) as error:
-        row.draw(block, 0.0, 0.0)
-    band, least = map(float, re.search(r"leave (\S+) um .* at least (\S+) um", str(error.value)).groups())
-    assert band < least
+    row.draw(block, 0.0, 0.0)
+    diffusion = block.region("diff").bbox().to_dtype(block.layout.dbu)
+    assert row.straps["AVSS"].top < diffusion.bottom < diffusion.top < row.straps["D"].bottom
 
 
 def test_row_at_the_least_strap_height_is_drawn(build_folder, row_maker):
@@ -154,6 +145,28 @@ def test_row_at_the_kit_minimum_length_is_drawn(build_folder, row_maker):
     block = Block("shortest", build=build_folder)
     block.prepare(row.requests())
     row.draw(block, 0.0, 0.0)
+    dbu = block.layout.dbu
+
+    # two units and two dummies of two fingers each, abutted on one diffusion
+    channels = block.region("poly") & block.region("diff")
+    gates = sorted((polygon.bbox().to_dtype(dbu) for polygon in channels.each()), key=lambda gate: gate.left)
+    assert len(gates) == 8
+    for gate in gates:
+        assert gate.width() == pytest.approx(0.15) and gate.height() == pytest.approx(1.0)
+    pitches = {round(right.left - left.left, 3) for left, right in zip(gates, gates[1:])}
+    assert len(pitches) == 1, f"gates are not on one pitch: {sorted(pitches)}"
+    diffusion = block.region("diff").merged()
+    assert diffusion.count() == 1
+    strip = diffusion.bbox().to_dtype(dbu)
+    assert strip.left < gates[0].left and strip.right > gates[-1].right
+
+    # every strap drawn on met2 over the channel, and the row's box around every shape
+    channel = db.DBox(gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
+    met2 = block.region("met2")
+    for net, strap in row.straps.items():
+        assert (db.Region(strap.to_itype(dbu)) - met2).is_empty(), f"{net} strap is not drawn on met2"
+        assert strap.bottom >= channel.bottom - 1e-6 and strap.top <= channel.top + 1e-6
+    assert row.box.contains(block.box().p1) and row.box.contains(block.box().p2)
 
 
 # ---------------------------------------------------------------- straps

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------
 
 import re
+import subprocess
+import types
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ import pytest
 from husaro import HusaroError
 from husaro import magic
 
+KITS = Path(__file__).resolve().parent / "cases" / "magic"
 MOS_GENERATORS = [name for name, rules in magic.GENERATORS.items() if rules["class"] == "mos"]
 
 
@@ -139,6 +142,61 @@ def test_key_depends_on_parameters_only():
     assert first.key != magic.mos("nfet_01v8", 10.0, 0.5, nf=2, botc=0).key
     reordered = magic.Request(first.generator, tuple(reversed(first.params)))
     assert reordered.key == first.key
+
+
+def test_key_changes_with_the_kit_or_magic_release(monkeypatch):
+    request = magic.mos("nfet_01v8", 10.0, 0.5, nf=2)
+    monkeypatch.setattr(magic, "kit_version", lambda root: "open_pdks 1.0.493 3e0e31dc")
+    monkeypatch.setattr(magic, "magic_version", lambda: "8.3.629")
+    first = request.key
+    assert first.startswith("nfet_01v8_") and request.key == first
+
+    monkeypatch.setattr(magic, "kit_version", lambda root: "open_pdks 1.0.494 5c1b7e2a")
+    new_kit = request.key
+    monkeypatch.setattr(magic, "magic_version", lambda: "8.3.630")
+    both_new = request.key
+    monkeypatch.setattr(magic, "kit_version", lambda root: "open_pdks 1.0.493 3e0e31dc")
+    new_magic = request.key
+    assert len({first, new_kit, new_magic, both_new}) == 4
+
+
+def test_installed_releases_are_read():
+    kit, kit_release, magic_release = magic.versions()
+    assert kit == "sky130A"
+    assert re.fullmatch(r"open_pdks \d+\.\d+\.\d+ [0-9a-f]{40}", kit_release)
+    assert re.fullmatch(r"\d+\.\d+\.\d+", magic_release)
+
+
+def test_kit_release_is_read_from_its_node_info():
+    assert magic.kit_version(str(KITS / "kit_good")) == "open_pdks 1.0.493 3e0e31dcce8519a7dbb82590346db16d91b7244f"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("kit_no_release", r"gives no open_pdks version, got '' and '3e0e31dc"),
+    ("kit_garbled", r"cannot read the kit's open_pdks version from .*kit_garbled/\.config/nodeinfo\.json"),
+    ("kit_absent", r"cannot read the kit's open_pdks version from .*kit_absent/\.config/nodeinfo\.json"),
+])
+def test_kit_without_a_readable_release_is_refused(case, message):
+    with pytest.raises(HusaroError, match=message):
+        magic.kit_version(str(KITS / case))
+
+
+def test_key_of_a_kit_without_a_release_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(HusaroError, match=r"cannot read the kit's open_pdks version"):
+        magic.mos("nfet_01v8", 10.0, 0.5, nf=2).key
+
+
+@pytest.mark.parametrize("output, status", [("", 0), ("Magic 8.3\n", 0), ("8.3.629\n", 1)])
+def test_magic_without_a_readable_release_is_refused(monkeypatch, output, status):
+    def run(command, **kwargs):
+        return subprocess.CompletedProcess(command, status, stdout=output, stderr="")
+
+    fake = types.SimpleNamespace(run=run, TimeoutExpired=subprocess.TimeoutExpired, DEVNULL=subprocess.DEVNULL)
+    monkeypatch.setattr(magic, "subprocess", fake)
+    with pytest.raises(HusaroError, match=rf"magic --version gave no release \(exit {status}\)"):
+        magic.magic_version.__wrapped__()
 
 
 def test_tcl_draws_each_request_into_its_own_file(tmp_path):

@@ -2,6 +2,7 @@
 # test_netlist.py: device sizes read from SPICE subcircuits
 # ----------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -29,14 +30,23 @@ NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
     ("2k", 2e3),
     ("3n", 3e-9),
     ("4f", 4e-15),
+    ("1e-15", 1e-15),
+    ("2.5u", 2.5e-6),
+    ("10meg", 10e6),
+    ("1k", 1e3),
+    ("1mil", 25.4e-6),
+    ("2MIL", 50.8e-6),
+    ("10uF", 10e-6),
+    ("1pF", 1e-12),
+    ("3a", 3e-18),
 ])
 def test_numbers_with_scale_suffixes(text, number):
     assert netlist.value(text) == pytest.approx(number, rel=1e-12)
 
 
-@pytest.mark.parametrize("text", ["abc", "", "u5", "1..2", "e3"])
+@pytest.mark.parametrize("text", ["abc", "", "u5", "1..2", "e3", "8OO", "10x", "1e", "1e+", "2.5e-", "10u5"])
 def test_text_that_is_not_a_number_is_refused(text):
-    with pytest.raises(HusaroError, match="is not a number"):
+    with pytest.raises(HusaroError, match=rf"'{re.escape(text)}' is not a number"):
         netlist.value(text)
 
 
@@ -123,3 +133,8 @@ def test_garbled_netlist_is_refused(case, message):
 def test_unreadable_number_names_its_file_and_line():
     with pytest.raises(HusaroError, match=r"bad_number\.spice:3: .*'abc' is not a number"):
         netlist.read(NETLISTS / "bad_number.spice", "amp")
+
+
+def test_letters_after_a_number_name_their_file_and_line():
+    with pytest.raises(HusaroError, match=r"letters_after_number\.spice:3: '8OO' is not a number"):
+        netlist.read(NETLISTS / "letters_after_number.spice", "amp")

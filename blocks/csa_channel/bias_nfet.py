@@ -238,7 +238,8 @@ def build(netlist=CHANNEL, build=None):
     cascode = Row({"A": Unit(cascode_part.generator, cascode_part.finger, cascode_part.l, source=cascode_part.source,
                              drain=cascode_part.drain, gate=cascode_part.gate)}, "A" * cascode_part.units)
     reset = Row({"A": Unit(reset_part.generator, reset_part.finger, reset_part.l, source=reset_part.source,
-                           drain=reset_part.drain, gate=reset_part.gate)}, "A" * reset_part.units)
+                           drain=reset_part.drain, gate=reset_part.gate)}, "A" * reset_part.units,
+                join_gates=False)
     diode_request = magic.mos(diode.generator, diode.finger, diode.l, nf=diode.nf, topc=1, botc=0)
 
     block = Block(NAME, build=build)
@@ -328,7 +329,7 @@ def build(netlist=CHANNEL, build=None):
                                            jumper_x + TRACK / 2, max(upper.top, lower.top)))
     wiring.strap(block, "met2", wiring.box(jumper_x - TRACK / 2, lower.bottom, lower.left + 0.1, lower.top))
 
-    # reset gate, top and bottom fingers joined outside the ring
+    # reset gate, top and bottom fingers joined outside the ring, so the row draws no riser
     rail_x = switch_ring.outer.right + RAIL_CLEARANCE
     right = max(capacitor_ring.outer.right, rail_x + TRACK + RAIL_CLEARANCE)
     upper_bar, lower_bar = _top_bar(reset), _bottom_bar(reset)

@@ -42,7 +42,7 @@ def build(schematic=HERE / "common_centroid.spice", build=None):
 
     # substrate ring
     ring = rings.substrate_ring(block, row.box, "AVSS")
-    rings.tie(block, ring, row.dummy_gates)
+    rings.tie(block, ring, row.dummy_pads)
 
     # straps to the left edge
     edge = ring.outer.left - PIN_REACH

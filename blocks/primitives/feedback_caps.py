@@ -9,7 +9,7 @@ from pathlib import Path
 from husaro import HusaroError
 from husaro import netlist
 from husaro.block import Block
-from husaro.capacitor import Array, Capacitor
+from husaro.capacitor import Array, from_schematic
 
 HERE = Path(__file__).parent
 PLATES = {"XCF": "CF", "XC2": "C2"}
@@ -17,15 +17,7 @@ VALUES = {"CF": 185.0, "C2": 125.0}
 
 
 def capacitors(schematic):
-    circuit = netlist.read(schematic, "feedback_caps")
-    found = []
-    for instance, name in PLATES.items():
-        width, length = netlist.size(circuit, instance, "w", "l")
-        if abs(width - length) > 1e-9:
-            raise HusaroError(f"{instance} is {width} by {length} um; the array draws square units")
-        top, bottom = circuit.instances[instance].nodes[:2]
-        found.append(Capacitor(name, width, 1, top=top, bottom=bottom))
-    return found
+    return from_schematic(netlist.read(schematic, "feedback_caps"), PLATES)
 
 
 def build(schematic=HERE / "feedback_caps.spice", build=None):

@@ -20,19 +20,29 @@ PIN_REACH = 1.0
 def build(schematic=HERE / "input_device.spice", build=None):
     circuit = netlist.read(schematic, "input_device")
     width, length, fingers = netlist.size(circuit, "XM1", "w", "l", "nf")
+    if fingers != int(fingers):
+        raise HusaroError(f"M1 nf = {fingers:g} is not a whole number of fingers")
+    if fingers < 1:
+        raise HusaroError(f"M1 nf = {fingers:g} is below the least count of 1 finger")
     fingers = int(fingers)
-    if fingers % 2 or width / fingers > FINGER_MAX + 1e-9:
-        raise HusaroError(f"M1 needs an even number of fingers of at most {FINGER_MAX} um, got {fingers} for W {width}")
+    if width / fingers > FINGER_MAX + 1e-9:
+        raise HusaroError(f"M1 finger of {width / fingers:g} um (W {width:g} um in {fingers}) is above "
+                          f"the library's maximum of {FINGER_MAX:g} um")
 
-    unit = Unit("nfet_01v8", width / fingers, length, source="AVSS", drain="D", gate="G")
-    row = Row({"A": unit}, "A" * (fingers // 2))
+    # an odd count is one cell of every finger, ending on its drain
+    if fingers % 2:
+        unit = Unit("nfet_01v8", width / fingers, length, source="AVSS", drain="D", gate="G", fingers=fingers)
+        row = Row({"A": unit}, "A")
+    else:
+        unit = Unit("nfet_01v8", width / fingers, length, source="AVSS", drain="D", gate="G")
+        row = Row({"A": unit}, "A" * (fingers // 2))
     block = Block("input_device", build=build)
     block.prepare(row.requests())
     row.draw(block, 0.0, 0.0)
 
     # substrate ring
     ring = rings.substrate_ring(block, row.box, "AVSS")
-    rings.tie(block, ring, row.dummy_gates)
+    rings.tie(block, ring, row.dummy_pads)
 
     # source and drain to the left edge
     edge = ring.outer.left - PIN_REACH
@@ -55,6 +65,7 @@ def build(schematic=HERE / "input_device.spice", build=None):
     wiring.label(block, "met2", "D", wiring.point(edge + 0.2, row.straps["D"].center().y))
     wiring.label(block, "met2", "AVSS", wiring.point(edge + 0.2, avss.center().y))
     wiring.label(block, "met2", "G", wiring.point(middle, ring.outer.top + PIN_REACH - 0.2))
+    block.row = row
     return block
 
 

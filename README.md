@@ -2,14 +2,46 @@
 
 Husaro is a Python library of layout primitives for the front-end readout channels of photon counters and silicon strip detectors on SKY130. Every device is drawn by Magic's own sky130 generators, driven by Tcl that Python writes. The library places, abuts and wires those device cells with KLayout's Python module (klayout.db), labels the pins and reports the area of each block.
 
-The primitives are current mirrors with dummies, interdigitated and common-centroid device rows, cap_mim_m3_1 unit arrays with a dummy ring, res_high_po strips, and substrate-tap and n-well guard rings. The first release builds a charge-sensitive channel and a correlated-double-sampling cell from them. Each primitive is exercised by a cell of the primitive gallery, which is signed off like a block.
+The primitives are device rows with end dummies (interdigitated and common-centroid), current mirrors, cap_mim_m3_1 unit arrays with a dummy ring, res_high_po strips, MOS capacitors, substrate-tap and n-well rings, and deep n-well pockets. The first release is to build a charge-sensitive channel and a correlated-double-sampling cell from them. Section 1 gives what is built and its sign-off state.
 
-## 1 Build flow
+## 1 Primitives
 
-A block is built in six steps. Each step is a Makefile target and writes to its own folder under build/, as the following table shows.
+Each primitive is exercised by cells of the primitive gallery. The script blocks/primitives/NAME.py draws build/gds/NAME.gds, and signoff/primitives.toml compares it with its schematic blocks/primitives/NAME.spice and runs its bench benches/primitives/NAME.sp. The gallery holds the following cells, and doc/primitives.rst records their figures.
+
+| Primitive | Module | Gallery cells |
+|---|---|---|
+| row of two-finger units with end dummies | husaro/rows.py | input_device (nfet_01v8, 800 um by 0.5 um in 40 units) |
+| row of one device at the kit's least sizes or an odd finger count | husaro/rows.py | nfet_short_a, nfet_short_aa, nfet_odd, nfet_least, pfet_row, pfet_odd and pfet_least, which have no bench |
+| current mirror with dummies | husaro/mirror.py | current_mirror (nfet_01v8, 1:4) |
+| common-centroid row | husaro/centroid.py | common_centroid (two nfet_01v8 devices as ABBA) |
+| cap_mim_m3_1 unit array with a dummy ring | husaro/capacitor.py | feedback_caps (Cf and C2), capacitor_chain (three units in series) |
+| res_high_po strips with dummy strips | husaro/resistor.py | resistor_strips (14 strips of 40 um in series) |
+| MOS capacitor | husaro/moscap.py | mos_capacitor (nfet_01v8, 96.8 um by 4 um) |
+| substrate-tap ring | husaro/rings.py | every cell |
+| n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least |
+| deep n-well pocket for an isolated p-well | husaro/rings.py | follower_pocket (nfet_01v8_lvt follower with its body on OUT) |
+
+The library also builds the two-row common-centroid cross (AB over BA) and the pfet MOS capacitor in its own n-well ring, but only tests draw them, so no sign-off run has judged them. The project's own check of the input guard ring and shield (husaro/checks/) is not written yet.
+
+The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device and capacitor_chain, ends in SIGNOFF OPEN. All 15 cells are clean in DRC and LVS, and three rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
+
+| Pending key | Reason |
+|---|---|
+| primitives:spec:feedback_cf | tool: Magic's sky130 extraction couples the met4 top plate to the met3 bottom plate through the capm plate that shields it, so Cf reads 193.85 fF against 185.09 fF drawn; the tech file's terms give that coupling by hand within 0.5 % |
+| primitives:spec:restore_c2 | tool: the same extraction term reads C2 as 131.21 fF against 125.14 fF drawn |
+| primitives:spec:mos_capacitance | the bench reads 6.45 to 6.72 % under Cox W L plus overlap (3270.8 fF) against the 5 % limit, because the charge-centroid term of the kit's model lowers the capacitance in inversion, and the design value is not settled |
+
+The rows misses:case:extracted_cap_formula and misses:case:moscap_cox_area of signoff/pending list the tests that fail for the same two causes. The two 'tool:' rows stand until Magic's extraction is mended or the project signs off on its own extraction. Until then tests/test_capacitor.py holds the extracted bench to the kit's formula plus Magic's plate term within 1 %.
+
+The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area alone (csa_channel:spec:area, 38174 um2 against 20000 um2). The correlated-double-sampling cell has no schematic and no layout yet (cds_cell:spec:transfer_gain and cds_cell:spec:write_read), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
+
+## 2 Build flow
+
+A block is built in six steps, after a set-up step that builds the Python environment. Each step is a Makefile target and writes to its own folder under build/, as the following table shows.
 
 | Target | Tool | Writes |
 |---|---|---|
+| setup | venv and pip of PYTHON_EXE | build/venv, with the package and pytest |
 | sizing | ngspice sweeps, pygmid and blocks/NAME/sizing.py | build/sizing/*.pkl (gm/ID tables) and build/sizing/NAME.json |
 | netlist | xschem in batch mode | build/netlist/NAME.spice |
 | devices | Magic in batch mode, one run per block | build/devices/KEY.gds, one cell per distinct device |
@@ -19,9 +51,9 @@ A block is built in six steps. Each step is a Makefile target and writes to its 
 
 The gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff and at -20, 27 and 85 C, one single-threaded ngspice sweep each, run side by side (SIZING_JOBS, default all cores). They are written in the form that pygmid's Lookup reads, and the sizing of a block interpolates them through pygmid. The sizing prints the block's operating point and its predicted figures at every corner, and fails when one of them leaves its limit.
 
-The devices are drawn inside the layout run of each block, so the devices and layout targets build the same files. A device key is a hash of the generator and its parameters, and an unchanged device is never generated twice. The channel's schematic is netlisted with the kit's xschemrc, and xschem runs with a home folder of its own under build/. No block has a view yet, so the views target only prints a line.
+The devices are drawn inside the layout run of each block, so the devices and layout targets build the same files. A device key is a hash of the generator, its parameters, the kit's release and Magic's version, and an unchanged device is never generated twice. The channel's schematic is netlisted with the kit's xschemrc, and xschem runs with a home folder of its own under build/. No block has a view yet, so the views target only prints a line.
 
-## 2 Tools
+## 3 Tools
 
 The following tools must be on the machine. PDK_ROOT must name the folder that holds the sky130A kit.
 
@@ -35,32 +67,31 @@ The following tools must be on the machine. PDK_ROOT must name the folder that h
 | signoff | DRC, LVS, extraction and the specification table of every block |
 | Python 3.11 or later | the library, the sizing (NumPy and pygmid from PyPI) and the tests (pytest) |
 
-The Python that runs the library must import klayout.db. The Makefile takes it from PYTHON, else PYTHON_EXE, else python3. Magic has no Debian 13 package and is used as installed on the machine, as are netgen and signoff. CI installs make, ngspice and xschem from Debian only where they are missing.
+The Python named by PYTHON_EXE (python3 by default) must import klayout.db, because the library's environment is built from it (section 4). Magic has no Debian 13 package and is used as installed on the machine, as are netgen and signoff. CI installs make, ngspice and xschem from Debian only where they are missing.
 
-## 3 Set-up
+## 4 Set-up
 
-On a fresh machine with the tools of section 2, the package and its test dependency are installed into a virtual environment that sees the site packages of the Python holding klayout.
+On a machine with the tools of section 3, a fresh clone is set up, built and checked by two commands, run from the top of the work tree. Nothing needs to be installed or exported first.
 
 ```
-git clone REPOSITORY husaro
-cd husaro
-"${PYTHON_EXE:-python3}" -m venv --system-site-packages build/venv
-build/venv/bin/python -m pip install -e ".[test]"
-export PYTHON=$PWD/build/venv/bin/python
+make
+make check
 ```
 
-## 4 Commands
+The first `make` builds build/venv with `PYTHON_EXE -m venv --system-site-packages`, so that the environment sees klayout where PYTHON_EXE has it, and installs the package into it editable with its test dependency (`pip install -e ".[test]"`). pip fetches pytest, NumPy and pygmid from PyPI where PYTHON_EXE lacks them. The environment is built once and again only when pyproject.toml changes, and `make setup` builds it alone. A PYTHON given on the make command line or in the environment is used as it is, and no environment is built for it, so it must import klayout.db and hold the package's dependencies and pytest.
+
+## 5 Commands
 
 Two commands cover normal work. Both are run from the top of the work tree.
 
 | Command | Action |
 |---|---|
-| `make` | builds the gm/ID tables, the sizing, every netlist and every layout from source |
-| `make check` | runs the tests and every signoff run |
+| `make` | builds the environment, the gm/ID tables, the sizing, every netlist and every layout from source |
+| `make check` | runs every signoff run and then the tests, building first whatever they need |
 
-The other targets of section 1 and `make test` can be run alone. `make check` fails when a test fails, when pytest collects no test, or when a signoff run ends in FAIL or ERROR. The signoff runs write to separate folders, so `make -j` is safe but not needed.
+The other targets of section 2 and `make test` can be run alone. `make check` fails when a test fails, when pytest collects no test, or when a signoff run ends in FAIL or ERROR. The signoff runs write to separate folders, so `make -j` is safe but not needed.
 
-## 5 Sign-off
+## 6 Sign-off
 
 The command `signoff` is installed on the machine and is part of the project's tool set (`signoff help` describes it). Each block has a configuration in signoff/, listed in the following table.
 
@@ -81,7 +112,7 @@ The last line of a run gives its verdict. Only SIGNOFF PASS means that a block i
 
 Every row of signoff/pending names an item that is not met yet, with its reason. The list is printed by every CI run, and no release is cut while it holds a row.
 
-## 6 Repository
+## 7 Repository
 
 The work tree is laid out as follows.
 
