@@ -10,11 +10,11 @@ PDK        ?= sky130A
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-GALLERY := input_device feedback_caps current_mirror common_centroid mos_capacitor follower_pocket resistor_strips capacitor_chain
+GALLERY := input_device feedback_caps current_mirror common_centroid mos_capacitor follower_pocket resistor_strips capacitor_chain centroid_cross
 CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 ROWS    := nfet_short_a nfet_short_aa nfet_odd nfet_least pfet_row pfet_odd pfet_least
-GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds)
+GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/pfet_capacitor.gds
 
 .PHONY: all setup sizing netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
@@ -83,6 +83,9 @@ devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $<
+
+$(BUILD)/gds/pfet_capacitor.gds: blocks/primitives/mos_capacitor.py blocks/primitives/pfet_capacitor.spice $(LIBRARY) | $(SETUP)
+	PYTHONPATH=. $(PYTHON) $< pfet_capacitor
 
 # One script draws every row of the gallery of sizes, a cell from its schematic.
 $(ROWS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: blocks/primitives/device_rows.py blocks/primitives/%.spice $(LIBRARY) | $(SETUP)

@@ -46,23 +46,33 @@ following table.
      - the split source and its diode, the load, the pfet cascode, their
        diodes and the three pfet capacitors, in one n-well on AVDD
 
-The parts are placed on shelves, one above the other. Each pin leaves its
-part by a short stub, climbs to met4 and runs to a met3 track of its net in a
-routing channel on the left or the right of the shelves. Nets with tracks on
-both sides are joined on met4 above the top shelf. The seven ports are
-labelled on their met3 tracks.
+The parts stand in two columns. The first holds, bottom up, the input device,
+the bias part, the two filters beside the feedback capacitors, and the
+follower. The second holds the pfet part alone, 70 um wide at most. Each pin
+leaves its part by a short stub, climbs to met4 and runs to a met3 track of
+its net, either in the routing channel left of the first column or in the
+channel between the columns, which the pfet part's pins face. Pins on one side
+of a part that lie within 2.3 um of each other climb at staggered distances.
+Nets with tracks in both channels are joined on met4 above the parts. The
+tracks stand 0.9 um apart, and IN runs between the AVSS and AVDD tracks. The
+seven ports are labelled on their met3 tracks.
+
+Every wire of IN that the channel draws (its stubs, runs and track) lies
+under a met5 shield, which reaches down to a via stack on the AVSS track of
+the same channel. tests/test_channel_layout.py checks that the shield covers
+each of those wires and that it is one net with the AVSS track.
 
 
 2 Sign-off after extraction
 ===========================
 
-`signoff run signoff/csa_channel.toml` on 2026-12-22, at the commit that adds
-this section, found the layout clean in DRC (the kit's KLayout deck and
-Magic's rules) and in LVS (netgen matched 35 devices and every port
-uniquely), and measured every row on the netlist that Magic extracted with
-coupling capacitance ("c"). The schematic holds three dummies that the layout
-needs (XMCD, XMRD and XDMLC), because their source and drain sit on a signal
-net. The worst value of each row is given in the following table.
+`signoff run signoff/csa_channel.toml` on 2026-12-22, at the commit that puts
+the parts in two columns, found the layout clean in DRC (the kit's KLayout deck
+and Magic's rules) and in LVS (netgen matched every device and port uniquely),
+and measured every row on the netlist that Magic extracted with coupling
+capacitance ("c"). The schematic holds three dummies that the layout needs
+(XMCD, XMRD and XDMLC), because their source and drain sit on a signal net.
+The worst value of each row is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -75,24 +85,24 @@ net. The worst value of each row is given in the following table.
      - Margin
    * - gain
      - 4.59 to 6.21 mV/fC
-     - 4.861 mV/fC
+     - 4.900 mV/fC
      - ff, 85 C
-     - 5.9 %
+     - 6.8 %
    * - rise_time
      - 60 ns
-     - 7.91 ns
+     - 6.80 ns
      - ss, 85 C, 20 fC
-     - 87 %
+     - 89 %
    * - enc
      - 2000 e
-     - 867.0 e
+     - 871.6 e
      - ff, 85 C
-     - 57 %
+     - 56 %
    * - reset_recovery
      - 5 mV
-     - 1.605 mV
-     - ff, -20 C
-     - 68 %
+     - 1.303 mV
+     - ff, 85 C
+     - 74 %
    * - current
      - 600 uA
      - 478.7 uA
@@ -100,18 +110,18 @@ net. The worst value of each row is given in the following table.
      - 20 %
    * - area
      - 20 000 um2
-     - 38 174 um2
+     - 24 711 um2
      - layout
      - missed
    * - inl (stretch)
      - 1 %
-     - 0.165 %
+     - 0.180 %
      - ss, 85 C
-     - 83 %
+     - 82 %
 
 Every binding row but the area is met at every corner and temperature. ENC
 stays under the 1000 e goal at 85 C and the current under the 500 uA goal, but
-the gain keeps only 5.9 % of margin at ff and 85 C, short of the 10 % goal.
+the gain keeps only 6.8 % of margin at ff and 85 C, short of the 10 % goal.
 The values at each corner and temperature are given in the following table.
 
 .. list-table::
@@ -128,96 +138,126 @@ The values at each corner and temperature are given in the following table.
      - INL (%)
    * - tt
      - -20
-     - 4.876
-     - 6.29
-     - 686.1
-     - 1.093
+     - 4.913
+     - 5.40
+     - 688.8
+     - 0.769
      - 471.0
-     - 0.109
+     - 0.106
    * - tt
      - 27
-     - 4.875
-     - 6.92
-     - 761.5
-     - 0.802
+     - 4.913
+     - 5.93
+     - 765.1
+     - 0.514
      - 474.4
-     - 0.123
+     - 0.121
    * - tt
      - 85
-     - 4.871
-     - 7.87
-     - 863.2
-     - 1.159
+     - 4.910
+     - 6.76
+     - 868.0
+     - 0.904
      - 476.3
-     - 0.161
+     - 0.172
    * - ss
      - -20
-     - 4.883
-     - 6.34
-     - 682.7
-     - 0.112
+     - 4.920
+     - 5.45
+     - 685.6
+     - 0.324
      - 468.9
-     - 0.102
+     - 0.099
    * - ss
      - 27
-     - 4.882
-     - 6.98
-     - 757.9
-     - 0.238
+     - 4.920
+     - 5.99
+     - 761.7
+     - 0.563
      - 472.1
      - 0.115
    * - ss
      - 85
-     - 4.878
-     - 7.91
-     - 858.9
-     - 1.034
+     - 4.917
+     - 6.80
+     - 863.9
+     - 0.532
      - 473.9
-     - 0.165
+     - 0.180
    * - ff
      - -20
-     - 4.867
-     - 6.32
-     - 689.4
-     - 1.605
+     - 4.904
+     - 5.42
+     - 692.0
+     - 1.288
      - 473.0
-     - 0.116
+     - 0.113
    * - ff
      - 27
-     - 4.866
-     - 6.94
-     - 764.9
-     - 1.412
+     - 4.904
+     - 5.95
+     - 768.3
+     - 1.167
      - 476.5
-     - 0.131
+     - 0.128
    * - ff
      - 85
-     - 4.861
-     - 7.88
-     - 867.0
-     - 1.404
+     - 4.900
+     - 6.77
+     - 871.6
+     - 1.303
      - 478.7
-     - 0.160
+     - 0.169
 
-The noise bench's post script, run again on the logs of that sign-off run
-with the fingers gathered under the schematic's instances, gives at tt and
-27 C: M1 688.8 e rms (81.8 % of the noise power), the split source 191.0 e
-(6.3 %), the load 181.3 e (5.7 %), the cascode gate diode 113.1 e (2.2 %) and
-the reference diode 77.9 e (1.0 %).
+The noise bench's post script, which gathers the extracted fingers under the
+schematic's instances, gives at tt and 27 C in that run: M1 692.0 e rms
+(81.8 % of the noise power), the split source 192.3 e (6.3 %), the load
+182.5 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
+diode 78.0 e (1.0 %).
 
-The gain falls by about 6.4 % from the schematic's 5.21 mV/fC at tt and 27 C. The extraction puts
-11.2 fF of wiring between IN and PRE, of which about 8.6 fF is the capm term
-that Magic's extraction adds beside the Cf unit (signoff/pending,
-primitives:spec:feedback_cf). The rest is 36 fF between IN and M1's drain
-inside the input device and smaller couplings to PHDR and PRST. An earlier
-routing ran the IN track beside IBIAS and both ends of a long bridge, which
-put 36 fF between IN and PRE and dropped the gain to 4.34 mV/fC. The IN track
-now runs on the left only, between the AVSS and AVDD tracks.
+The gain falls by about 5.8 % from the schematic's 5.21 mV/fC at tt and 27 C.
+Of the wiring that extraction puts between IN and PRE, about 8.6 fF is the
+capm term that Magic's extraction adds beside the Cf unit (signoff/pending,
+primitives:spec:feedback_cf). The rest is the coupling between IN and M1's
+drain inside the input device and smaller couplings to PHDR and PRST. An
+earlier routing ran the IN track beside IBIAS and both ends of a long bridge,
+which put 36 fF between IN and PRE and dropped the gain to 4.34 mV/fC.
 
-The layout measures 128.67 um by 296.68 um, 38 174 um2, against the
-20 000 um2 limit and the 12 000 um2 goal. The pfet part alone takes 8 913 um2,
-and the routing channels and the gaps between shelves take most of the rest.
-The area row stays on signoff/pending.
+The layout measures 168.69 um by 146.49 um, 24 711 um2, against the
+20 000 um2 limit and the 12 000 um2 goal. The parts alone take 15 300 um2
+(the pfet part 8 900 um2, the feedback capacitors 1 990 um2, the bias part
+1 270 um2, the two filters 1 370 um2, the input device 930 um2 and the
+follower 800 um2), so the limit leaves 4 700 um2 for the gaps, the two
+routing channels and the pins, 31 % of the parts. The attempts so far are
+given in the following table, each measured by the area report of the
+layout run. Signoff's area row reads the same figure for attempts 1 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20
+
+   * - Attempt
+     - Floorplan
+     - Area
+   * - 1
+     - parts on five shelves in one column, a routing channel on each side,
+       tracks 1.2 um apart
+     - 38 242 um2
+   * - 2
+     - two columns, the pfet part 58 um wide in the second, its pins facing
+       a channel between the columns
+     - 29 544 um2
+   * - 3
+     - as 2, the pfet part 70 um wide, tracks and runs 0.9 um apart, climbs
+       staggered only beside close pins
+     - 24 711 um2
+
+The limit is not reached by packing alone. The remaining waste is the empty
+top of the first column, which is 20 um shorter than the pfet part, the two
+channels (about 4 000 um2) and the empty ends of the pfet part's shorter
+rows. Routing over the parts and drawing the pfet part's rows side by side
+are the next steps. The area row stays on signoff/pending with its best
+figure.
 
 
 3 Open work
@@ -225,9 +265,8 @@ The area row stays on signoff/pending.
 
 The following items are not done yet.
 
-- The parts must be packed more tightly and routed over the cells, to bring
-  the area under 20 000 um2. The IN wiring has no metal shield yet.
+- The area is 24 711 um2 against the 20 000 um2 limit (section 2).
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.
-- The noise bench has not been run with "rc" extraction.
+- The noise bench has not been run to the end with "rc" extraction.

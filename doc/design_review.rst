@@ -42,8 +42,9 @@ exists and passes.
        0.90 mV of recovery, and tests/test_csa_sizing.py simulates a damping
        of 0.92 to 1.01 at every corner with a 4.3 um switch (channel
        schematic record, section 3). After extraction the signoff run of
-       2026-12-22 reads 0.11 to 1.61 mV (channel layout record, section 2);
-       the damping has not been simulated on the extracted netlist
+       2026-12-22 on the two-column layout reads 0.32 to 1.30 mV (channel
+       layout record, section 2), so the switch keeps its 4.3 um; the damping
+       has not been simulated on the extracted netlist
    * - R2
      - 2
      - With PRST low the input has no DC path, so .noise and .op can pass an

@@ -11,10 +11,12 @@ The figures below are of three kinds, and the text names the source of each.
 Extracted figures are bench results on the netlist that Magic extracted from
 the layout. Those of sections 1 to 7, the DRC and LVS results and the cell
 sizes come from ``signoff run signoff/primitives.toml`` as ``make check`` ran
-it on 2026-12-22 in a clean clone of commit 3012f68, which wrote them to
-build/signoff/primitives/spec/values.csv and build/area/NAME.json. In that run
-every cell of sections 1 to 7 was clean in the kit's KLayout deck and in
-Magic's full rules, and matched its schematic in LVS. Schematic figures are
+it on 2026-12-22 in a clean clone of commit 67c73bf, which wrote them to
+build/signoff/primitives/spec/values.csv and build/area/NAME.json, and the
+run at commit 3012f68 gave the same bench figures. The rings of that commit
+keep the kit's spacings to what they surround, so four cells grew by up to
+1.5 % against 3012f68. In that run every cell was clean in the kit's KLayout
+deck and in Magic's full rules, and matched its schematic in LVS. Schematic figures are
 bench results on blocks/primitives/NAME.spice with the kit's tt models, each
 made by the test named beside it. Design values are calculations, given with
 their inputs.
@@ -86,7 +88,7 @@ given in the following table.
      - 7.31
 
 The cell is clean in the kit's KLayout deck and in Magic's full rules, and
-matches its schematic in LVS. Its area is 915.2 um2 (69.21 um by 13.23 um),
+matches its schematic in LVS. Its area is 929.1 um2 (69.21 um by 13.43 um),
 with the ring.
 
 
@@ -242,8 +244,8 @@ are given in the following table.
 
 The error stays below the 2 % limit everywhere. Iout lies above 40 uA,
 because OUT at 0.7 V sits above the diode's drain and channel-length
-modulation lifts the output current. The cell measures 34.91 um by 11.67 um
-(407.3 um2).
+modulation lifts the output current. The cell measures 34.91 um by 11.77 um
+(410.8 um2).
 
 
 4 Common-centroid row
@@ -251,15 +253,26 @@ modulation lifts the output current. The cell measures 34.91 um by 11.67 um
 
 The row draws two equal nfet_01v8 devices (16 um by 1 um, four fingers each)
 as ABBA, sharing gate and source, with a dummy at each end whose source and
-drain sit on S. A two-row cross (AB over BA) is built by the same module and
-tested for its centroids, but it is not a gallery cell and has not been
-through DRC or LVS.
+drain sit on S.
 
 The bench holds both drains at 0.9 V and G at 0.7 V and reports the distance
 of I(D1)/I(D2) from the size ratio of 1. After extraction it reads below
 1e-9 % at every corner and temperature, because the simulation holds no gradient and no mismatch.
 The figure therefore checks only that both devices are drawn and wired alike.
-The cell measures 18.33 um by 6.90 um (126.4 um2).
+The cell measures 18.33 um by 7.00 um (128.2 um2).
+
+The cell centroid_cross draws the same pair as two rows, AB over BA, one
+two-finger unit of each device a row, so that the centroids of both devices
+coincide in both directions. Each row has its own substrate ring, since a
+dummy's gate pad on the inner side of one ring round both rows could only
+reach the ring across the other row, and the rows stand 1.85 um apart, so that
+the implants of the two rings keep 0.38 um. Every net is joined between the
+rows by a met3 trunk beside them, and the gate bars of both rows by a trunk on
+the left. The cross bench is the ABBA bench on this cell. Its figure is below
+1e-9 % at every corner and temperature after extraction, for the same reason.
+The cell measures 15.86 um by 12.66 um (200.8 um2). Before the rows drew their
+gate bars by net, the bar of each unit stood alone, so the cross's gates were
+not all joined, and its first sign-off failed LVS on that.
 
 
 5 Resistor strips
@@ -278,8 +291,8 @@ in tests/test_resistor.py hold it to the hand calculation.
 The bench forces 1 uA from A to B. After extraction the distance from the
 design value is 0.0 % at tt, 3.24 % at ss and 3.47 % at ff, at each temperature, against the
 5 % limit. The process corners move the strips' effective width, and that
-shift is left in the figure. The cell measures 14.59 um by 46.83 um
-(683.2 um2).
+shift is left in the figure. The cell measures 14.64 um by 46.88 um
+(686.3 um2).
 
 
 6 MOS capacitor
@@ -305,6 +318,14 @@ since 6.58 % below 3270.8 fF is 3055.5 fF, 51.8 fF above the schematic.
 The row stays on signoff/pending. The channel's sizing takes the capacitance
 from the gm/ID tables, which hold the same model, so the filter corners it
 computes are not affected. The cell measures 45.75 um by 13.01 um (594.9 um2).
+
+The cell pfet_capacitor is the pfet form of the primitive, as the channel's
+pfet filter capacitors are drawn: pfet_01v8 of 49.68 um by 8 um in six
+fingers, its gate on G and its source, drain and body on AVDD, in a filled
+n-well ring tied to AVDD. It is built by the same script
+(blocks/primitives/mos_capacitor.py pfet_capacitor) and is judged in DRC and
+LVS only, since its design value would meet the same charge-centroid term as
+the nfet cell's. It measures 53.65 um by 12.65 um (678.7 um2).
 
 
 7 Follower in a deep n-well pocket

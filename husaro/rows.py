@@ -233,36 +233,29 @@ class Row:
             for pad in dummy.gates_bottom:
                 self.dummy_gates_bottom.append(transform * pad)
 
-        # gate bars
+        # gate bars, one a net and side over every pad of the net there
+        for (net, where), found in sorted(pads.items()):
+            if not found:
+                continue
+            span = found
+            if self.join_gates and alternating:
+                # both bars span every pad of the net, so a riser can land on both
+                span = pads.get((net, "top"), []) + pads.get((net, "bottom"), [])
+            left, right = min(pad.left for pad in span), max(pad.right for pad in span)
+            if where == "top":
+                low, high = found[0].bottom, found[0].bottom + BAR_HEIGHT
+            else:
+                low, high = found[0].top - BAR_HEIGHT, found[0].top
+            bar = wiring.box(left, low, right, high)
+            block.draw("met1", bar)
+            self.gates.setdefault(net, []).append((where, bar))
         for letter, unit in self.units.items():
             top_side, bottom_side = self.side(letter)
-            chosen_pads = []
-            for name, device, unit_x, _ in placed:
-                if name != letter:
-                    continue
-                shift = unit_x - device.box.left, y + lift[name] - device.box.bottom
-                if top_side or device.alternating:
-                    chosen_pads += [("top", pad.moved(*shift)) for pad in device.gates_top]
-                if bottom_side or device.alternating:
-                    chosen_pads += [("bottom", pad.moved(*shift)) for pad in device.gates_bottom]
-            for where in ("top", "bottom"):
-                chosen = [pad for side, pad in chosen_pads if side == where]
-                if not chosen:
-                    continue
-                if self.join_gates and alternating:
-                    # both bars span every pad of the net, so a riser can land on both
-                    span = pads[(unit.gate, "top")] + pads[(unit.gate, "bottom")]
-                    left, right = min(pad.left for pad in span), max(pad.right for pad in span)
-                else:
-                    left, right = min(pad.left for pad in chosen), max(pad.right for pad in chosen)
-                if where == "top":
-                    low, high = chosen[0].bottom, chosen[0].bottom + BAR_HEIGHT
-                else:
-                    low, high = chosen[0].top - BAR_HEIGHT, chosen[0].top
-                bar = wiring.box(left, low, right, high)
-                block.draw("met1", bar)
-                self.gate_bars.setdefault(letter, []).append((where, bar))
-                self.gates.setdefault(unit.gate, []).append((where, bar))
+            alternate = devices[letter].alternating
+            wanted = {"top": top_side or alternate, "bottom": bottom_side or alternate}
+            bars = [(where, bar) for where, bar in self.gates.get(unit.gate, []) if wanted[where]]
+            if letter in self.pattern and bars:
+                self.gate_bars[letter] = bars
         if self.join_gates and alternating:
             for net in sorted(self.gates):
                 self._join(block, net)

@@ -11,12 +11,14 @@ import sys
 import types
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from husaro import device as devices  # noqa: E402
 from husaro import magic  # noqa: E402
 from husaro import tech  # noqa: E402
 from husaro.rows import Row, Unit  # noqa: E402
@@ -165,3 +167,46 @@ def run_channel_deck(folder, deck, netlist, params, edits=(), corner="tt", temp=
                     pytrace=False)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return figures, output
+
+
+# ---------------------------------------------------------------- connectivity
+
+CONNECTIONS = [("sd", "licon", "li"), ("poly", "licon", "li"), ("tap", "licon", "li"), ("li", "mcon", "met1"),
+               ("met1", "via1", "met2"), ("met2", "via2", "met3")]
+
+
+class Extracted:
+    """Fingers and nets of a block, from KLayout device extraction of its flattened shapes."""
+
+    def __init__(self, block):
+        layout = block.layout
+        region = {name: db.Region(block.top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+                  for name in ("diff", "poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")}
+        regions = {"sd": region["diff"] - region["poly"], "gate": region["diff"] & region["poly"],
+                   "bulk": db.Region(block.top.bbox().enlarged(2000, 2000))}
+        regions.update({name: region[name] for name in region if name != "diff"})
+        self.l2n, self.layers = devices._scratch_netlist("extracted", layout.dbu, regions)
+        extractor = db.DeviceExtractorMOS4Transistor("MOS")
+        self.l2n.extract_devices(extractor, {"SD": self.layers["sd"], "G": self.layers["gate"],
+                                             "P": self.layers["poly"], "W": self.layers["bulk"]})
+        for lower, cut, upper in CONNECTIONS:
+            self.l2n.connect(self.layers[lower], self.layers[cut])
+            self.l2n.connect(self.layers[cut], self.layers[upper])
+        for name in ("sd", "poly", "tap", "li", "met1", "met2", "met3", "bulk"):
+            self.l2n.connect(self.layers[name])
+        self.l2n.extract_netlist()
+        circuit = self.l2n.netlist().circuit_by_name("extracted")
+        self.fingers = []
+        for finger in circuit.each_device():
+            kind = finger.device_class()
+            self.fingers.append({terminal: finger.net_for_terminal(kind.terminal_id(terminal)).cluster_id
+                                 for terminal in ("S", "G", "D")})
+
+    def net(self, layer, point):
+        found = self.l2n.probe_net(self.layers[layer], point)
+        if found is None:
+            raise AssertionError(f"no {layer} net at {point}")
+        return found.cluster_id
+
+    def gates_on(self, net):
+        return sum(1 for finger in self.fingers if finger["G"] == net)

@@ -14,7 +14,7 @@ from husaro.block import Block
 from husaro.centroid import Cross
 from husaro.rows import Row, SharedGateRow, Unit
 
-from conftest import run_bench
+from conftest import Extracted, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "blocks" / "primitives" / "common_centroid.spice"
@@ -246,3 +246,27 @@ def test_bench_sees_a_four_to_five_error(tmp_path):
     figures = run_bench(tmp_path, BENCH, copy, FIGURES)
     assert figures["id1_ua"] / figures["id2_ua"] == pytest.approx(0.8, abs=0.01)
     assert figures["ratio_error_pct"] == pytest.approx(20.0, abs=1.0)
+
+
+# ---------------------------------------------------------------- cross cell
+
+CROSS_SCHEMATIC = ROOT / "blocks" / "primitives" / "centroid_cross.spice"
+CROSS_BENCH = ROOT / "benches" / "primitives" / "centroid_cross.sp"
+
+
+def test_cross_cell_joins_every_gate_and_drain(gallery, build_folder):
+    block = gallery("centroid_cross").build(build=build_folder)
+    cross = block.cross
+    extracted = Extracted(block)
+    gate = extracted.net("met3", cross.trunks["G"].center())
+    drains = {net: extracted.net("met3", cross.trunks[net].center()) for net in ("D1", "D2", "S")}
+    assert extracted.gates_on(gate) == 8
+    for net in ("D1", "D2"):
+        assert sum(1 for finger in extracted.fingers if drains[net] in (finger["S"], finger["D"])) == 4
+
+
+def test_cross_bench_matched_pair_by_hand(tmp_path):
+    # equal sizes at equal drain voltages carry equal currents, as in the ABBA row
+    figures = run_bench(tmp_path, CROSS_BENCH, CROSS_SCHEMATIC, FIGURES)
+    assert figures["id1_ua"] == pytest.approx(figures["id2_ua"], rel=1e-6)
+    assert 5.0 < figures["id1_ua"] < 200.0

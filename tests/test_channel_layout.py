@@ -89,3 +89,66 @@ def test_foreign_net_is_named(tmp_path):
                                         (5.0, 9.7, "top")])
 def test_nearest_side(x, y, side):
     assert layout.nearest_side(db.DPoint(x, y), db.DBox(0, 0, 10, 10)) == side
+
+
+# ---------------------------------------------------------------- shield
+
+def test_shield_covers_every_wire_of_in(channel):
+    dbu = channel.layout.dbu
+    shield = channel.region("met5")
+    wires = [box for net, _, box in channel.wires if net == "IN"]
+    assert len(wires) >= 4
+    for box in wires:
+        assert (db.Region(box.to_itype(dbu)) - shield).is_empty(), box
+
+
+def test_shield_is_tied_to_the_avss_track(channel):
+    names = ("met3", "via3", "met4", "via4", "met5")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(channel.layout, channel.top, []))
+    layers = {name: l2n.make_layer(channel.layer(name), name) for name in names}
+    for lower, cut, upper in (("met3", "via3", "met4"), ("met4", "via4", "met5")):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    for name in ("met3", "met4", "met5"):
+        l2n.connect(layers[name])
+    l2n.extract_netlist()
+    for side in ("left", "right"):
+        if (side, "IN") not in channel.spans:
+            continue
+        low, high = channel.spans[(side, "AVSS")]
+        rail = db.DPoint(channel.tracks[(side, "AVSS")], (low + high) / 2)
+        into = db.DPoint(channel.tracks[(side, "IN")], sum(channel.spans[(side, "IN")]) / 2)
+        assert l2n.probe_net(layers["met5"], into).cluster_id == l2n.probe_net(layers["met3"], rail).cluster_id
+        assert l2n.probe_net(layers["met3"], into).cluster_id != l2n.probe_net(layers["met3"], rail).cluster_id
+
+
+def test_channel_without_an_avss_track_beside_in_is_refused(channel, monkeypatch):
+    spans = {key: value for key, value in channel.spans.items() if key[1] != "AVSS"}
+    monkeypatch.setattr(channel, "spans", spans)
+    with pytest.raises(HusaroError, match="holds IN but no AVSS track"):
+        layout.shield(channel)
+
+
+def test_channel_without_wires_of_in_is_refused(channel, monkeypatch):
+    monkeypatch.setattr(channel, "wires", [wire for wire in channel.wires if wire[0] != "IN"])
+    with pytest.raises(HusaroError, match="draws no wire of IN"):
+        layout.shield(channel)
+
+
+# ---------------------------------------------------------------- area
+
+def test_area_report_is_the_measured_outline(channel, tmp_path):
+    gds, report = channel.write(tmp_path / "channel.gds", tmp_path / "channel.json")
+    written = db.Layout()
+    written.read(str(gds))
+    outline = db.DBox()
+    for index in written.layer_indexes():
+        info = written.get_info(index)
+        if info.datatype == 5:
+            continue
+        region = db.Region(written.top_cell().begin_shapes_rec(index))
+        if not region.is_empty():
+            outline += region.bbox().to_dtype(written.dbu)
+    area = __import__("json").loads(report.read_text())["area_um2"]
+    assert area == pytest.approx(outline.width() * outline.height(), rel=1e-6)
+    assert area < 30000

@@ -52,19 +52,19 @@ def test_split_source_folds_into_nine_rows_round_the_diode():
 
 
 def test_units_and_fingers_a_line_takes():
-    # (58 - 1 - 2 x 1.265 - 0.65) / (2 x 4.29) = 6.27, less two dummies; L 1 takes 20.8 - 2; L 8 takes 6.49
-    assert section.units_per_row(4) == 4
-    assert section.units_per_row(1) == 18
-    assert section.fingers_per_line(8) == 6
-    assert section.split(14, 6) == [5, 5, 4]
-    assert section.split(18, 6) == [6, 6, 6]
+    # (70 - 1 - 2 x 1.265 - 0.65) / (2 x 4.29) = 7.67, less two dummies; L 1 takes 25.5 - 2; L 8 takes 7.94
+    assert section.units_per_row(4) == 5
+    assert section.units_per_row(1) == 23
+    assert section.fingers_per_line(8) == 7
+    assert section.split(14, 7) == [7, 7]
+    assert section.split(18, 7) == [6, 6, 6]
 
 
 def test_plan_of_the_schematic_sizes():
     lines = section.plan(section.devices(CASES / "good.spice"))
     kinds = [type(line).__name__ for line in lines]
-    assert kinds.count("CapacitorLine") == 7
-    assert kinds.count("RowLine") == 9 + 3 + 1
+    assert kinds.count("CapacitorLine") == 2 + 1 + 3
+    assert kinds.count("RowLine") == 7 + 3 + 1
 
 
 # ---------------------------------------------------------------- limits
@@ -73,7 +73,7 @@ def test_plan_of_the_schematic_sizes():
     ("no_xms", "has no instance XMS"),
     ("odd_xms", "XMS: nf 63 must be even"),
     ("unequal_finger", "XMS and XMPB must share one finger, got 3.22 by 4.0 um and 3.23 by 4.0 um"),
-    ("wide_xmlc", "XMLC: 20 units are more than the 18 one row"),
+    ("wide_xmlc", "XMLC: 24 units are more than the 23 one row"),
     ("body_xmlc", "XMLC has body PL"),
     ("nfet_xmp5", "XMP5 is a sky130_fd_pr__nfet_01v8"),
     ("garbled", "'2o6' is not a number"),
@@ -85,7 +85,7 @@ def test_bad_netlists_are_refused(case, message):
 
 def test_a_full_row_is_taken():
     lines = section.plan(section.devices(CASES / "full_xmlc.spice"))
-    assert any(line.row.pattern == "A" * 18 for line in lines if isinstance(line, section.RowLine))
+    assert any(line.row.pattern == "A" * 23 for line in lines if isinstance(line, section.RowLine))
 
 
 def test_missing_netlist_is_refused():

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------
 
 import json
-import re
 
 import klayout.db as db
 import pytest

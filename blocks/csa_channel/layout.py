@@ -23,16 +23,23 @@ HERE      = Path(__file__).parent
 GALLERY   = ROOT / "blocks" / "primitives"
 NETLIST   = ROOT / "build" / "netlist" / "csa_channel.spice"
 PORTS     = ("IN", "OUT", "PRST", "PHDR", "IBIAS", "AVDD", "AVSS")
-GAP       = 3.0
+GAP       = 1.0
 STUB      = 1.2
 PAD       = 0.5
-TRACK     = 1.2
-RUN_PITCH = 1.2
+TRACK     = 0.9
+RUN_PITCH = 0.9
 SIDE_GAP  = 4.0
 RUN_WIDTH = 0.4
 FLIPPED   = ("bias",)
+SHIELDED  = "IN"
+SHIELD_NET = "AVSS"
+SHIELD_MARGIN = 0.3
+TIE       = 1.2
+STAGGER   = 2
 QUIET     = ("AVSS", "IN", "AVDD")
-SHELVES   = (("input",), ("bias",), ("split_filter", "load_filter", "caps"), ("follower",), ("pfet",))
+# shelves bottom up in each column, columns left to right
+COLUMNS   = ((("input",), ("bias",), ("split_filter", "load_filter", "caps"), ("follower",)),
+             (("pfet",),))
 
 
 @dataclass
@@ -140,6 +147,13 @@ def strip_labels(block):
 # ---------------------------------------------------------------- build
 
 def build(path=NETLIST, build=None):
+    """The channel, built once to count the middle channel's tracks and again at that width."""
+    trial = assemble(path, build)
+    width = 2 * (STUB + STAGGER * RUN_PITCH + GAP) + (len(trial.used["right"]) - 1) * TRACK + PAD
+    return assemble(path, build, width)
+
+
+def assemble(path, build, channel_width=None):
     circuit = netlist.read(path, "csa_channel")
     channel = Block("csa_channel", build=build)
     folder = channel.build / "netlist"
@@ -159,37 +173,48 @@ def build(path=NETLIST, build=None):
         strip_labels(cell)
         cells.append((part, cell, cell.box(), found))
 
-    # shelves stacked upwards, each gap tall enough for the runs of the pins that face it
+    # columns of shelves stacked upwards, each gap tall enough for the runs of the pins that face it;
+    # the tracks of every net run in the channel between the columns
     by_name = {part.name: (part, cell, box, found) for part, cell, box, found in cells}
-    shelves = [[by_name[name] for name in shelf] for shelf in SHELVES]
+    if channel_width is None:
+        nets = {net for _, _, _, found in cells for net, *_ in found}
+        channel_width = 2 * (STUB + STAGGER * RUN_PITCH + GAP) + len(nets) * TRACK
     placed = []
-    y = 0.0
-    for index, shelf in enumerate(shelves):
-        above = sum(facing(found, box, "top") for _, _, box, found in shelf)
-        if index + 1 < len(shelves):
-            above += sum(facing(found, box, "bottom") for _, _, box, found in shelves[index + 1])
-        x = 0.0
-        height = max(box.height() for _, _, box, _ in shelf)
-        first = len(placed)
-        for part, cell, box, found in shelf:
-            target = channel.layout.create_cell(f"csa_{part.name}")
-            target.copy_tree(cell.top)
-            # a flipped part is mirrored left to right, so that its pins face the other channel
-            mirror = db.DTrans(db.DTrans.M90) if part.name in FLIPPED else db.DTrans()
-            turned = mirror * box
-            trans = db.DTrans(db.DVector(x - turned.left, y - turned.bottom)) * mirror
-            channel.top.insert(db.DCellInstArray(target.cell_index(), trans))
-            moved = trans * box
-            for net, layer, point, under in found:
-                point = trans * point
-                placed.append(Pin(net, layer, point, trans * under, moved, nearest_side(point, moved)))
-            x = moved.right + SIDE_GAP
-        for pin in placed[first:]:
-            pin.shelf = db.DBox(0.0, y, x - SIDE_GAP, y + height)
-        y += height + gap(above)
+    column_x = 0.0
+    for column in COLUMNS:
+        shelves = [[by_name[name] for name in shelf] for shelf in column]
+        y = 0.0
+        right = column_x
+        for index, shelf in enumerate(shelves):
+            above = sum(facing(found, box, "top") for _, _, box, found in shelf)
+            if index + 1 < len(shelves):
+                above += sum(facing(found, box, "bottom") for _, _, box, found in shelves[index + 1])
+            x = column_x
+            height = max(box.height() for _, _, box, _ in shelf)
+            first = len(placed)
+            for part, cell, box, found in shelf:
+                target = channel.layout.create_cell(f"csa_{part.name}")
+                target.copy_tree(cell.top)
+                # a flipped part is mirrored left to right, so that its pins face the other channel
+                mirror = db.DTrans(db.DTrans.M90) if part.name in FLIPPED else db.DTrans()
+                turned = mirror * box
+                trans = db.DTrans(db.DVector(x - turned.left, y - turned.bottom)) * mirror
+                channel.top.insert(db.DCellInstArray(target.cell_index(), trans))
+                moved = trans * box
+                for net, layer, point, under in found:
+                    point = trans * point
+                    placed.append(Pin(net, layer, point, trans * under, moved, nearest_side(point, moved)))
+                x = moved.right + SIDE_GAP
+            right = max(right, x - SIDE_GAP)
+            for pin in placed[first:]:
+                pin.shelf = db.DBox(column_x, y, x - SIDE_GAP, y + height)
+            y += height + gap(above)
+        column_x = right + channel_width
     channel.top.flatten(-1, True)
     channel.pins = placed
+    channel.wires = []
     route(channel, placed)
+    shield(channel)
     return channel
 
 
@@ -210,82 +235,103 @@ class Pin:
     box: object
     side: str
     shelf: object = None
+    stub: object = None
 
 
 # ---------------------------------------------------------------- routing
 # Each pin leaves its part by a stub on its own metal, climbs to met4, and runs on met4 to the
-# net's met3 track in the channel on the left or the right of the parts. Pins on a top or
-# bottom edge take a slot of their own in the gap, so that no two runs share a height.
+# net's met3 track in the channel on the left of the first column or in the channel between the
+# columns, which the second column's pins face. Pins on a top or bottom edge take a slot of their
+# own in the gap, so that no two runs share a height, and pins on one side of a part that lie
+# close together climb at staggered distances.
 
 def route(channel, placed):
-    left = min(pin.box.left for pin in placed)
-    right = max(pin.box.right for pin in placed)
+    columns = sorted({round(pin.shelf.left, 3) for pin in placed})
+    if len(columns) != 2:
+        raise HusaroError(f"the channel routes two columns of parts, got {len(columns)}")
+    first = [pin for pin in placed if round(pin.shelf.left, 3) == columns[0]]
+    left = min(pin.box.left for pin in first)
+    right = max(pin.box.right for pin in first)
     top = max(pin.box.top for pin in placed)
 
-    # slots in the gaps, counted from each part's edge outwards
     # a pin on a top or bottom edge joins the channel that its net's other pins use, where it is one
     sides = {}
     for pin in placed:
         if pin.side in ("left", "right"):
-            sides[pin.net] = pin.side if sides.get(pin.net, pin.side) == pin.side else None
+            side = channel_of(pin, columns)
+            sides[pin.net] = side if sides.get(pin.net, side) == side else None
     slots = {}
-    stagger = {}
+    climbs = {}
     ends = []
     for pin in sorted(placed, key=lambda pin: pin.point.y):
         if pin.side in ("top", "bottom"):
-            key = (round(pin.shelf.top if pin.side == "top" else pin.shelf.bottom, 3), pin.side)
+            key = (round(pin.shelf.top if pin.side == "top" else pin.shelf.bottom, 3), pin.side,
+                   round(pin.shelf.left, 3))
             count = slots.get(key, 0)
             slots[key] = count + 1
             reach = STUB + count * RUN_PITCH
             channel_side = sides.get(pin.net) or ("left" if pin.point.x - left < right - pin.point.x else "right")
         else:
-            # pins on one side of a part climb at staggered distances, nearest first
             key = (round(pin.box.left, 3), round(pin.box.bottom, 3), pin.side)
-            count = stagger.get(key, 0)
-            stagger[key] = count + 1
+            near = [number for y, number in climbs.get(key, []) if abs(y - pin.point.y) < PAD + 2 * RUN_PITCH]
+            count = next(number for number in range(STAGGER + 2) if number not in near)
+            if count > STAGGER:
+                raise HusaroError(f"pin {pin.net} at {pin.point} has more close neighbours than "
+                                  f"the {STAGGER} staggered climbs")
+            climbs.setdefault(key, []).append((pin.point.y, count))
             reach = STUB + count * RUN_PITCH
-            channel_side = pin.side
+            channel_side = channel_of(pin, columns)
         ends.append((pin, stub(channel, pin, reach), channel_side))
 
-    # tracks
+    # tracks, IN between the two quiet rails and nearest the parts
     used = {"left": [], "right": []}
     for pin, _, side in ends:
         if pin.net not in used[side]:
             used[side].append(pin.net)
-    # IN runs between the two quiet rails, nearest the parts
     for side in used:
         used[side].sort(key=lambda net: (QUIET.index(net) if net in QUIET else len(QUIET), net))
-    reach = STUB + max(list(stagger.values()) + [1]) * RUN_PITCH
+    reach = STUB + STAGGER * RUN_PITCH
     tracks = {("left", net): left - reach - GAP - index * TRACK for index, net in enumerate(used["left"])}
     tracks.update({("right", net): right + reach + GAP + index * TRACK for index, net in enumerate(used["right"])})
+    channel.used = used
+    second = min(pin.box.left for pin in placed if round(pin.shelf.left, 3) == columns[1])
+    if used["right"] and tracks[("right", used["right"][-1])] + GAP + reach > second + 1e-6:
+        raise HusaroError(f"{len(used['right'])} tracks do not fit between the columns at {right:.2f} and "
+                          f"{second:.2f} um")
 
     spans = {}
     channel.vias = {}
     for pin, end, side in ends:
         climb(channel, pin.layer, end)
         x = tracks[(side, pin.net)]
-        channel.draw("met4", wiring.box(min(x, end.x), end.y - RUN_WIDTH / 2, max(x, end.x),
-                                        end.y + RUN_WIDTH / 2))
+        run = wiring.box(min(x, end.x), end.y - RUN_WIDTH / 2, max(x, end.x), end.y + RUN_WIDTH / 2)
+        channel.draw("met4", run)
+        channel.wires.append((pin.net, "met4", run))
+        channel.wires.append((pin.net, pin.layer, pin.stub))
         via(channel, x, end.y)
         low, high = spans.get((side, pin.net), (end.y, end.y))
         spans[(side, pin.net)] = (min(low, end.y), max(high, end.y))
 
     # nets on both sides joined above the parts
     bridges = sorted(set(used["left"]) & set(used["right"]))
-    first = top + STUB + max([count for (edge, side), count in slots.items() if side == "top"] + [0]) * RUN_PITCH
+    first_y = top + STUB + max([count for (edge, side, _), count in slots.items() if side == "top"] + [0]) * RUN_PITCH
     for index, net in enumerate(bridges):
-        y = first + index * RUN_PITCH
+        y = first_y + index * RUN_PITCH
         for side in ("left", "right"):
             low, high = spans[(side, net)]
             spans[(side, net)] = (low, max(high, y))
             via(channel, tracks[(side, net)], y)
-        channel.draw("met4", wiring.box(tracks[("left", net)] - PAD / 2, y - PAD / 2,
-                                        tracks[("right", net)] + PAD / 2, y + PAD / 2))
+        bridge = wiring.box(tracks[("left", net)] - PAD / 2, y - PAD / 2, tracks[("right", net)] + PAD / 2, y + PAD / 2)
+        channel.draw("met4", bridge)
+        channel.wires.append((net, "met4", bridge))
 
     for (side, net), (low, high) in spans.items():
         x = tracks[(side, net)]
-        channel.draw("met3", wiring.box(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2))
+        track = wiring.box(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+        channel.draw("met3", track)
+        channel.wires.append((net, "met3", track))
     channel.tracks = tracks
+    channel.spans = spans
 
     # ports, and the inner nets that the benches probe by name
     for net in sorted({net for _, net in spans}):
@@ -294,6 +340,71 @@ def route(channel, placed):
                 low, high = spans[(side, net)]
                 wiring.label(channel, "met3", net, wiring.point(tracks[(side, net)], (low + high) / 2))
                 break
+
+
+def channel_of(pin, columns):
+    """The channel a side pin runs to: the second column's pins and the first's right pins use the middle."""
+    if round(pin.shelf.left, 3) == columns[1]:
+        if pin.side != "left":
+            raise HusaroError(f"pin {pin.net} of the second column faces {pin.side}, away from the channel")
+        return "right"
+    return pin.side
+
+
+# ---------------------------------------------------------------- shield
+# Met5 tied to AVSS covers every wire of IN that the channel draws, its stubs, runs, bridge and
+# tracks, so that no other net's wire couples to IN from above. The rails' tracks lie beside IN's.
+
+def shield(channel):
+    wires = [box for net, _, box in channel.wires if net == SHIELDED]
+    if not wires:
+        raise HusaroError(f"the channel draws no wire of {SHIELDED} to shield")
+    width = tech.WIDTH["met5"]
+    cover = db.Region()
+    for box in wires:
+        grow_x = max(SHIELD_MARGIN, (width - box.width()) / 2)
+        grow_y = max(SHIELD_MARGIN, (width - box.height()) / 2)
+        cover.insert(box.enlarged(grow_x, grow_y).to_itype(channel.layout.dbu))
+
+    # each side's shield reaches down to a via stack on that side's AVSS track
+    for side in ("left", "right"):
+        if (side, SHIELDED) not in channel.spans:
+            continue
+        if (side, SHIELD_NET) not in channel.spans:
+            raise HusaroError(f"the {side} channel holds {SHIELDED} but no {SHIELD_NET} track to tie its shield")
+        rail, shielded = channel.tracks[(side, SHIELD_NET)], channel.tracks[(side, SHIELDED)]
+        low = min(channel.spans[(side, SHIELD_NET)][0], channel.spans[(side, SHIELDED)][0])
+        y = tie_height(channel, rail, low)
+        channel.draw("met3", wiring.box(rail - PAD / 2, y - PAD / 2, rail + PAD / 2, low))
+        tie = wiring.box(rail - TIE / 2, y - TIE / 2, rail + TIE / 2, y + TIE / 2)
+        channel.draw("met4", tie)
+        wiring.cuts(channel, "via3", wiring.box(rail - PAD / 2, y - PAD / 2, rail + PAD / 2, y + PAD / 2))
+        # one cut, centred: the met4 pad holds it by 0.2 um and the shield by 0.4 um
+        wiring.cuts(channel, "via4", tie.enlarged((width - TIE) / 2, (width - TIE) / 2))
+        reach = wiring.box(min(rail, shielded) - width / 2, y - width / 2, max(rail, shielded) + width / 2,
+                           channel.spans[(side, SHIELDED)][0])
+        cover.insert(reach.to_itype(channel.layout.dbu))
+
+    # closing fills gaps narrower than met5's spacing
+    half = round(tech.SPACE["met5"] / 2 / channel.layout.dbu)
+    cover = cover.merged().sized(half).sized(-half)
+    channel.top.shapes(channel.layer("met5")).insert(cover)
+    channel.shield = cover
+
+
+def tie_height(channel, rail, low):
+    """A height below the rail's track where its via4 pad clears every other net's met4."""
+    others = db.Region()
+    for net, layer, box in channel.wires:
+        if layer == "met4" and net != SHIELD_NET:
+            others.insert(box.to_itype(channel.layout.dbu))
+    y = low - TIE
+    while True:
+        probe = wiring.box(rail - TIE / 2, y - TIE / 2, rail + TIE / 2, y + TIE / 2).enlarged(tech.SPACE["met4"],
+                                                                                      tech.SPACE["met4"])
+        if (others & db.Region(probe.to_itype(channel.layout.dbu))).is_empty():
+            return tech.snap(y)
+        y -= RUN_PITCH
 
 
 def via(channel, x, y):
@@ -331,6 +442,7 @@ def stub(channel, pin, reach):
         end = db.DPoint(point.x, pin.shelf.bottom - reach)
         area = wiring.box(point.x - half, end.y - PAD / 2, point.x + half, point.y)
     channel.draw(layer, area)
+    pin.stub = area
     return wiring.point(end.x, end.y)
 
 

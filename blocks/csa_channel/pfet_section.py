@@ -39,7 +39,7 @@ INSTANCES = ("XMS", "XMPB", "XML", "XMPL", "XMP5", "XMPC", "XMLC", "XCS", "XCL",
 # ---------------------------------------------------------------- geometry
 # um; a finger of length l takes l + FINGER_SPACE, a device adds DEVICE_END
 
-WIDTH_MAX = 58.0
+WIDTH_MAX = 70.0
 FINGER_SPACE = 0.29
 DEVICE_END = 0.65
 LINE_GAP = 1.00

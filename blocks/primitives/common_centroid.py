@@ -17,21 +17,28 @@ HERE = Path(__file__).parent
 PIN_REACH = 1.0
 
 
-def pair(schematic):
-    circuit = netlist.read(schematic, "common_centroid")
-    units = []
-    for name in ("XM1", "XM2"):
-        width, length, fingers = netlist.size(circuit, name, "w", "l", "nf")
+def units(schematic, name):
+    """XM1 and XM2 of the schematic as row units of two fingers, each with its finger count."""
+    circuit = netlist.read(schematic, name)
+    found = []
+    for instance in ("XM1", "XM2"):
+        width, length, fingers = netlist.size(circuit, instance, "w", "l", "nf")
+        if fingers != int(fingers) or fingers < 1:
+            raise HusaroError(f"{instance} nf = {fingers:g} is not a whole number of fingers")
         fingers = int(fingers)
-        if fingers % 4:
-            raise HusaroError(f"{name} needs a multiple of 4 fingers for ABBA, got {fingers}")
-        drain, gate, source, _ = circuit.instances[name].nodes
-        model = circuit.instances[name].model.removeprefix("sky130_fd_pr__")
-        units.append((Unit(model, round(width / fingers, 2), length, source=source, drain=drain, gate=gate), fingers))
-    (first, first_fingers), (second, second_fingers) = units
-    if first_fingers != second_fingers:
-        raise HusaroError(f"XM1 and XM2 need the same number of fingers, got {first_fingers} and {second_fingers}")
-    return centroid.abba(first, second, repeat=first_fingers // 4)
+        drain, gate, source, _ = circuit.instances[instance].nodes
+        model = circuit.instances[instance].model.removeprefix("sky130_fd_pr__")
+        found.append((Unit(model, round(width / fingers, 2), length, source=source, drain=drain, gate=gate), fingers))
+    if found[0][1] != found[1][1]:
+        raise HusaroError(f"XM1 and XM2 need the same number of fingers, got {found[0][1]} and {found[1][1]}")
+    return found
+
+
+def pair(schematic):
+    (first, fingers), (second, _) = units(schematic, "common_centroid")
+    if fingers % 4:
+        raise HusaroError(f"XM1 needs a multiple of 4 fingers for ABBA, got {fingers}")
+    return centroid.abba(first, second, repeat=fingers // 4)
 
 
 def build(schematic=HERE / "common_centroid.spice", build=None):

@@ -13,17 +13,17 @@ Each primitive is exercised by cells of the primitive gallery. The script blocks
 | row of two-finger units with end dummies | husaro/rows.py | input_device (nfet_01v8, 800 um by 0.5 um in 40 units) |
 | row of one device at the kit's least sizes or an odd finger count | husaro/rows.py | nfet_short_a, nfet_short_aa, nfet_odd, nfet_least, pfet_row, pfet_odd and pfet_least, which have no bench |
 | current mirror with dummies | husaro/mirror.py | current_mirror (nfet_01v8, 1:4) |
-| common-centroid row | husaro/centroid.py | common_centroid (two nfet_01v8 devices as ABBA) |
+| common-centroid row | husaro/centroid.py | common_centroid (two nfet_01v8 devices as ABBA), centroid_cross (the same pair as AB over BA) |
 | cap_mim_m3_1 unit array with a dummy ring | husaro/capacitor.py | feedback_caps (Cf and C2), capacitor_chain (three units in series) |
 | res_high_po strips with dummy strips | husaro/resistor.py | resistor_strips (14 strips of 40 um in series) |
-| MOS capacitor | husaro/moscap.py | mos_capacitor (nfet_01v8, 96.8 um by 4 um) |
+| MOS capacitor | husaro/moscap.py | mos_capacitor (nfet_01v8, 96.8 um by 4 um), pfet_capacitor (pfet_01v8, 49.68 um by 8 um, no bench) |
 | substrate-tap ring | husaro/rings.py | every cell |
-| n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least |
+| n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least, pfet_capacitor |
 | deep n-well pocket for an isolated p-well | husaro/rings.py | follower_pocket (nfet_01v8_lvt follower with its body on OUT) |
 
-The library also builds the two-row common-centroid cross (AB over BA) and the pfet MOS capacitor in its own n-well ring, but only tests draw them, so no sign-off run has judged them. The project's own check of the input guard ring and shield (husaro/checks/) is not written yet.
+The project's own check of the input guard ring and shield (husaro/checks/) is not written yet.
 
-The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device and capacitor_chain, ends in SIGNOFF OPEN. All 15 cells are clean in DRC and LVS, and three rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
+The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device, capacitor_chain, centroid_cross and pfet_capacitor, ends in SIGNOFF OPEN. All 17 cells are clean in DRC and LVS, and three rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
 
 | Pending key | Reason |
 |---|---|
@@ -33,7 +33,7 @@ The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-
 
 The rows misses:case:extracted_cap_formula and misses:case:moscap_cox_area of signoff/pending list the tests that fail for the same two causes. The two 'tool:' rows stand until Magic's extraction is mended or the project signs off on its own extraction. Until then tests/test_capacitor.py holds the extracted bench to the kit's formula plus Magic's plate term within 1 %.
 
-The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area alone (csa_channel:spec:area, 38174 um2 against 20000 um2). The correlated-double-sampling cell has no schematic and no layout yet (cds_cell:spec:transfer_gain and cds_cell:spec:write_read), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
+The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area alone (csa_channel:spec:area, 24711 um2 against 20000 um2). The correlated-double-sampling cell has no schematic and no layout yet (cds_cell:spec:transfer_gain and cds_cell:spec:write_read), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
 
 ## 2 Build flow
 
