@@ -4,8 +4,8 @@ Primitive gallery
 
 The gallery holds one cell for each Husaro primitive, judged like a block by
 ``signoff run signoff/primitives.toml`` with the project's own limits. The run
-ends in SIGNOFF OPEN, because the rows feedback_cf, restore_c2 and
-mos_capacitance of sections 2 and 6 are missed and stand on signoff/pending.
+ends in SIGNOFF OPEN, because the rows feedback_cf and restore_c2 of section 2
+are missed and stand on signoff/pending as 'tool:' rows.
 
 The figures below are of three kinds, and the text names the source of each.
 Extracted figures are bench results on the netlist that Magic extracted from
@@ -300,24 +300,26 @@ shift is left in the figure. The cell measures 14.64 um by 46.88 um
 
 The cell is the channel's nfet decoupling capacitor, an nfet_01v8 of 96.8 um
 by 4 um in ten fingers, with source, drain and body on AVSS inside the
-substrate ring. The pfet kind, in an n-well with its own n-tap ring, is built
-by the same module and is clean in DRC and LVS as a test build, but it is not
-a gallery cell.
+substrate ring.
 
-The design value is Cox W L plus the overlap of both edges, 3270.8 fF, from
-the kit's tt model (toxe 4.148 nm, Cox 8.325 fF/um2, cgso = cgdo =
-0.2449 fF/um), as test_design_value_by_hand in tests/test_moscap.py computes
-it. The bench biases the gate at 1.2 V and reads the capacitance at 10 kHz.
-After extraction it reads 6.58 % below the design value at tt, 6.72 % at ss
-and 6.45 % at ff, against the 5 % limit. On the schematic it reads 3003.7 fF,
-8.2 % below (test_bench_capacitance_against_design_value in
-tests/test_moscap.py, an expected failure that gives this figure in its
-reason). The kit's model uses capMod 2, whose charge-centroid term lowers the
-capacitance in inversion below Cox. The extracted wiring adds about 52 fF,
-since 6.58 % below 3270.8 fF is 3055.5 fF, 51.8 fF above the schematic.
-The row stays on signoff/pending. The channel's sizing takes the capacitance
-from the gm/ID tables, which hold the same model, so the filter corners it
-computes are not affected. The cell measures 45.75 um by 13.01 um (594.9 um2).
+The bench biases the gate at 1.2 V and reads the capacitance at 10 kHz. Its
+design value is the gate capacitance in strong inversion that the kit's model
+gives by BSIM4's charge-thickness model (capMod 2), computed by
+husaro.moscap from the tt bin and checked term by term in
+test_design_value_by_hand of tests/test_moscap.py. The inversion charge lies
+0.57 nm below the oxide, which lowers Cox from 8.325 to 7.961 fF/um2, and the
+surface potential takes 4.1 % of the gate drive, so the capacitance is
+7.684 fF/um2, 7.7 % under Cox. Over 96.8 um by 3.98 um (the length less twice
+the bin's dlc) and with the overlap of both edges (cgso = cgdo =
+0.2449 fF/um) the design value is 3007.9 fF. Cox W L plus the overlap, 3270.8
+fF, would miss the inversion terms.
+
+On the schematic the bench reads 3003.7 fF, 0.14 % under the design value
+(test_bench_capacitance_against_design_value). After extraction, in the
+sign-off run of 2026-12-22 at the commit that settles the design value, the
+cell reads 1.58 % over it at tt, 1.43 % at ss and 1.73 % at ff, against the
+5 % limit. The extracted wiring adds about 52 fF. The cell measures 45.75 um
+by 13.01 um (594.9 um2).
 
 The cell pfet_capacitor is the pfet form of the primitive, as the channel's
 pfet filter capacitors are drawn: pfet_01v8 of 49.68 um by 8 um in six

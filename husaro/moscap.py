@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 
 import functools
+import math
 import re
 from dataclasses import dataclass
 
@@ -21,6 +22,14 @@ KINDS = {
 }
 
 EPSILON_0 = 8.8541878e-12
+EPSILON_SILICON = 11.7
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+INTRINSIC = 1.45e10
+GATE_BIAS = 1.2
+# BSIM4 defaults where a bin leaves a parameter out
+DEFAULTS = {"ados": 1.0, "bdos": 1.0, "dtox": 0.0, "phin": 0.0, "dlc": 0.0, "dwc": 0.0, "moin": 15.0,
+            "voffcv": 0.0}
+INVERSION = ("vth0", "k1", "ndep", "phin", "moin", "voffcv", "dtox", "ados", "bdos", "dlc", "dwc")
 PAD_WIDTH = 0.26
 STRAP_INSET = 0.15
 BAR_HEIGHT = 0.40
@@ -68,10 +77,50 @@ def oxide(generator, finger, l, kit=None):
                 raise HusaroError(f"{path.name}: bin of {model} gives no {name}")
             return _model_number(match.group(1).replace(" ", ""), f"{path.name} {model} {name}")
 
+        def get_or_default(name):
+            if re.search(rf"\b{name}\s*=", body) is None:
+                return DEFAULTS[name]
+            return get(name)
+
         length, width = l * 1e-6, finger * 1e-6
         if get("lmin") <= length < get("lmax") and get("wmin") <= width < get("wmax"):
-            return {"toxe": get("toxe"), "epsrox": get("epsrox"), "cgso": get("cgso"), "cgdo": get("cgdo")}
+            found = {"toxe": get("toxe"), "epsrox": get("epsrox"), "cgso": get("cgso"), "cgdo": get("cgdo")}
+            found.update({name: get_or_default(name) if name in DEFAULTS else get(name) for name in INVERSION})
+            return found
     raise HusaroError(f"{path.name}: no bin of {model} holds a finger of {finger} by {l} um")
+
+
+def inversion(model, gate):
+    """Gate capacitance per area (F/m2) in strong inversion, BSIM4 capMod 2, at |Vgs| = gate and Vds = 0.
+
+    The effective gate drive is taken as |Vgs| - |VTH0| - VOFFCV, which holds in strong
+    inversion; below 0.3 V of drive the estimate is refused.
+    """
+    vt = THERMAL_VOLTAGE
+    k1, vth0 = model["k1"], abs(model["vth0"])
+    phi = 0.4 + vt * math.log(model["ndep"] / INTRINSIC) + model["phin"]
+    drive = gate - vth0 - model["voffcv"]
+    if drive < 0.3:
+        raise HusaroError(f"a gate drive of {drive:.3f} V is not strong inversion; the capacitor needs at least 0.3 V")
+
+    # charge centroid below the oxide, and its change with the drive
+    toxp = model["toxe"] - model["dtox"]
+    ratio = (drive + 4 * k1 * math.sqrt(phi)) / (2e8 * toxp)
+    power = 0.7 * model["bdos"]
+    centroid = model["ados"] * 1.9e-9 / (1 + ratio ** power)
+    centroid_slope = -centroid * power * ratio ** power / (ratio * (1 + ratio ** power)) / (2e8 * toxp)
+    coxp = model["epsrox"] * EPSILON_0 / toxp
+    silicon = EPSILON_SILICON * EPSILON_0
+    coxeff = silicon * coxp / (silicon + coxp * centroid)
+    coxeff_slope = -silicon * coxp ** 2 / (silicon + coxp * centroid) ** 2 * centroid_slope
+
+    # surface potential above its threshold value
+    moin = model["moin"]
+    body = 2 * k1 * math.sqrt(2 * phi)
+    term = drive * (drive + body) / (moin * k1 ** 2 * vt)
+    delta = vt * math.log(1 + term)
+    delta_slope = (2 * drive + body) / (moin * k1 ** 2) / (1 + term)
+    return coxeff * (1 - delta_slope) + (drive - delta) * coxeff_slope
 
 
 # ---------------------------------------------------------------- capacitor
@@ -119,12 +168,26 @@ class MosCapacitor:
     def request(self):
         return magic.mos(self.generator, self.finger, self.l, nf=self.nf, topc=1, botc=1)
 
-    def design_value(self, kit=None):
+    def oxide_value(self, kit=None):
         """Cox W L plus the gate-source and gate-drain overlap along W, in fF, from the kit's tt bin."""
         model = oxide(self.generator, self.finger, self.l, kit)
         cox = model["epsrox"] * EPSILON_0 / model["toxe"] * 1e3
         overlap = (model["cgso"] + model["cgdo"]) * 1e9
         return cox * self.drawn_w * self.l + overlap * self.drawn_w
+
+    def design_value(self, gate=GATE_BIAS, kit=None):
+        """Gate capacitance in strong inversion at |Vgs| = gate, in fF, from the kit's tt bin.
+
+        The kit's model uses capMod 2, which puts the inversion charge at a depth below the
+        oxide and lowers the surface potential's hold on it, so the capacitance lies some 8 %
+        under Cox W L. The terms follow the BSIM4 manual's charge-thickness model.
+        """
+        model = oxide(self.generator, self.finger, self.l, kit)
+        area = inversion(model, gate)
+        length = self.l - 2 * model["dlc"] * 1e6
+        width = self.drawn_w - 2 * model["dwc"] * 1e6 * self.nf
+        overlap = (model["cgso"] + model["cgdo"]) * 1e9
+        return area * 1e3 * width * length + overlap * self.drawn_w
 
     # ------------------------------------------------------------ drawing
 

@@ -29,17 +29,46 @@ PFET_BIN = {"toxe": 4.23e-9, "epsrox": 3.9, "cgso": 5.248925e-11, "cgdo": 5.2489
 # ---------------------------------------------------------------- design value
 
 def test_oxide_read_from_the_kit_model():
-    assert moscap.oxide("nfet_01v8", 9.68, 4.0) == pytest.approx(NFET_BIN, rel=1e-9)
-    assert moscap.oxide("pfet_01v8", 9.89, 8.0) == pytest.approx(PFET_BIN, rel=1e-9)
+    nfet = moscap.oxide("nfet_01v8", 9.68, 4.0)
+    pfet = moscap.oxide("pfet_01v8", 9.89, 8.0)
+    assert {key: nfet[key] for key in NFET_BIN} == pytest.approx(NFET_BIN, rel=1e-9)
+    assert {key: pfet[key] for key in PFET_BIN} == pytest.approx(PFET_BIN, rel=1e-9)
+    assert nfet["vth0"] == pytest.approx(0.512817, abs=1e-6) and nfet["moin"] == pytest.approx(6.9)
+    assert nfet["dlc"] == pytest.approx(9.87908e-9) and nfet["ados"] == 1.0 and nfet["bdos"] == 1.0
 
 
-def test_design_value_by_hand():
+def test_oxide_value_by_hand():
     # 3.9 x 8.854 aF/um / 4.148 nm = 8.3248 fF/um2 over 96.8 x 4 um2, plus 2 x 0.2449 fF/um over 96.8 um
     cox = 3.9 * 8.8541878e-3 / 4.148e-3
     assert cox == pytest.approx(8.3248, abs=1e-4)
     hand = cox * 96.8 * 4 + 2 * 0.2449068 * 96.8
     assert hand == pytest.approx(3270.78, abs=0.01)
-    assert MosCapacitor("nfet", 96.8, 4, 10).design_value() == pytest.approx(hand, rel=1e-6)
+    assert MosCapacitor("nfet", 96.8, 4, 10).oxide_value() == pytest.approx(hand, rel=1e-6)
+
+
+def test_design_value_by_hand():
+    # BSIM4 capMod 2 at Vgs 1.2 V, tt bin: phi = 0.4 + vt ln(1.7e17 / 1.45e10) = 0.8210 V;
+    # drive 1.2 - 0.5128 + 0.1729 = 0.8601 V; (0.8601 + 4 x 0.5318 x 0.9061) / 0.8296 = 3.360;
+    # centroid 1.9 nm / (1 + 3.360^0.7) = 0.5696 nm, Coxeff 7.9605 fF/um2;
+    # the surface potential takes 4.06 % of the drive and the moving centroid gives back 0.0613 fF/um2,
+    # so C = 7.9605 x 0.9594 + (0.8601 - 0.0947) x 0.0613 = 7.6839 fF/um2 over 96.8 x (4 - 2 x 0.00988) um2,
+    # plus the overlap
+    per_area = 7.9605 * (1 - 0.04064) + (0.8601 - 0.0947) * 0.06127
+    assert per_area == pytest.approx(7.6839, abs=2e-3)
+    hand = per_area * 96.8 * (4 - 2 * 0.00987908) + 2 * 0.2449068 * 96.8
+    assert hand == pytest.approx(3007.9, abs=0.7)
+    assert MosCapacitor("nfet", 96.8, 4, 10).design_value() == pytest.approx(hand, rel=3e-4)
+
+
+@pytest.mark.parametrize("gate, refused", [(0.38, True), (0.64, False)])
+def test_design_value_needs_strong_inversion(gate, refused):
+    # the drive is gate - 0.5128 + 0.1729 V; 0.38 V gives 0.040 V, 0.64 V gives 0.300 V
+    capacitor = MosCapacitor("nfet", 96.8, 4, 10)
+    if refused:
+        with pytest.raises(HusaroError, match="not strong inversion; the capacitor needs at least 0.3 V"):
+            capacitor.design_value(gate=gate)
+    else:
+        assert capacitor.design_value(gate=gate) < capacitor.design_value()
 
 
 def test_bench_holds_the_schematic_design_value(gallery):
@@ -116,8 +145,6 @@ def bench(folder, schematic):
     return figures
 
 
-@pytest.mark.xfail(strict=True, reason="schematic gives 3003.7 fF at 1.2 V, 8.2 % under Cox W L plus overlap "
-                                       "(3270.8 fF): the kit's capMod 2 charge centroid lowers C in inversion")
 def test_bench_capacitance_against_design_value(tmp_path, gallery):
     figures = bench(tmp_path, SCHEMATIC)
     design = gallery("mos_capacitor").capacitor(SCHEMATIC).design_value()
@@ -125,12 +152,13 @@ def test_bench_capacitance_against_design_value(tmp_path, gallery):
     assert figures["error_pct"] <= ROW_MAX
 
 
-def test_bench_capacitance_near_design_value(tmp_path, gallery):
-    # inversion C lies under Cox W L by the charge centroid, a few per cent, never by half
+def test_bench_capacitance_under_the_oxide_value(tmp_path, gallery):
+    # inversion C lies under Cox W L by the charge centroid, some 8 %, never by half
     figures = bench(tmp_path, SCHEMATIC)
-    design = gallery("mos_capacitor").capacitor(SCHEMATIC).design_value()
-    assert 0.88 * design < figures["c_ff"] < design
-    assert figures["error_pct"] == pytest.approx(100 * (design - figures["c_ff"]) / design, abs=0.01)
+    capacitor = gallery("mos_capacitor").capacitor(SCHEMATIC)
+    assert 0.88 * capacitor.oxide_value() < figures["c_ff"] < 0.95 * capacitor.oxide_value()
+    design = capacitor.design_value()
+    assert figures["error_pct"] == pytest.approx(100 * abs(design - figures["c_ff"]) / design, abs=0.01)
 
 
 def test_bench_sees_half_the_length(tmp_path):

@@ -23,15 +23,14 @@ Each primitive is exercised by cells of the primitive gallery. The script blocks
 
 The project's own check of the input guard ring and shield (husaro/checks/) is not written yet.
 
-The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device, capacitor_chain, centroid_cross and pfet_capacitor, ends in SIGNOFF OPEN. All 17 cells are clean in DRC and LVS, and three rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
+The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device, capacitor_chain, centroid_cross and pfet_capacitor, ends in SIGNOFF OPEN. All 17 cells are clean in DRC and LVS, and two rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
 
 | Pending key | Reason |
 |---|---|
 | primitives:spec:feedback_cf | tool: Magic's sky130 extraction couples the met4 top plate to the met3 bottom plate through the capm plate that shields it, so Cf reads 193.85 fF against 185.09 fF drawn; the tech file's terms give that coupling by hand within 0.5 % |
 | primitives:spec:restore_c2 | tool: the same extraction term reads C2 as 131.21 fF against 125.14 fF drawn |
-| primitives:spec:mos_capacitance | the bench reads 6.45 to 6.72 % under Cox W L plus overlap (3270.8 fF) against the 5 % limit, because the charge-centroid term of the kit's model lowers the capacitance in inversion, and the design value is not settled |
 
-The rows misses:case:extracted_cap_formula and misses:case:moscap_cox_area of signoff/pending list the tests that fail for the same two causes. The two 'tool:' rows stand until Magic's extraction is mended or the project signs off on its own extraction. Until then tests/test_capacitor.py holds the extracted bench to the kit's formula plus Magic's plate term within 1 %.
+The row misses:case:extracted_cap_formula of signoff/pending lists the test that fails for the same cause. The two 'tool:' rows stand until Magic's extraction is mended or the project signs off on its own extraction. Until then tests/test_capacitor.py holds the extracted bench to the kit's formula plus Magic's plate term within 1 %.
 
 The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area alone (csa_channel:spec:area, 24711 um2 against 20000 um2). The correlated-double-sampling cell has no schematic and no layout yet (cds_cell:spec:transfer_gain and cds_cell:spec:write_read), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
 
