@@ -53,7 +53,8 @@ leaves its part by a short stub, climbs to met4 and runs to a met3 track of
 its net, either in the routing channel left of the first column or in the
 channel between the columns, which the pfet part's pins face. Pins on one side
 of a part that lie within 2.3 um of each other climb at staggered distances.
-Nets with tracks in both channels are joined on met4 above the parts. The
+Nets with tracks in both channels are joined on met4 just above the first
+column, which is shorter than the second. The
 tracks stand 0.9 um apart, and IN runs between the AVSS and AVDD tracks. The
 seven ports are labelled on their met3 tracks.
 
@@ -66,8 +67,8 @@ each of those wires and that it is one net with the AVSS track.
 2 Sign-off after extraction
 ===========================
 
-`signoff run signoff/csa_channel.toml` on 2026-12-22, at the commit that puts
-the parts in two columns, found the layout clean in DRC (the kit's KLayout deck
+`signoff run signoff/csa_channel.toml` on 2026-12-22, on the layout of
+attempt 4 below, found the layout clean in DRC (the kit's KLayout deck
 and Magic's rules) and in LVS (netgen matched every device and port uniquely),
 and measured every row on the netlist that Magic extracted with coupling
 capacitance ("c"). The schematic holds three dummies that the layout needs
@@ -90,17 +91,17 @@ The worst value of each row is given in the following table.
      - 6.8 %
    * - rise_time
      - 60 ns
-     - 6.80 ns
+     - 6.75 ns
      - ss, 85 C, 20 fC
      - 89 %
    * - enc
      - 2000 e
-     - 871.6 e
+     - 871.8 e
      - ff, 85 C
      - 56 %
    * - reset_recovery
      - 5 mV
-     - 1.303 mV
+     - 1.305 mV
      - ff, 85 C
      - 74 %
    * - current
@@ -110,7 +111,7 @@ The worst value of each row is given in the following table.
      - 20 %
    * - area
      - 20 000 um2
-     - 24 711 um2
+     - 23 404 um2
      - layout
      - missed
    * - inl (stretch)
@@ -139,81 +140,81 @@ The values at each corner and temperature are given in the following table.
    * - tt
      - -20
      - 4.913
-     - 5.40
-     - 688.8
-     - 0.769
+     - 5.36
+     - 688.9
+     - 0.797
      - 471.0
      - 0.106
    * - tt
      - 27
      - 4.913
-     - 5.93
-     - 765.1
-     - 0.514
+     - 5.88
+     - 765.3
+     - 0.543
      - 474.4
      - 0.121
    * - tt
      - 85
      - 4.910
-     - 6.76
-     - 868.0
-     - 0.904
+     - 6.71
+     - 868.3
+     - 0.909
      - 476.3
      - 0.172
    * - ss
      - -20
      - 4.920
-     - 5.45
-     - 685.6
-     - 0.324
+     - 5.41
+     - 685.7
+     - 0.262
      - 468.9
      - 0.099
    * - ss
      - 27
      - 4.920
-     - 5.99
-     - 761.7
-     - 0.563
+     - 5.95
+     - 761.9
+     - 0.510
      - 472.1
      - 0.115
    * - ss
      - 85
      - 4.917
-     - 6.80
-     - 863.9
-     - 0.532
+     - 6.75
+     - 864.2
+     - 0.531
      - 473.9
      - 0.180
    * - ff
      - -20
      - 4.904
-     - 5.42
-     - 692.0
-     - 1.288
+     - 5.38
+     - 692.1
+     - 1.300
      - 473.0
      - 0.113
    * - ff
      - 27
      - 4.904
-     - 5.95
-     - 768.3
-     - 1.167
+     - 5.91
+     - 768.5
+     - 1.180
      - 476.5
      - 0.128
    * - ff
      - 85
      - 4.900
-     - 6.77
-     - 871.6
-     - 1.303
+     - 6.71
+     - 871.8
+     - 1.305
      - 478.7
      - 0.169
 
 The noise bench's post script, which gathers the extracted fingers under the
-schematic's instances, gives at tt and 27 C in that run: M1 692.0 e rms
+schematic's instances, gives at tt and 27 C in that run: M1 692.2 e rms
 (81.8 % of the noise power), the split source 192.3 e (6.3 %), the load
-182.5 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
-diode 78.0 e (1.0 %).
+182.6 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
+diode 77.9 e (1.0 %).
 
 The gain falls by about 5.8 % from the schematic's 5.21 mV/fC at tt and 27 C.
 Of the wiring that extraction puts between IN and PRE, about 8.6 fF is the
@@ -223,14 +224,15 @@ drain inside the input device and smaller couplings to PHDR and PRST. An
 earlier routing ran the IN track beside IBIAS and both ends of a long bridge,
 which put 36 fF between IN and PRE and dropped the gain to 4.34 mV/fC.
 
-The layout measures 168.69 um by 146.49 um, 24 711 um2, against the
+The layout measures 168.69 um by 138.74 um, 23 404 um2, against the
 20 000 um2 limit and the 12 000 um2 goal. The parts alone take 15 300 um2
 (the pfet part 8 900 um2, the feedback capacitors 1 990 um2, the bias part
 1 270 um2, the two filters 1 370 um2, the input device 930 um2 and the
 follower 800 um2), so the limit leaves 4 700 um2 for the gaps, the two
-routing channels and the pins, 31 % of the parts. The attempts so far are
+routing channels and the pins, 31 % of the parts, where the layout now takes
+8 100 um2. The attempts so far are
 given in the following table, each measured by the area report of the
-layout run. Signoff's area row reads the same figure for attempts 1 and 3.
+layout run. Signoff's area row reads the same figure for attempts 1, 3 and 4.
 
 .. list-table::
    :header-rows: 1
@@ -251,11 +253,14 @@ layout run. Signoff's area row reads the same figure for attempts 1 and 3.
      - as 2, the pfet part 70 um wide, tracks and runs 0.9 um apart, climbs
        staggered only beside close pins
      - 24 711 um2
+   * - 4
+     - as 3, the bridges just above the first column, which is 20 um
+       shorter than the pfet part
+     - 23 404 um2
 
-The limit is not reached by packing alone. The remaining waste is the empty
-top of the first column, which is 20 um shorter than the pfet part, the two
-channels (about 4 000 um2) and the empty ends of the pfet part's shorter
-rows. Routing over the parts and drawing the pfet part's rows side by side
+The limit is not reached by packing alone. The remaining waste is the two
+channels (about 4 100 um2), the top of the first column, which holds only the
+bridges, and the empty ends of the pfet part's shorter rows. Routing over the parts and drawing the pfet part's rows side by side
 are the next steps. The area row stays on signoff/pending with its best
 figure.
 
@@ -265,7 +270,7 @@ figure.
 
 The following items are not done yet.
 
-- The area is 24 711 um2 against the 20 000 um2 limit (section 2).
+- The area is 23 404 um2 against the 20 000 um2 limit (section 2).
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.

@@ -252,7 +252,8 @@ def route(channel, placed):
     first = [pin for pin in placed if round(pin.shelf.left, 3) == columns[0]]
     left = min(pin.box.left for pin in first)
     right = max(pin.box.right for pin in first)
-    top = max(pin.box.top for pin in placed)
+    # the bridges cross the first column only, so they pass just above it
+    top = max(pin.box.top for pin in first)
 
     # a pin on a top or bottom edge joins the channel that its net's other pins use, where it is one
     sides = {}
@@ -314,7 +315,8 @@ def route(channel, placed):
 
     # nets on both sides joined above the parts
     bridges = sorted(set(used["left"]) & set(used["right"]))
-    first_y = top + STUB + max([count for (edge, side, _), count in slots.items() if side == "top"] + [0]) * RUN_PITCH
+    first_y = top + STUB + max([count for (edge, side, column), count in slots.items()
+                                if side == "top" and column == columns[0]] + [0]) * RUN_PITCH
     for index, net in enumerate(bridges):
         y = first_y + index * RUN_PITCH
         for side in ("left", "right"):
