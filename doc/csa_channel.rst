@@ -216,6 +216,21 @@ schematic's instances, gives at tt and 27 C in that run: M1 692.2 e rms
 182.6 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
 diode 77.9 e (1.0 %).
 
+With wire resistance extracted too ("rc", 52 786 resistors), ENC at tt and
+27 C reads 807.8 e against 765.3 e with "c", 5.6 % more. The figure comes from
+one ngspice run outside CI on the layout of commit 72dada0: the noise deck
+that signoff wrote for that point, with its transient replaced by the two
+figures the transient gives on the "c" netlist (OUT at 0.7595 V before the
+pulse, 0.2869 uV at the shaper's peak per electron), on the netlist of
+``signoff run`` with ``parasitics = "rc"``. The same short deck on the "c"
+netlist gives 765.27 e, as the full deck does. The short deck takes 4.7
+minutes on one core; the full deck on the "rc" netlist was stopped after 37
+minutes in an earlier session. Scaled by the same 5.6 %, the worst "c" figure
+(871.8 e at ff and 85 C) would be about 921 e, inside the 1000 e goal. The
+noise bench's post script cannot gather the fingers of the "rc" netlist under
+the schematic's instances, because the resistors split every net, so its
+contributions were not divided there.
+
 The gain falls by about 5.8 % from the schematic's 5.21 mV/fC at tt and 27 C.
 Of the wiring that extraction puts between IN and PRE, about 8.6 fF is the
 capm term that Magic's extraction adds beside the Cf unit (signoff/pending,
@@ -274,4 +289,6 @@ The following items are not done yet.
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.
-- The noise bench has not been run to the end with "rc" extraction.
+- The noise bench runs with "c" extraction in CI, although wire resistance
+  moves ENC by 5.6 % at tt and 27 C, more than the 1 % under which the plan
+  keeps "c" (design review, finding R6).
