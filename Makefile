@@ -16,7 +16,7 @@ LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 ROWS    := nfet_short_a nfet_short_aa nfet_odd nfet_least pfet_row pfet_odd pfet_least
 GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/pfet_capacitor.gds
 
-.PHONY: all setup sizing netlist devices layout views signoff test check benchmark $(CONFIGS:%=signoff-%)
+.PHONY: all setup sizing netlist devices layout views signoff guard test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -122,10 +122,15 @@ test: sizing netlist | $(SETUP)
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests"; fi; \
 	exit $$status
 
+# The project's own check of M1's guard ring and the shield over IN.
+guard: $(BUILD)/gds/csa_channel.gds | $(SETUP)
+	PYTHONPATH=. $(PYTHON) -m husaro check-guard $<
+
 # Tests run after signoff, since the marked ones read its report of the gallery.
 check:
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory guard || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
 	exit $$status
 

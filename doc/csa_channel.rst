@@ -280,7 +280,66 @@ are the next steps. The area row stays on signoff/pending with its best
 figure.
 
 
-3 Open work
+3 Guard check and faults
+========================
+
+``make guard`` runs the project's own check of the input, husaro check-guard,
+on the channel's GDS. It finds M1 as the one device whose gate is on the net
+of the IN label, and it passes at the commit that adds it: a closed p+ tap
+ring on AVSS surrounds M1, and each of the 12 wires of IN outside that ring
+lies under AVSS metal on a layer above it. Extraction cannot see either
+requirement, so the check stands beside signoff.
+
+The seven faults of the following table are [[fault]] entries of
+signoff/csa_channel.toml. Each patch under tests/faults is planted in a copy
+of the project, which is rebuilt and judged again. The results come from
+``signoff run signoff/csa_channel.toml --only faults`` of 2026-12-22 at the
+commit that adds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 16 28
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - input_half_width_enc
+     - M1 at 400 um in the schematic
+     - spec:enc
+     - not caught, 910.9 e at worst
+   * - input_half_width_rise
+     - the same patch
+     - spec:rise_time
+     - not caught, 7.47 ns at worst
+   * - feedback_cap_doubled
+     - Cf drawn as one 13.45 um unit
+     - spec:gain
+     - caught: PRE after the restore leaves the pulse bench's window, so no
+       gain is given
+   * - input_guard_removed
+     - M1's ring drawn into a scratch cell
+     - make guard
+     - caught: FAIL ring
+   * - input_shield_removed
+     - the met5 shield left out
+     - make guard
+     - caught: FAIL shield
+   * - wire_opened
+     - the strap from the cascode's drain to the reset switch cut
+     - lvs
+     - caught: PRE split in two
+   * - spacing_cut
+     - the pfet part's trunks 0.6 um apart
+     - drc
+     - caught
+
+The two half-width faults stay uncaught, as the design review expects
+(finding R3), and stand on signoff/pending with their figures. The design is
+not made weaker to catch them.
+
+
+4 Open work
 ===========
 
 The following items are not done yet.

@@ -67,7 +67,14 @@ exists and passes.
      - Both fault entries are kept and listed as misses with their figures.
        The design is not weakened to catch them.
      - Both fault runs in CI, with their figures entered in this table.
-     - open
+     - closed: signoff's fault check of 2026-12-22 runs all seven named
+       faults of signoff/csa_channel.toml and catches five. With M1 halved
+       to 400 um, ENC after extraction reads 741.5 to 910.9 e (worst ff,
+       85 C), 4.5 % above the design's 871.8 e, and the rise time 5.57 to
+       7.47 ns (worst ss, 85 C, 20 fC), 11 % above 6.75 ns, against limits
+       of 2000 e and 60 ns. Both stand on signoff/pending as
+       csa_channel:faults:input_half_width_enc and
+       csa_channel:faults:input_half_width_rise
    * - R4
      - 4
      - Gain falls to 4.42 to 4.48 mV/fC at the cap-high crossing, below the

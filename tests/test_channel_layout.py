@@ -10,6 +10,7 @@ import pytest
 
 from husaro import HusaroError
 from husaro import netlist
+from husaro.checks import guard
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "csa_channel.spice"
@@ -152,3 +153,9 @@ def test_area_report_is_the_measured_outline(channel, tmp_path):
     area = __import__("json").loads(report.read_text())["area_um2"]
     assert area == pytest.approx(outline.width() * outline.height(), rel=1e-6)
     assert area < 30000
+
+
+def test_channel_passes_the_guard_check(channel, tmp_path):
+    gds, _ = channel.write(tmp_path / "guarded.gds", tmp_path / "guarded.json")
+    report = guard.check(gds)
+    assert report.passed, report.lines()

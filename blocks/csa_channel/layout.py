@@ -18,6 +18,7 @@ from husaro import netlist  # noqa: E402
 from husaro import tech  # noqa: E402
 from husaro import wiring  # noqa: E402
 from husaro.block import Block  # noqa: E402
+from husaro.checks import guard  # noqa: E402
 
 HERE      = Path(__file__).parent
 GALLERY   = ROOT / "blocks" / "primitives"
@@ -34,6 +35,8 @@ FLIPPED   = ("bias",)
 SHIELDED  = "IN"
 SHIELD_NET = "AVSS"
 SHIELD_MARGIN = 0.3
+# met5 round a part's wire of IN: a 0.17 um li wire grows to the 1.6 um least width
+SHIELD_GROWTH = 0.75
 TIE       = 1.2
 STAGGER   = 2
 QUIET     = ("AVSS", "IN", "AVDD")
@@ -362,11 +365,20 @@ def shield(channel):
     if not wires:
         raise HusaroError(f"the channel draws no wire of {SHIELDED} to shield")
     width = tech.WIDTH["met5"]
+    dbu = channel.layout.dbu
     cover = db.Region()
     for box in wires:
         grow_x = max(SHIELD_MARGIN, (width - box.width()) / 2)
         grow_y = max(SHIELD_MARGIN, (width - box.height()) / 2)
-        cover.insert(box.enlarged(grow_x, grow_y).to_itype(channel.layout.dbu))
+        cover.insert(box.enlarged(grow_x, grow_y).to_itype(dbu))
+
+    # and every wire of IN inside the parts, but for the input device within its ring
+    try:
+        found = guard.outside(guard.Nets(channel.layout, channel.top))
+    except guard.Undecided as error:
+        raise HusaroError(f"the shield cannot find the wires of {SHIELDED}: {error}") from None
+    for region in found.values():
+        cover += region.sized(round(SHIELD_GROWTH / dbu))
 
     # each side's shield reaches down to a via stack on that side's AVSS track
     for side in ("left", "right"):
@@ -388,8 +400,11 @@ def shield(channel):
         cover.insert(reach.to_itype(channel.layout.dbu))
 
     # closing fills gaps narrower than met5's spacing
-    half = round(tech.SPACE["met5"] / 2 / channel.layout.dbu)
+    half = round(tech.SPACE["met5"] / 2 / dbu)
     cover = cover.merged().sized(half).sized(-half)
+    narrow = cover.width_check(round(width / dbu))
+    if not narrow.is_empty():
+        raise HusaroError(f"the shield is narrower than {width} um near {narrow.bbox().to_dtype(dbu).center()}")
     channel.top.shapes(channel.layer("met5")).insert(cover)
     channel.shield = cover
 

@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------
+# guard.py: input guard ring and shield check
+# ----------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from husaro import HusaroError
+from husaro import tech
+
+SIGNAL = "IN"
+BODY_REACH = 10.0
+GROUND = "AVSS"
+
+# wiring layers bottom up, each shielded only by a layer above it
+WIRES = ("li", "met1", "met2", "met3", "capm", "met4", "met5")
+LABELS = {f"{name}.label": name for name in ("li", "met1", "met2", "met3", "met4", "met5")}
+
+
+class Undecided(HusaroError):
+    """The check cannot judge the layout."""
+
+
+# ---------------------------------------------------------------- connectivity
+
+class Nets:
+    """Nets and MOS devices of a GDS top cell, from KLayout's netlist extraction."""
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise Undecided(f"layout {path} does not exist")
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise Undecided(f"layout {path} cannot be read: {error}") from None
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise Undecided(f"layout {path} has {len(tops)} top cells, the check needs one")
+        return cls(layout, tops[0])
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = self.layout.dbu
+
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        drawn = {name: self.l2n.make_polygon_layer(self._index(name), name) for name in
+                 ("diff", "tap", "poly", "poly.res", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3",
+                  "via3", "met4", "via4", "met5", "capm", "psdm")}
+        self.drawn = drawn
+
+        # a resistor body joins nothing, and a via3 over capm lands on the capacitor's top plate
+        self.layers = dict(drawn)
+        derived = {"sd": drawn["diff"] - drawn["poly"], "gate": drawn["diff"] & drawn["poly"],
+                   "wire": drawn["poly"] - drawn["poly.res"], "plain": drawn["via3"] - drawn["capm"],
+                   "capvia": drawn["via3"] & drawn["capm"]}
+        for name, region in derived.items():
+            self.l2n.register(region, name)
+            self.layers[name] = region
+        self.layers["poly"] = self.layers.pop("wire")
+        self.layers["via3"] = self.layers.pop("plain")
+        # the body terminal is not judged, so one blob round every diffusion stands for it
+        self.layers["bulk"] = drawn["diff"].sized(round(BODY_REACH / self.dbu))
+        self.l2n.register(self.layers["bulk"], "bulk")
+
+        extractor = db.DeviceExtractorMOS4Transistor("MOS")
+        self.l2n.extract_devices(extractor, {"SD": self.layers["sd"], "G": self.layers["gate"],
+                                             "P": self.layers["poly"], "W": self.layers["bulk"]})
+        chain = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+                 ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"),
+                 ("met3", "via3"), ("via3", "met4"), ("capm", "capvia"), ("capvia", "met4"), ("met4", "via4"),
+                 ("via4", "met5")]
+        for lower, upper in chain:
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        for name in ("sd", "poly", "tap", "li", "met1", "met2", "met3", "capm", "met4", "met5", "bulk"):
+            self.l2n.connect(self.layers[name])
+        self.l2n.extract_netlist()
+        self.circuit = self.l2n.netlist().circuit_by_cell_index(self.top.cell_index())
+        if self.circuit is None:
+            raise Undecided(f"cell {top.name} gave no netlist")
+
+    def _index(self, name):
+        index = self.layout.find_layer(*tech.LAYERS[name])
+        return self.layout.layer() if index is None else index
+
+    # ------------------------------------------------------------ nets
+
+    def labelled(self, text):
+        """The net of every label that reads text, which must all be one net; None where there is none."""
+        found = set()
+        for label, drawn in LABELS.items():
+            index = self.layout.find_layer(*tech.LAYERS[label])
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text() and shape.text.string == text:
+                    point = shapes.trans() * shape.text.trans.disp
+                    net = self.l2n.probe_net(self.layers[drawn], db.Point(point.x, point.y))
+                    if net is None:
+                        raise Undecided(f"label {text} at {point.x * self.dbu:.3f}, {point.y * self.dbu:.3f} "
+                                        f"is not on {drawn}")
+                    found.add(net.cluster_id)
+                shapes.next()
+        if len(found) > 1:
+            raise Undecided(f"labels {text} sit on {len(found)} different nets")
+        if not found:
+            return None
+        return self.circuit.net_by_cluster_id(found.pop())
+
+    def shapes(self, net, layer):
+        return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
+
+
+# ---------------------------------------------------------------- verdicts
+
+@dataclass
+class Verdict:
+    """One requirement: passed or not, and the line that says why."""
+
+    name: str
+    passed: bool
+    text: str
+
+
+@dataclass
+class Report:
+    verdicts: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return bool(self.verdicts) and all(verdict.passed for verdict in self.verdicts)
+
+    def lines(self):
+        return [f"{'PASS' if verdict.passed else 'FAIL'}  {verdict.name:6s} {verdict.text}"
+                for verdict in self.verdicts]
+
+
+def device(nets, signal):
+    """The gate region of the one device whose gate is on signal."""
+    candidates = {}
+    for found in nets.circuit.each_device():
+        kind = found.device_class()
+        gate = found.net_for_terminal(kind.terminal_id("G"))
+        if gate is None or gate.cluster_id != signal.cluster_id:
+            continue
+        ends = [found.net_for_terminal(kind.terminal_id(name)) for name in ("S", "D")]
+        key = tuple(sorted(end.cluster_id for end in ends if end is not None))
+        candidates.setdefault(key, []).append(found)
+    if not candidates:
+        raise Undecided(f"no device has its gate on {SIGNAL}")
+    if len(candidates) > 1:
+        raise Undecided(f"{len(candidates)} candidate devices have their gate on {SIGNAL}")
+    gate = nets.shapes(signal, "poly") & nets.drawn["diff"]
+    if gate.is_empty():
+        raise Undecided(f"the device on {SIGNAL} has no gate area")
+    return gate.merged()
+
+
+def ring(nets, gate, ground):
+    """The closed p+ tap ring round the device and on ground; returns its hole, or a failed verdict."""
+    taps = (nets.drawn["tap"] & nets.drawn["psdm"]).merged()
+    box = gate.bbox()
+    closed = []
+    for polygon in taps.each():
+        for number in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(number)))
+            if (db.Region(box) - db.Region(hole)).is_empty():
+                closed.append((polygon, hole))
+    where = f"the device at {_um(box, nets.dbu)}"
+    if not closed:
+        return None, Verdict("ring", False, f"no closed p+ tap ring surrounds {where}")
+    polygon, hole = min(closed, key=lambda pair: pair[1].area())
+    net = nets.l2n.probe_net(nets.layers["tap"], next(polygon.each_point_hull()))
+    if ground is None:
+        raise Undecided(f"no {GROUND} label tells the ring's net")
+    if net is None or net.cluster_id != ground.cluster_id:
+        return hole, Verdict("ring", False, f"the tap ring round {where} is not on {GROUND}")
+    return hole, Verdict("ring", True, f"a closed p+ tap ring on {GROUND} surrounds {where}")
+
+
+def _um(box, dbu):
+    box = box.to_dtype(dbu)
+    return f"({box.left:.2f}, {box.bottom:.2f}; {box.right:.2f}, {box.top:.2f})"
+
+
+def shield(nets, signal, ground, inside):
+    """Every wire of signal outside 'inside' lies under ground metal on a layer above it."""
+    if ground is None:
+        raise Undecided(f"no {GROUND} label tells the shield's net")
+    keep_out = db.Region(inside) if inside is not None else db.Region()
+    worst = None
+    count = 0
+    for number, layer in enumerate(WIRES):
+        above = db.Region()
+        for upper in WIRES[number + 1:]:
+            if upper != "capm":
+                above += nets.shapes(ground, upper)
+        above.merge()
+        for polygon in (nets.shapes(signal, layer) - keep_out).each():
+            count += 1
+            wire = db.Region(polygon)
+            bare = (wire - above).area()
+            covered = 1 - bare / polygon.area()
+            if worst is None or covered < worst[0]:
+                worst = (covered, layer, polygon.bbox())
+    if worst is None:
+        return Verdict("shield", False, f"no wire of {SIGNAL} lies outside the device")
+    covered, layer, box = worst
+    if covered < 1:
+        return Verdict("shield", False, f"a {layer} wire of {SIGNAL} at {_um(box, nets.dbu)} is {100 * covered:.1f} % "
+                                        f"covered by {GROUND} metal above it, the worst of {count}")
+    return Verdict("shield", True, f"every one of {count} wires of {SIGNAL} outside the device lies under "
+                                   f"{GROUND} metal")
+
+
+def outside(nets):
+    """Every wire of IN outside its device, by layer, and the device's area (the ring's hole where closed)."""
+    signal = nets.labelled(SIGNAL)
+    if signal is None:
+        raise Undecided(f"no {SIGNAL} label in cell {nets.top.name}")
+    gate = device(nets, signal)
+    hole, _ = ring(nets, gate, nets.labelled(GROUND))
+    inside = db.Region(hole) if hole is not None else db.Region(gate.bbox())
+    return {layer: nets.shapes(signal, layer) - inside for layer in WIRES}
+
+
+def check(path):
+    """The verdicts on the layout at path; raises Undecided where the check cannot judge it."""
+    nets = Nets.read(path)
+    signal = nets.labelled(SIGNAL)
+    if signal is None:
+        raise Undecided(f"no {SIGNAL} label in {path}")
+    ground = nets.labelled(GROUND)
+    gate = device(nets, signal)
+    hole, around = ring(nets, gate, ground)
+    inside = hole if hole is not None else gate.bbox()
+    return Report([around, shield(nets, signal, ground, inside)])

@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------
+# cells.py: small layouts for the guard and shield check
+# ----------------------------------------------------------------
+
+import klayout.db as db
+
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+          "met1": (68, 20), "met1.label": (68, 5), "via1": (68, 44), "met2": (69, 20), "met2.label": (69, 5),
+          "psdm": (94, 20), "nsdm": (93, 44)}
+RING = (-1.0, -1.0, 3.0, 2.5)
+WIRE = 10.0
+
+
+class Cell:
+    """A hand-drawn top cell in um, for connectivity only: it keeps no design rule."""
+
+    def __init__(self, name="guard"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        self.top.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[f"{layer}.label"])
+        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def cut(self, lower, cut, upper, x, y):
+        for layer in (lower, upper):
+            self.box(layer, x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+        self.box(cut, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+    def nfet(self, x=0.0, y=0.0, source="S", drain="D"):
+        """Diffusion 2 um wide, one poly finger; returns its gate head, on met1."""
+        self.box("diff", x, y, x + 2.0, y + 1.0)
+        self.box("nsdm", x - 0.2, y - 0.2, x + 2.2, y + 1.2)
+        self.box("poly", x + 0.9, y - 0.2, x + 1.1, y + 1.6)
+        self.box("poly", x + 0.75, y + 1.3, x + 1.25, y + 1.8)
+        self.cut("poly", "licon", "li", x + 1.0, y + 1.55)
+        self.cut("li", "mcon", "met1", x + 1.0, y + 1.55)
+        for column, net in ((x + 0.3, source), (x + 1.7, drain)):
+            self.cut("diff", "licon", "li", column, y + 0.5)
+            self.cut("li", "mcon", "met1", column, y + 0.5)
+            self.label("met1", net, column, y + 0.5)
+        return x + 1.0, y + 1.55
+
+    def ring(self, inner=RING, width=0.3, gap=0.0, net="AVSS"):
+        """A p+ tap ring with li round inner, open by gap in its top side; met1 on all sides but the top."""
+        left, bottom, right, top = inner
+        outer = (left - width, bottom - width, right + width, top + width)
+        sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], bottom, left, top), (right, bottom, outer[2], top)]
+        middle = (left + right) / 2
+        tops = [(outer[0], top, outer[2], outer[3])]
+        if gap:
+            tops = [(outer[0], top, middle - gap / 2, outer[3]), (middle + gap / 2, top, outer[2], outer[3])]
+        for side in sides + tops:
+            self.box("tap", *side)
+            self.box("li", *side)
+            self.box("psdm", side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+        for side in sides:
+            self.box("met1", *side)
+        x, y = outer[0] + width / 2, (bottom + top) / 2
+        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.label("met1", net, x, y)
+        return outer
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def guarded(gap=0.0, covers=(1.0,), ring_net="AVSS", signal="IN"):
+    """An nfet whose gate is signal in its ring, with one li wire of signal a cover fraction.
+
+    Each wire leaves the gate's met1 riser to the right and lies under an AVSS met2 strip that
+    covers about that fraction of it from its left end. The riser is covered whole.
+    """
+    cell = Cell()
+    x, y = cell.nfet()
+    outer = cell.ring(gap=gap, net=ring_net)
+    if ring_net != "AVSS":
+        cell.box("met1", 20.0, 0.0, 21.0, 1.0)
+        cell.label("met1", "AVSS", 20.5, 0.5)
+    rows = [outer[3] + 1.0 + 1.5 * number for number in range(len(covers))]
+    top = rows[-1] + 0.4 if rows else outer[3] + 1.0
+    cell.box("met1", x - 0.2, y - 0.2, x + 0.2, top)
+    cell.label("met1", signal, x, top - 0.2)
+    for row, share in zip(rows, covers):
+        # a wire of its own on li, reached from the riser by one mcon
+        cell.box("li", x - 0.2, row, x + WIRE, row + 0.4)
+        cell.box("mcon", x - 0.085, row + 0.115, x + 0.085, row + 0.285)
+        if share > 0:
+            cell.box("met2", x - 0.5, row - 0.3, x + 0.2 + (WIRE - 0.2) * share, row + 0.7)
+
+    # the riser's strip, tied to the ring's met1 on the left
+    cell.box("met2", x - 0.5, RING[3], x + 0.5, top + 0.3)
+    cell.box("met2", outer[0], RING[3] - 0.5, x + 0.5, RING[3])
+    cell.box("met2", outer[0], RING[1], RING[0], RING[3])
+    cell.box("via1", outer[0] + 0.075, RING[1] + 0.5, outer[0] + 0.225, RING[1] + 0.65)
+    return cell
+
+
+def floating():
+    """A guarded nfet whose gate is G, and an IN label on a wire that reaches no gate."""
+    cell = guarded(signal="G")
+    cell.box("met1", 20.0, 0.0, 21.0, 1.0)
+    cell.label("met1", "IN", 20.5, 0.5)
+    return cell
+
+
+def two_devices():
+    """Two nfets on one IN gate wire, with drains on two nets."""
+    cell = guarded()
+    x, y = cell.nfet(x=8.0, drain="D2")
+    cell.box("met1", 1.0 - 0.2, 1.55 - 0.2, x + 0.2, 1.55 + 0.2)
+    return cell

@@ -21,7 +21,7 @@ Each primitive is exercised by cells of the primitive gallery. The script blocks
 | n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least, pfet_capacitor |
 | deep n-well pocket for an isolated p-well | husaro/rings.py | follower_pocket (nfet_01v8_lvt follower with its body on OUT) |
 
-The project's own check of the input guard ring and shield (husaro/checks/) is not written yet.
+The project's own check of the input device's guard ring and the shield over IN (husaro/checks/guard.py) judges the channel's layout, as section 5 describes.
 
 The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-22, on the commit that adds the rows of one device, capacitor_chain, centroid_cross and pfet_capacitor, ends in SIGNOFF OPEN. All 17 cells are clean in DRC and LVS, and two rows of the specification are missed, each held by a row of signoff/pending, as the following table shows.
 
@@ -86,9 +86,11 @@ Two commands cover normal work. Both are run from the top of the work tree.
 | Command | Action |
 |---|---|
 | `make` | builds the environment, the gm/ID tables, the sizing, every netlist and every layout from source |
-| `make check` | runs every signoff run and then the tests, building first whatever they need |
+| `make check` | runs every signoff run, the guard check and then the tests, building first whatever they need |
 
-The other targets of section 2 and `make test` can be run alone. `make check` fails when a test fails, when pytest collects no test, or when a signoff run ends in FAIL or ERROR. The signoff runs write to separate folders, so `make -j` is safe but not needed.
+The other targets of section 2, `make guard` and `make test` can be run alone. `make check` fails when a test fails, when pytest collects no test, when the guard check does not pass, or when a signoff run ends in FAIL or ERROR.
+
+`make guard` runs `husaro check-guard build/gds/csa_channel.gds`, which the package also installs as a command. It finds the input device as the one device whose gate is on the net of the IN label, and prints one line for each of two requirements: a closed p+ tap ring on AVSS round that device, and AVSS metal on a layer above every wire of IN outside the ring. It exits with 0 when both pass, 1 when one fails, 2 on a usage error, and 3 when it cannot judge the layout (no such file, an unreadable file, no IN label, no device or two devices on IN). The signoff runs write to separate folders, so `make -j` is safe but not needed.
 
 ## 6 Sign-off
 
