@@ -19,6 +19,7 @@ GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds) $(BUILD)
 .PHONY: all setup sizing netlist devices layout views signoff guard test check benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: sizing netlist layout
 
@@ -49,18 +50,25 @@ $(VENV)/.stamp: pyproject.toml
 # corner and temperature, side by side.
 SIZING_JOBS ?= $(shell nproc)
 
-sizing: $(BUILD)/sizing/csa_channel.json
+sizing: $(BUILD)/sizing/csa_channel.json $(BUILD)/sizing/cds_cell.json
 
 $(BUILD)/sizing/tables.stamp: $(wildcard husaro/sizing/*.py) husaro/tech.py | $(SETUP)
 	PYTHONPATH=. $(PYTHON) -m husaro.sizing.tables --out $(BUILD)/sizing --jobs $(SIZING_JOBS)
 	touch $@
+
+# The sampling cell's switch is sized by ngspice runs at every corner and temperature.
+$(BUILD)/sizing/cds_cell.json: blocks/cds_cell/sizing.py husaro/capacitor.py | $(SETUP)
+	@mkdir -p $(@D)
+	PYTHONPATH=. $(PYTHON) $< --json $@ --jobs $(SIZING_JOBS) | tee $(BUILD)/sizing/cds_cell.txt
 
 $(BUILD)/sizing/csa_channel.json: blocks/csa_channel/sizing.py $(BUILD)/sizing/tables.stamp signoff/csa_channel.limits.toml | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $< --tables $(BUILD)/sizing --json $@ | tee $(BUILD)/sizing/csa_channel.txt
 
 # ---------------------------------------------------------------- netlist
 
-netlist: $(BUILD)/netlist/csa_channel.spice
+BLOCKS := csa_channel cds_cell
+
+netlist: $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 
 # xschem netlists the schematic in batch, with the kit's xschemrc for the
 # sky130_fd_pr symbols, as a .subckt with its pins in the symbol's order.
@@ -68,11 +76,11 @@ netlist: $(BUILD)/netlist/csa_channel.spice
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-$(BUILD)/netlist/csa_channel.spice: blocks/csa_channel/csa_channel.sch
+$(BLOCKS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: blocks/$$*/$$*.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $<
-	@grep -q '^\.subckt csa_channel ' $@ || { echo "xschem wrote no .subckt csa_channel in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- devices and layout
 
@@ -80,7 +88,6 @@ $(BUILD)/netlist/csa_channel.spice: blocks/csa_channel/csa_channel.sch
 # cache in build/devices, so both targets build the same files.
 devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds
 
-.SECONDEXPANSION:
 $(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $<
 

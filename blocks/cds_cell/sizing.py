@@ -1,0 +1,252 @@
+# ----------------------------------------------------------------
+# sizing.py: sampling capacitor and switch sizing of the CDS cell
+# ----------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from husaro import HusaroError  # noqa: E402
+from husaro import capacitor  # noqa: E402
+from husaro import tech  # noqa: E402
+
+# ---------------------------------------------------------------- specification
+
+BOLTZMANN   = 1.380649e-23
+ELECTRON    = 1.602176634e-19
+HOTTEST     = 85.0
+ENC_GOAL    = 1000
+CHANNEL_GAIN = 5.3e-3 / 1e-15
+NOISE_SHARE = 1 / 3
+SETTLE_MV   = 0.5
+FULL_SCALE  = 0.65
+SUPPLY      = 1.8
+
+# channel baseline (V) at each corner and temperature, OUT before the charge in the channel's
+# noise bench after extraction; it falls by up to FULL_SCALE for a full charge
+BASELINE = {
+    ("tt", -20): 0.7667, ("tt", 27): 0.7595, ("tt", 85): 0.7501,
+    ("ss", -20): 0.7605, ("ss", 27): 0.7531, ("ss", 85): 0.7439,
+    ("ff", -20): 0.7727, ("ff", 27): 0.7656, ("ff", 85): 0.7560,
+}
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURES = (-20, 27, 85)
+
+# ---------------------------------------------------------------- timing (ns, 132 ns cycle)
+
+TIMING = {
+    "PRST": (0, 10),
+    "S1": (14, 52),
+    "S2": (14, 130),
+}
+EDGE = 1.0
+
+# ---------------------------------------------------------------- design choices
+
+SWITCH_LENGTH = 0.15
+SWITCH_WIDTH  = 0.6
+WINDOW        = TIMING["S1"][1] - TIMING["S1"][0]
+
+
+def capacitor_size():
+    """The least sampling capacitance whose two samples stay under a third of the channel's noise."""
+    budget = ENC_GOAL * ELECTRON * CHANNEL_GAIN * NOISE_SHARE
+    kelvin = HOTTEST + 273.15
+    least = 2 * BOLTZMANN * kelvin / budget ** 2
+    side = math.ceil(capacitor.unit_side(least * 1e15, 1) * 100 - 1e-6) / 100
+    while capacitor.capacitance(side, side) * 1e-15 < least:
+        side = round(side + 0.01, 2)
+    value = capacitor.capacitance(side, side) * 1e-15
+    return {"budget_uv": budget * 1e6, "least_ff": least * 1e15, "side_um": side, "value_ff": value * 1e15,
+            "sample_noise_uv": math.sqrt(2 * BOLTZMANN * kelvin / value) * 1e6}
+
+
+# ---------------------------------------------------------------- simulation
+
+def library():
+    return tech.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def switch_lines(kind, width, length, node_in, node_cap, gate, gate_bar):
+    """The switch as the cell draws it: an nfet, or an nfet with a pfet beside it."""
+    lines = [f"xn {node_cap} {gate} {node_in} 0 sky130_fd_pr__nfet_01v8 W={width} L={length} nf=1"]
+    if kind == "gate":
+        lines.append(f"xp {node_cap} {gate_bar} {node_in} avdd sky130_fd_pr__pfet_01v8 W={2 * width} "
+                     f"L={length} nf=1")
+    return lines
+
+
+def deck(kind, width, corner, temp, start, level, value):
+    """Switch closes at 1 ns onto a capacitor held at start, with VIN at level, and opens at 41 ns."""
+    close, open_ = 1.0, 1.0 + WINDOW
+    lines = [f"* switch settling and pedestal, {kind}, {corner}, {temp} C",
+             f".lib {library()} {corner}",
+             f".temp {temp}",
+             f"vdd avdd 0 {SUPPLY}",
+             f"vin vin 0 {level}",
+             f"vg g 0 pwl(0 0 {close}n 0 {close + EDGE}n {SUPPLY} {open_}n {SUPPLY} {open_ + EDGE}n 0)",
+             f"vgb gb 0 pwl(0 {SUPPLY} {close}n {SUPPLY} {close + EDGE}n 0 {open_}n 0 {open_ + EDGE}n {SUPPLY})",
+             *switch_lines(kind, width, SWITCH_LENGTH, "vin", "cap", "g", "gb"),
+             f"cs cap 0 {value}",
+             f".ic v(cap)={start}",
+             ".control",
+             f"tran 0.02n {open_ + 10}n uic",
+             f"meas tran settled when v(cap)={level + (1 if start > level else -1) * SETTLE_MV * 1e-3} "
+             f"td={close}n cross=1",
+             f"meas tran held find v(cap) at={open_ + 8}n",
+             f"meas tran before find v(cap) at={open_ - 0.1}n",
+             "let settle_ns = (settled - 1e-9) * 1e9",
+             f"let pedestal_mv = (held - {level}) * 1e3",
+             f"let error_mv = (before - {level}) * 1e3",
+             'echo "settle_ns = $&settle_ns"',
+             'echo "pedestal_mv = $&pedestal_mv"',
+             'echo "error_mv = $&error_mv"',
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def simulate(text, names):
+    with tempfile.TemporaryDirectory(prefix="cds-sizing-") as folder:
+        folder = Path(folder)
+        (folder / "deck.sp").write_text(text)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    missing = [name for name in names if name not in figures]
+    if result.returncode != 0 or missing:
+        raise HusaroError(f"ngspice gave no {', '.join(missing) or 'result'} (exit {result.returncode}): "
+                          f"{result.stdout[-600:]}{result.stderr[-600:]}")
+    return figures
+
+
+def switch_point(kind, width, corner, temp, value):
+    """Settling from the far end of the range, and the pedestal at the baseline and at full scale."""
+    base = BASELINE[(corner, temp)]
+    low = base - FULL_SCALE
+    names = ("settle_ns", "pedestal_mv", "error_mv")
+    rising = simulate(deck(kind, width, corner, temp, low, base, value), names)
+    falling = simulate(deck(kind, width, corner, temp, base, low, value), names)
+    return {"corner": corner, "temp": temp, "baseline_v": base,
+            "settle_ns": max(rising["settle_ns"], falling["settle_ns"]),
+            "error_mv": max(abs(rising["error_mv"]), abs(falling["error_mv"])),
+            "pedestal_base_mv": rising["pedestal_mv"], "pedestal_low_mv": falling["pedestal_mv"]}
+
+
+def switch_table(kind, width, value, jobs):
+    points = [(corner, temp) for corner in CORNERS for temp in TEMPERATURES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda point: switch_point(kind, width, *point, value), points))
+
+
+# ---------------------------------------------------------------- kT/C by a second simulation
+
+def resistance_deck(width, corner, temp, level):
+    return "\n".join([
+        f"* on-resistance of the switch, {corner}, {temp} C",
+        f".lib {library()} {corner}",
+        f".temp {temp}",
+        f"vdd avdd 0 {SUPPLY}",
+        f"vin vin 0 {level}",
+        f"vg g 0 {SUPPLY}",
+        f"vcap cap 0 {level - 1e-3}",
+        *switch_lines("nfet", width, SWITCH_LENGTH, "vin", "cap", "g", "gb"),
+        ".control",
+        "op",
+        "let ron = 1e-3 / abs(i(vcap))",
+        'echo "ron = $&ron"',
+        ".endc",
+        ".end"]) + "\n"
+
+
+def noise_deck(corner, temp, resistance, value):
+    return "\n".join([
+        f"* on-resistance noise into the sampling capacitor, {corner}, {temp} C",
+        f".temp {temp}",
+        "vin vin 0 0 ac 0",
+        f"ron vin cap {resistance}",
+        f"cs cap 0 {value}",
+        ".control",
+        "noise v(cap) vin dec 50 1 1t 1",
+        "setplot noise2",
+        "let vn_uv = onoise_total * 1e6",
+        'echo "vn_uv = $&vn_uv"',
+        ".endc",
+        ".end"]) + "\n"
+
+
+def ktc(width, value, corner="tt", temp=27):
+    """The switch's on-resistance, as a resistor, into the capacitor: integrated noise against sqrt(kT/C)."""
+    level = BASELINE[(corner, temp)]
+    resistance = simulate(resistance_deck(width, corner, temp, level), ("ron",))["ron"]
+    simulated = simulate(noise_deck(corner, temp, resistance, value), ("vn_uv",))["vn_uv"]
+    hand = math.sqrt(BOLTZMANN * (temp + 273.15) / value) * 1e6
+    return {"resistance_ohm": resistance, "simulated_uv": simulated, "hand_uv": hand, "ratio": simulated / hand}
+
+
+# ---------------------------------------------------------------- report
+
+def report(size, kind, table, noise):
+    lines = [f"sampling capacitor: {size['least_ff']:.1f} fF at least for {size['budget_uv']:.0f} uV of two "
+             f"samples at {HOTTEST:g} C; unit {size['side_um']:.2f} um, {size['value_ff']:.1f} fF, "
+             f"{size['sample_noise_uv']:.0f} uV",
+             f"kT/C by .noise of the on-resistance ({noise['resistance_ohm'] / 1e3:.2f} kOhm at tt 27 C): "
+             f"{noise['simulated_uv']:.1f} uV against {noise['hand_uv']:.1f} uV ({100 * (noise['ratio'] - 1):+.2f} %)",
+             f"switch: {kind}, W {SWITCH_WIDTH} um L {SWITCH_LENGTH} um; window {WINDOW:g} ns to settle within "
+             f"{SETTLE_MV} mV",
+             f"{'corner':6s} {'temp':>5s} {'base V':>7s} {'settle ns':>9s} {'error mV':>8s} {'ped base':>8s} "
+             f"{'ped low':>8s}"]
+    for point in table:
+        lines.append(f"{point['corner']:6s} {point['temp']:5d} {point['baseline_v']:7.4f} {point['settle_ns']:9.2f} "
+                     f"{point['error_mv']:8.3f} {point['pedestal_base_mv']:8.3f} {point['pedestal_low_mv']:8.3f}")
+    return "\n".join(lines)
+
+
+def size(kind="nfet", jobs=None):
+    found = capacitor_size()
+    value = found["value_ff"] * 1e-15
+    table = switch_table(kind, SWITCH_WIDTH, value, jobs or os.cpu_count())
+    late = [point for point in table if point["settle_ns"] > WINDOW or point["error_mv"] > SETTLE_MV]
+    noise = ktc(SWITCH_WIDTH, value)
+    return found, table, noise, late
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kind", choices=("nfet", "gate"), default="nfet")
+    parser.add_argument("--json", type=Path)
+    parser.add_argument("--jobs", type=int)
+    options = parser.parse_args(argv)
+    found, table, noise, late = size(options.kind, options.jobs)
+    print(report(found, options.kind, table, noise))
+    if options.json:
+        options.json.parent.mkdir(parents=True, exist_ok=True)
+        options.json.write_text(json.dumps({"capacitor": found, "switch": {"kind": options.kind, "w": SWITCH_WIDTH,
+                                            "l": SWITCH_LENGTH}, "points": table, "ktc": noise}, indent=2) + "\n")
+    if late:
+        names = ", ".join(f"{point['corner']} {point['temp']} C" for point in late)
+        print(f"sizing: the switch does not settle within {SETTLE_MV} mV in {WINDOW:g} ns at {names}")
+        return 1
+    if abs(noise["ratio"] - 1) > 0.05:
+        print("sizing: the simulated kT/C noise differs from the hand figure by more than 5 %")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------
+# test_cds_benches.py: sampling cell benches on the schematic
+# ----------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from conftest import run_channel_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "cds_cell.spice"
+BENCHES = ROOT / "benches" / "cds_cell"
+CAPACITOR_FF = 2.0 * (7.71 + 0.15) ** 2
+
+
+def test_transfer_by_hand(tmp_path):
+    # A holds the baseline and B 300 mV less, each less its pedestal; the read shares each
+    # capacitor with a bus of a read switch's junction and overlap, a few tenths of a fF to a few fF
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "transfer.sp", NETLIST, {"vdd": 1.8})
+    stored = figures["stored_mv"]
+    assert stored == pytest.approx(300.0, abs=1.5)
+    sharing = figures["gain"] * 300.0 / stored
+    bus_ff = CAPACITOR_FF * (1 / sharing - 1)
+    assert 0.2 < bus_ff < 5.0
+    assert figures["gain"] > 0
+
+
+def test_transfer_sees_a_halved_capacitor(tmp_path):
+    # read capacitors about half as large (5.31 um units, 59.6 fF) share twice as much with the same bus
+    full, _ = run_channel_deck(tmp_path, BENCHES / "transfer.sp", NETLIST, {"vdd": 1.8})
+    half = NETLIST.read_text()
+    for name in ("XCA A", "XCB B"):
+        old = f"{name} AVSS sky130_fd_pr__cap_mim_m3_1 W=7.71 L=7.71"
+        assert old in half
+        half = half.replace(old, f"{name} AVSS sky130_fd_pr__cap_mim_m3_1 W=5.31 L=5.31")
+    (tmp_path / "half").mkdir()
+    smaller, _ = run_channel_deck(tmp_path / "half", BENCHES / "transfer.sp", half, {"vdd": 1.8})
+    loss_full = 1 - full["gain"] * 300.0 / full["stored_mv"]
+    loss_half = 1 - smaller["gain"] * 300.0 / smaller["stored_mv"]
+    assert loss_half == pytest.approx(2 * loss_full, rel=0.25)
+
+
+def test_pattern_reads_each_cell_apart(tmp_path):
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "pattern.sp", NETLIST, {"vdd": 1.8})
+    reads = [figures[f"read{cell}_mv"] for cell in range(1, 6)]
+    levels = [figures[f"level{cell}_mv"] for cell in range(1, 6)]
+    assert reads == sorted(reads)
+    for level, read in zip(levels, reads):
+        assert read == pytest.approx(0.97 * level, abs=0.02 * level + 1.0)
