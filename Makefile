@@ -86,7 +86,7 @@ $(BLOCKS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: blocks/$$*/$$*.s
 
 # Magic draws a block's devices inside its layout run, through the device
 # cache in build/devices, so both targets build the same files.
-devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds
+devices layout: $(GDS) $(BUILD)/gds/csa_channel.gds $(BUILD)/gds/cds_cell.gds
 
 $(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spice) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) $<
@@ -103,6 +103,9 @@ CHANNEL_PARTS := $(wildcard blocks/csa_channel/*.py) $(wildcard blocks/primitive
 
 $(BUILD)/gds/csa_channel.gds: $(BUILD)/netlist/csa_channel.spice $(CHANNEL_PARTS) $(LIBRARY) | $(SETUP)
 	PYTHONPATH=. $(PYTHON) blocks/csa_channel/layout.py
+
+$(BUILD)/gds/cds_cell.gds: $(BUILD)/netlist/cds_cell.spice blocks/cds_cell/layout.py $(LIBRARY) | $(SETUP)
+	PYTHONPATH=. $(PYTHON) blocks/cds_cell/layout.py
 
 # ---------------------------------------------------------------- views
 

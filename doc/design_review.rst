@@ -323,3 +323,69 @@ signoff/primitives.toml`` of 2026-12-22 at the commit that closes the case.
        rounds toward zero.
      - Cases just past each limit, and the cut count uses floor.
      - tests/test_capacitor.py, tests/test_rows.py
+
+
+4 Review of the sampling cell's plan
+====================================
+
+The plan of the sampling cell (sampling cell datasheet, sections 1 to 3) was
+handed, with the requirements, to a reviewer who had no part in it, who
+worked the cases of the issue through it at the worst corner with ngspice
+runs of the cell and of the extracted channel with the cell attached. The
+findings are given in the following table, with the severity of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Closed by
+   * - S1
+     - 2
+     - The transfer bench reads one cell, and the pattern bench's line fit
+       absorbs any read gain, so a pipeline's read gain is never held to the
+       0.90 minimum. With 10 fF more on each bus wire the gain is 0.906.
+     - The pipeline bench, the transfer bench with four idle cells on the
+       bus, runs after extraction as the project's own stretch row.
+     - open: the pipeline row reads 0.864 after extraction, a listed miss
+       (misses:case:pipeline_read_gain)
+   * - S2
+     - 3
+     - The restore has not settled at 52 ns: the extracted channel's OUT
+       still rises 0.6 to 1.2 mV until 130 ns with no charge, an offset
+       that no cell bench sees.
+     - The datasheet states the offset and the run that found it.
+     - closed in the sampling cell datasheet, section 2
+   * - S3
+     - 3
+     - The baseline was given as about 0.85 V in the configuration's comments
+       and 0.744 to 0.773 V in the plan, and the sizing never started a
+       switch above VIN.
+     - One baseline, the channel's after extraction; the sizing also starts
+       at the 0.9 V read level.
+     - closed: signoff/cds_cell.toml and blocks/cds_cell/sizing.py (3.1 ns
+       at worst from above)
+   * - S4
+     - 3
+     - A bus preset to 0.9 V turns 1 fF of asymmetry between OUTA and OUTB
+       into 1.05 mV of offset.
+     - The benches preset both wires to the baseline.
+     - closed in the three benches
+   * - S5
+     - 3
+     - The sign of the stored difference was not stated, and a gain divided
+       by the signed step reads -1.0.
+     - The datasheet states that A - B is positive for a positive charge and
+       that a gain divides by the step's size.
+     - closed in the sampling cell datasheet, section 2
+
+The reviewer found settling (8.4 ns at ss and -20 C for the planned 0.6 um
+switch), the pedestal's change with level, its mismatch spread (0.243 mV),
+leakage over the hold at ff and 85 C (A - B moves less than 0.01 mV in
+646 ns), the load on the channel and the coupling through an open switch
+sound. The drawn switch is the 1.88 um two-finger one of the datasheet's
+section 3, which settles faster.
+

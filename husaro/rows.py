@@ -193,7 +193,7 @@ class Row:
             if net not in order:
                 order.append(net)
         band = (top - bottom - STRAP_GAP * (len(order) - 1)) / len(order)
-        beside = band < STRAP_MIN
+        beside = band < STRAP_MIN - 1e-6
         if beside and len(order) > 2:
             least = STRAP_MIN * len(order) + STRAP_GAP * (len(order) - 1) + (first.w - (top - bottom))
             raise HusaroError(f"fingers of {first.w} um leave {band:.3f} um for each of {len(order)} straps, "

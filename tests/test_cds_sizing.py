@@ -46,8 +46,11 @@ def test_ktc_against_a_second_simulation():
     assert noise["hand_uv"] == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / value) * 1e6)
 
 
-def test_pedestal_is_negative_and_grows_lower_down():
-    # an nfet releases its channel's electrons onto the capacitor as it opens
+def test_pedestal_by_hand():
+    # half the channel charge, Cox W L (1.8 - 0.76 - 0.65) / 2 = 2.34 fF x 0.39 V / 2, and the overlap's
+    # feedthrough, 1.88 um x 0.245 fF/um x 1.8 V, both over 123.6 fF: -3.7 and -6.7 mV, about -10 mV
     value = sizing.capacitor_size()["value_ff"] * 1e-15
     point = sizing.switch_point("nfet", sizing.SWITCH_WIDTH, "tt", 27, value)
-    assert point["pedestal_base_mv"] < 0 and point["pedestal_low_mv"] < point["pedestal_base_mv"]
+    hand = -(2.34 * 0.39 / 2 + 1.88 * 0.245 * 1.8) / 123.6 * 1e3
+    assert 0.5 * hand > point["pedestal_base_mv"] > 2 * hand
+    assert abs(point["pedestal_low_mv"] - point["pedestal_base_mv"]) < 2.0

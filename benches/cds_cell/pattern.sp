@@ -1,7 +1,6 @@
 * pattern.sp: five cells written in round robin, then read back one at a time
 * VIN rests at the channel's baseline, which falls about 0.15 mV/C with temperature, and each
 * cell's second sample lies its level below it; the cells share VIN and the read bus
-.param vread = 0.9
 
 x1    vin s1_1 s2_1 rd_1 outa outb avdd 0 cds_cell
 x2    vin s1_2 s2_2 rd_2 outa outb avdd 0 cds_cell
@@ -31,11 +30,10 @@ vrd_3 rd_3 0 pwl(0 0 750n 0 751n {vdd} 778n {vdd} 779n 0)
 vrd_4 rd_4 0 pwl(0 0 790n 0 791n {vdd} 818n {vdd} 819n 0)
 vrd_5 rd_5 0 pwl(0 0 830n 0 831n {vdd} 858n {vdd} 859n 0)
 
-* read amplifier: the bus is set to vread before each read, left floating, and its wires subtracted
+* read amplifier: the bus is set to the baseline before each read, left floating, and its wires subtracted
 vpre  pre  0 pwl(0 0 660n 0 661n 1 667n 1 668n 0 700n 0 701n 1 707n 1 708n 0 740n 0 741n 1 747n 1 748n 0 780n 0 781n 1 787n 1 788n 0 820n 0 821n 1 827n 1 828n 0)
-vrl   vr   0 {vread}
-sa    outa vr pre 0 preset
-sb    outb vr pre 0 preset
+sa    outa base pre 0 preset
+sb    outb base pre 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=10 roff=1e15
 ediff diff 0 outa outb 1
 

@@ -1,7 +1,6 @@
 * transfer.sp: stored difference over a 300 mV step, read by charge sharing
 * VIN rests at the channel's baseline, which falls about 0.15 mV/C with temperature
 .param step  = 0.3
-.param vread = 0.9
 
 xdut  vin s1 s2 rd outa outb avdd 0 cds_cell
 bbase base 0 v = 0.7595 - 1.44e-4 * (temper - 27)
@@ -11,11 +10,10 @@ vs1   s1   0 pwl(0 0 14n 0 15n {vdd} 52n {vdd} 53n 0)
 vs2   s2   0 pwl(0 0 14n 0 15n {vdd} 130n {vdd} 131n 0)
 vrd   rd   0 pwl(0 0 142n 0 143n {vdd} 172n {vdd} 173n 0)
 
-* read amplifier: the bus is set to vread, left floating, and its two wires are subtracted
+* read amplifier: the bus is set to the baseline, left floating, and its two wires are subtracted
 vpre  pre  0 pwl(0 0 132n 0 133n 1 139n 1 140n 0)
-vrl   vr   0 {vread}
-sa    outa vr pre 0 preset
-sb    outb vr pre 0 preset
+sa    outa base pre 0 preset
+sb    outb base pre 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=10 roff=1e15
 ediff diff 0 outa outb 1
 

@@ -32,6 +32,7 @@ NOISE_SHARE = 1 / 3
 SETTLE_MV   = 0.5
 FULL_SCALE  = 0.65
 SUPPLY      = 1.8
+READ_LEVEL  = 0.9
 
 # channel baseline (V) at each corner and temperature, OUT before the charge in the channel's
 # noise bench after extraction; it falls by up to FULL_SCALE for a full charge
@@ -55,7 +56,8 @@ EDGE = 1.0
 # ---------------------------------------------------------------- design choices
 
 SWITCH_LENGTH = 0.15
-SWITCH_WIDTH  = 0.6
+SWITCH_WIDTH  = 1.88
+SWITCH_FINGERS = 2
 WINDOW        = TIMING["S1"][1] - TIMING["S1"][0]
 
 
@@ -80,10 +82,10 @@ def library():
 
 def switch_lines(kind, width, length, node_in, node_cap, gate, gate_bar):
     """The switch as the cell draws it: an nfet, or an nfet with a pfet beside it."""
-    lines = [f"xn {node_cap} {gate} {node_in} 0 sky130_fd_pr__nfet_01v8 W={width} L={length} nf=1"]
+    lines = [f"xn {node_cap} {gate} {node_in} 0 sky130_fd_pr__nfet_01v8 W={width} L={length} nf={SWITCH_FINGERS}"]
     if kind == "gate":
         lines.append(f"xp {node_cap} {gate_bar} {node_in} avdd sky130_fd_pr__pfet_01v8 W={2 * width} "
-                     f"L={length} nf=1")
+                     f"L={length} nf={SWITCH_FINGERS}")
     return lines
 
 
@@ -142,9 +144,12 @@ def switch_point(kind, width, corner, temp, value):
     names = ("settle_ns", "pedestal_mv", "error_mv")
     rising = simulate(deck(kind, width, corner, temp, low, base, value), names)
     falling = simulate(deck(kind, width, corner, temp, base, low, value), names)
+    # a capacitor read last onto the bus starts at its read level, above VIN
+    above = simulate(deck(kind, width, corner, temp, READ_LEVEL, base, value), names)
+    runs = (rising, falling, above)
     return {"corner": corner, "temp": temp, "baseline_v": base,
-            "settle_ns": max(rising["settle_ns"], falling["settle_ns"]),
-            "error_mv": max(abs(rising["error_mv"]), abs(falling["error_mv"])),
+            "settle_ns": max(run["settle_ns"] for run in runs),
+            "error_mv": max(abs(run["error_mv"]) for run in runs),
             "pedestal_base_mv": rising["pedestal_mv"], "pedestal_low_mv": falling["pedestal_mv"]}
 
 
@@ -207,7 +212,8 @@ def report(size, kind, table, noise):
              f"{size['sample_noise_uv']:.0f} uV",
              f"kT/C by .noise of the on-resistance ({noise['resistance_ohm'] / 1e3:.2f} kOhm at tt 27 C): "
              f"{noise['simulated_uv']:.1f} uV against {noise['hand_uv']:.1f} uV ({100 * (noise['ratio'] - 1):+.2f} %)",
-             f"switch: {kind}, W {SWITCH_WIDTH} um L {SWITCH_LENGTH} um; window {WINDOW:g} ns to settle within "
+             f"switch: {kind}, W {SWITCH_WIDTH} um L {SWITCH_LENGTH} um in {SWITCH_FINGERS} fingers; window "
+             f"{WINDOW:g} ns to settle within "
              f"{SETTLE_MV} mV",
              f"{'corner':6s} {'temp':>5s} {'base V':>7s} {'settle ns':>9s} {'error mV':>8s} {'ped base':>8s} "
              f"{'ped low':>8s}"]
@@ -237,7 +243,8 @@ def main(argv=None):
     if options.json:
         options.json.parent.mkdir(parents=True, exist_ok=True)
         options.json.write_text(json.dumps({"capacitor": found, "switch": {"kind": options.kind, "w": SWITCH_WIDTH,
-                                            "l": SWITCH_LENGTH}, "points": table, "ktc": noise}, indent=2) + "\n")
+                                            "l": SWITCH_LENGTH, "nf": SWITCH_FINGERS}, "points": table, "ktc": noise},
+                                           indent=2) + "\n")
     if late:
         names = ", ".join(f"{point['corner']} {point['temp']} C" for point in late)
         print(f"sizing: the switch does not settle within {SETTLE_MV} mV in {WINDOW:g} ns at {names}")
