@@ -144,6 +144,40 @@ the schematic, because Magic's netlist holds every finger and every coupling
 capacitance as a device of its own. The channel's whole sign-off run takes
 15.7 core-minutes of the 90 that the plan allows for all sign-off runs.
 
+The CI runs in fresh clones held to two cores by taskset, each with an empty
+HOME, took the wall times of the following table. The times of the steps are
+those that signoff and pytest print in the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 14
+
+   * - Commit
+     - Content
+     - Wall (s)
+   * - 67c73bf
+     - rows at every length and finger count, seven new gallery cells
+     - 856
+   * - a938e20
+     - the channel in two columns, with its shield over IN
+     - 935
+   * - 10bd228
+     - the guard check and the seven faults; the channel's spec check took
+       421 s, its fault check 217 s and pytest 425 s (601 tests)
+     - 1221
+
+The fault check runs each of the seven patches in a copy of the project: it
+rebuilds the netlist and the layout, and runs only the check that the fault
+must fail, so a spec fault simulates its one row at every corner and
+temperature. Run alone on the 8-core machine while other CI runs shared it,
+``signoff run signoff/csa_channel.toml --only faults`` took 907 s wall and
+19.7 core-minutes.
+
+The sampling cell's whole sign-off run (DRC, LVS, extraction and four
+benches, the pedestal bench with 40 mismatch samples) took 31.9 s wall and
+2.7 core-minutes on the same machine, and its sizing script, 27 points of
+three ngspice runs each and two for kT/C, about 40 s wall on 6 workers.
+
 One run of a channel bench on the schematic takes 0.8 to 2.4
 core-seconds. The core time of the tables is the sum of the sweeps' own run
 times, as the table builder prints it. They are the largest new step, about

@@ -121,8 +121,9 @@ exists and passes.
        the total in the CI log.
      - partly closed: each channel bench is timed after extraction (CI time
        budget, section 2), the channel's whole sign-off run takes
-       15.7 core-minutes and the whole CI run at commit 2066153 took 1001 s
-       on two cores; mismatch and the faults are not run yet. Wire
+       15.7 core-minutes, and the whole CI run with the seven faults took
+       1221 s on two cores at commit 10bd228 (CI time budget, section 2);
+       mismatch runs only in the sampling cell's pedestal row. Wire
        resistance moves ENC by 5.6 % at tt and 27 C (807.8 e against
        765.3 e, channel layout record, section 2), more than the 1 % of the
        fix, but a noise run on the "rc" netlist takes 4.7 minutes without

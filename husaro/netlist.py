@@ -116,3 +116,14 @@ def size(subcircuit, instance, *keys):
     if missing:
         raise HusaroError(f"instance {instance} of {subcircuit.name} gives no {', '.join(missing)}")
     return [params[key] for key in keys]
+
+
+def mos(subcircuit, instance):
+    """Width, length, whole finger count and the drain, gate, source and body of a MOS instance."""
+    width, length, fingers = size(subcircuit, instance, "w", "l", "nf")
+    if fingers != int(fingers) or fingers < 1:
+        raise HusaroError(f"{instance}: nf = {fingers:g} is not a whole number of at least 1")
+    nodes = subcircuit.instances[instance].nodes
+    if len(nodes) != 4:
+        raise HusaroError(f"{instance} has {len(nodes)} nodes, a MOS device has 4")
+    return width, length, int(fingers), nodes

@@ -2,6 +2,7 @@
 # conftest.py: shared device cache and test helpers
 # ----------------------------------------------------------------
 
+import csv
 import importlib.util
 import os
 import re
@@ -210,3 +211,20 @@ class Extracted:
 
     def gates_on(self, net):
         return sum(1 for finger in self.fingers if finger["G"] == net)
+
+
+# ---------------------------------------------------------------- signoff tables
+
+def extracted(config, row, where=None):
+    """Values of one row after extraction, from signoff's table of the last run of config, at where if given."""
+    table = ROOT / "build" / "signoff" / config / "spec" / "values.csv"
+    if not table.is_file():
+        pytest.fail(f"{table.relative_to(ROOT)} is missing: run `signoff run signoff/{config}.toml` first",
+                    pytrace=False)
+    with open(table) as handle:
+        values = [float(record["value"]) for record in csv.DictReader(handle)
+                  if record["row"] == row and record["netlist"] == "layout" and where in (None, record["where"])]
+    if not values:
+        pytest.fail(f"{table.relative_to(ROOT)} has no extracted value of {row}{f' at {where}' if where else ''}",
+                    pytrace=False)
+    return values

@@ -2,7 +2,6 @@
 # test_capacitor.py: MiM values against hand and simulation
 # ----------------------------------------------------------------
 
-import csv
 import math
 import re
 import subprocess
@@ -19,7 +18,7 @@ from husaro import tech
 from husaro.block import Block
 from husaro.capacitor import Array, Capacitor
 
-from conftest import run_bench
+from conftest import extracted, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "capacitor"
@@ -28,7 +27,6 @@ BENCH = ROOT / "benches" / "primitives" / "feedback_caps.sp"
 CHAIN_SCHEMATIC = ROOT / "blocks" / "primitives" / "capacitor_chain.spice"
 CHAIN_BENCH = ROOT / "benches" / "primitives" / "capacitor_chain.sp"
 DOC = ROOT / "doc" / "primitives.rst"
-VALUES_CSV = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
 FIGURES = {"CF": "cf_ff", "C2": "c2_ff"}
 
 
@@ -410,14 +408,7 @@ def test_cap_corner_table_against_kit_sections(tmp_path, corner, section):
 
 def extracted_value(row):
     """The tt value of one row from signoff's table of the last primitives run."""
-    if not VALUES_CSV.is_file():
-        pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} is missing: run `signoff run signoff/primitives.toml` first",
-                    pytrace=False)
-    with open(VALUES_CSV) as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] == row and record["where"] == "tt" and record["netlist"] == "layout":
-                return float(record["value"])
-    pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} has no extracted tt value of {row}", pytrace=False)
+    return extracted("primitives", row, "tt")[0]
 
 
 def run_magic(folder, lines):

@@ -2,11 +2,11 @@
 # test_cds_benches.py: sampling cell benches on the schematic
 # ----------------------------------------------------------------
 
-import csv
 from pathlib import Path
 
 import pytest
 
+from conftest import extracted as signoff_values
 from conftest import run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,19 +54,8 @@ def test_pattern_reads_each_cell_apart(tmp_path):
 
 # ---------------------------------------------------------------- after extraction
 
-VALUES_CSV = ROOT / "build" / "signoff" / "cds_cell" / "spec" / "values.csv"
-
-
 def extracted(row):
-    if not VALUES_CSV.is_file():
-        pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} is missing: run `signoff run signoff/cds_cell.toml` first",
-                    pytrace=False)
-    with open(VALUES_CSV) as handle:
-        values = [float(record["value"]) for record in csv.DictReader(handle)
-                  if record["row"] == row and record["netlist"] == "layout"]
-    if not values:
-        pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} has no extracted value of {row}", pytrace=False)
-    return values
+    return signoff_values("cds_cell", row)
 
 
 @pytest.mark.signoff

@@ -138,3 +138,16 @@ def test_unreadable_number_names_its_file_and_line():
 def test_letters_after_a_number_name_their_file_and_line():
     with pytest.raises(HusaroError, match=r"letters_after_number\.spice:3: '8OO' is not a number"):
         netlist.read(NETLISTS / "letters_after_number.spice", "amp")
+
+
+def test_mos_sizes_and_nodes(tmp_path):
+    path = tmp_path / "mos.spice"
+    path.write_text(".subckt cell D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8 W=1.88 L=0.15 nf=2\n"
+                    "XM2 D G S B sky130_fd_pr__nfet_01v8 W=1.88 L=0.15 nf=2.5\n"
+                    "XM3 D G S sky130_fd_pr__nfet_01v8 W=1.88 L=0.15 nf=2\n.ends cell\n")
+    circuit = netlist.read(path, "cell")
+    assert netlist.mos(circuit, "XM1") == (1.88, 0.15, 2, ["D", "G", "S", "B"])
+    with pytest.raises(HusaroError, match="XM2: nf = 2.5 is not a whole number of at least 1"):
+        netlist.mos(circuit, "XM2")
+    with pytest.raises(HusaroError, match="XM3 has 3 nodes, a MOS device has 4"):
+        netlist.mos(circuit, "XM3")

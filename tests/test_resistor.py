@@ -2,7 +2,6 @@
 # test_resistor.py: res_high_po strips, bench and layout
 # ----------------------------------------------------------------
 
-import csv
 from pathlib import Path
 
 import klayout.db as db
@@ -14,13 +13,12 @@ from husaro import resistor
 from husaro.block import Block
 from husaro.resistor import Strips
 
-from conftest import run_bench
+from conftest import extracted, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "blocks" / "primitives" / "resistor_strips.spice"
 BENCH = ROOT / "benches" / "primitives" / "resistor_strips.sp"
 CASES = Path(__file__).parent / "cases" / "resistor"
-VALUES_CSV = ROOT / "build" / "signoff" / "primitives" / "spec" / "values.csv"
 FIGURES = ("r_kohm", "design_kohm", "deviation_pct", "error_pct")
 
 
@@ -240,14 +238,5 @@ def test_odd_series_ends_below(tmp_path, gallery):
 @pytest.mark.signoff
 @pytest.mark.parametrize("where", ["tt temp=-20", "tt temp=27", "tt temp=85"])
 def test_extracted_bench_matches_design_value(where):
-    if not VALUES_CSV.is_file():
-        pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} is missing: run `signoff run signoff/primitives.toml` first",
-                    pytrace=False)
-    with open(VALUES_CSV) as handle:
-        values = [float(record["value"]) for record in csv.DictReader(handle)
-                  if record["row"] == "strip_resistance" and record["where"] == where
-                  and record["netlist"] == "layout"]
-    if not values:
-        pytest.fail(f"{VALUES_CSV.relative_to(ROOT)} has no extracted value of strip_resistance at {where}",
-                    pytrace=False)
+    values = extracted("primitives", "strip_resistance", where)
     assert values[0] < 0.5

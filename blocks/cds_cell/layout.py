@@ -49,11 +49,7 @@ def switches(circuit):
         instance = circuit.instances.get(name)
         if instance is None:
             raise HusaroError(f"the sampling cell's netlist has no {name}")
-        width, length, fingers = netlist.size(circuit, name, "w", "l", "nf")
-        if fingers != int(fingers) or fingers < 1:
-            raise HusaroError(f"{name} nf = {fingers:g} is not a whole number of fingers")
-        fingers = int(fingers)
-        drain, gate, source, body = instance.nodes
+        width, length, fingers, (drain, gate, source, body) = netlist.mos(circuit, name)
         if body != "AVSS":
             raise HusaroError(f"{name} has body {body}; the switches sit in the substrate on AVSS")
         unit = Unit(instance.model.removeprefix(PREFIX), round(width / fingers, 2), length, source=source,

@@ -82,13 +82,7 @@ def devices(path):
         instance = circuit.instances[name]
         if instance.model != MODEL:
             raise HusaroError(f"{name} is a {instance.model}, the pfet section draws {MODEL}")
-        if len(instance.nodes) != 4:
-            raise HusaroError(f"{name} has {len(instance.nodes)} nodes, a pfet has 4")
-        width, length, fingers = netlists.size(circuit, name, "w", "l", "nf")
-        if fingers != int(fingers) or fingers < 1:
-            raise HusaroError(f"{name}: nf must be a whole number of at least 1, got {fingers}")
-        fingers = int(fingers)
-        drain, gate, source, body = instance.nodes
+        width, length, fingers, (drain, gate, source, body) = netlists.mos(circuit, name)
         if body != RAIL:
             raise HusaroError(f"{name} has body {body}; every device of the section sits in the {RAIL} well")
         found[name] = Found(name, magic.finger(GENERATOR, width, fingers), length, fingers, drain, gate, source, body)
