@@ -265,9 +265,10 @@ channel of met3 tracks (VIN, A, B, OUTA, OUTB, S1, S2, RD and AVSS), and both
 capacitors in one MiM array of 7.71 um units with a ring of dummy units on
 AVSS. The dummies of the switch rows sit on the rows' sources (VIN, A and B)
 with their gates on the rings, so the schematic lists them (MDVIN, MDA and
-MDB). The pins are labelled on the met3 tracks, and AVDD on the array's met3
-edge. The cell measures 49.84 um by 44.26 um (2205 um2), narrower than the
-channel's 168.69 um, so one cell sits beside one channel.
+MDB). A substrate-tap ring round the whole cell is tied to the AVSS track on
+its bottom side. The pins are labelled on the met3 tracks, and AVDD on the
+array's met3 edge. The cell measures 51.47 um by 45.89 um (2362 um2),
+narrower than the channel's 168.69 um, so one cell sits beside one channel.
 
 ``signoff run signoff/cds_cell.toml`` of 2026-12-22 at the commit that adds
 the layout ends in SIGNOFF PASS: DRC and LVS clean, and every binding row met

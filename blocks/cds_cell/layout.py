@@ -38,6 +38,7 @@ CHANNEL = 1.5
 RUN = 0.5
 RISER = 0.5
 LANDING_GROWTH = 0.05
+OUTER_TIE = 0.5
 # a track of one landing still keeps met3's least area
 TRACK_LEAST = 1.0
 
@@ -167,6 +168,14 @@ def build(path=NETLIST, build=None):
             wiring.cuts(block, "via3", joint)
         ends[net].append(landing)
 
+    # a substrate-tap ring round the whole cell, tied up to the AVSS track on its bottom side
+    outer = rings.substrate_ring(block, block.box(), "AVSS")
+    bottom = outer.sides()["bottom"]
+    x = xs["AVSS"]
+    via_stack(block, wiring.point(x, bottom.center().y), "met1", "met3", size=OUTER_TIE)
+    ends["AVSS"].append(wiring.box(x - TRACK / 2, bottom.center().y - OUTER_TIE / 2, x + TRACK / 2,
+                                   bottom.center().y + OUTER_TIE / 2))
+
     # tracks and labels
     for net, landings in ends.items():
         if not landings:
@@ -180,6 +189,7 @@ def build(path=NETLIST, build=None):
     wiring.label(block, layer, "AVDD", wiring.point(edge.center().x, edge.center().y))
 
     block.rows = rows
+    block.ring = outer
     block.array = array
     block.tracks = xs
     block.top_edge = top
