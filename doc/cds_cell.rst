@@ -106,37 +106,42 @@ ngspice runs of a switch into the capacitor at every corner and temperature,
 and prints both. The figures below come from its run of 2026-12-22 at the
 commit that adds it (``python blocks/cds_cell/sizing.py``).
 
-The capacitor is sized from kT/C. The two samples must add less noise than a
-third of the channel's output noise at its ENC goal: 1000 e at 5.3 mV/fC is
-849 uV, so 283 uV. Two samples give sqrt(2 kT/C), so C is at least 123.4 fF at
-85 C. One square unit of 7.71 um gives 123.6 fF by the kit's formula, 283 uV
-for the two samples. A second simulation, ngspice .noise of a resistor equal
-to the switch's on-resistance at tt and 27 C into the capacitor,
-integrated from 1 Hz to 1 THz, gives 183.1 uV against sqrt(kT/C) = 183.1 uV
-at the 1.88 um switch's 1.90 kOhm.
-The switch's own channel noise, with the kit's noise model, gives about 7 %
-less.
+The capacitor is sized twice, and the larger figure holds. By kT/C, the two
+samples must add less noise than a third of the channel's output noise at its
+ENC goal: 1000 e at 5.3 mV/fC is 849 uV, so 283 uV, and two samples give
+sqrt(2 kT/C), so C is at least 123.4 fF at 85 C. By the read, the capacitor
+shares its charge with a bus that every cell of a pipeline loads, 3.8 fF a
+cell after extraction of a first layout with 123.6 fF (section 5). For a read
+of five cells to keep 94 % of the stored level, C must be at least
+19 fF x 0.94 / 0.06 = 297.7 fF. One square unit of 12.05 um gives 297.7 fF by
+the kit's formula, and 182 uV for the two samples. A second simulation,
+ngspice .noise of a resistor equal to the switch's on-resistance at tt and
+27 C (1.90 kOhm) into the capacitor, integrated from 1 Hz to 1 THz, gives
+118.0 uV against sqrt(kT/C) = 118.0 uV. The switch's own channel noise, with
+the kit's noise model, gives about 7 % less.
 
 VIN rests at the channel's baseline, which its noise bench gives after
 extraction: 0.744 V at ss and 85 C to 0.773 V at ff and -20 C. It is highest
 at ff and -20 C and lowest at ss and 85 C, so an nfet switch has about 1 V of
 gate-source voltage there and more body effect than near ground. The switch
 is an nfet_01v8 of two 0.94 um fingers at 0.15 um, 1.88 um in all. From a
-capacitor held 650 mV away, it settles within 0.5 mV in 2.0 to 2.8 ns (worst
-at ss and -20 C) of the 38 ns that S1 allows, so no transmission gate is
-needed. When it opens, charge injection and clock feedthrough leave a
-pedestal of -8.3 to -9.4 mV at the baseline and -7.6 to -8.4 mV at 650 mV
-below it. Both samples carry it, so the difference keeps only its change with
-the level, 0.38 to 1.29 mV over the full 650 mV, under 0.2 % of gain.
+capacitor held 650 mV below VIN or at the 0.9 V read level above it, it
+settles within 0.5 mV in 3.7 to 6.0 ns (worst at ss and -20 C) of the 38 ns
+that S1 allows, so no transmission gate is needed. When it opens, charge
+injection and clock feedthrough leave a pedestal of -3.5 to -4.0 mV at the
+baseline and -4.0 to -4.4 mV at 650 mV below it. Both samples carry it, so
+the difference keeps only its change with the level, 0.2 to 0.7 mV over the
+full 650 mV, about 0.1 % of gain.
 
 The switch is drawn as one two-finger unit, because a one-finger device at
 0.15 um cannot abut its end dummies (its column pitch is 0.44 um against the
 0.48 um of a two-finger one), and 0.94 um fingers are the least that keep the
 row's source and drain straps inside the device, which leaves the top gate
-bar free for the gate's riser. Smaller switches were sized too: one finger of
-0.94 um settles in 4.9 ns and leaves -4.2 to -4.8 mV, one of 0.6 um 8.4 ns
-and -2.7 to -3.1 mV, and one of 0.42 um 18.3 ns and -1.8 to -2.2 mV, each
-at its worst corner.
+bar free for the gate's riser. With the first 123.6 fF capacitor, smaller
+switches were sized too: one finger of 0.94 um settled in 4.9 ns and left
+-4.2 to -4.8 mV, one of 0.6 um 8.4 ns and -2.7 to -3.1 mV, and one of 0.42 um
+18.3 ns and -1.8 to -2.2 mV, each at its worst corner. The sizing run of the
+following table is that of the commit that sizes the capacitor for the read.
 
 .. list-table::
    :header-rows: 1
@@ -151,57 +156,58 @@ at its worst corner.
    * - tt
      - -20
      - 0.7667
-     - 2.34
-     - -8.614
-     - -7.775
+     - 4.66
+     - -3.622
+     - -4.051
    * - tt
      - 27
      - 0.7595
-     - 2.31
-     - -8.820
-     - -7.980
+     - 4.48
+     - -3.723
+     - -4.193
    * - tt
      - 85
      - 0.7501
-     - 2.31
-     - -9.075
-     - -8.244
+     - 4.41
+     - -3.848
+     - -4.360
    * - ss
      - -20
      - 0.7605
-     - 2.76
-     - -8.297
-     - -7.916
+     - 5.96
+     - -3.479
+     - -4.119
    * - ss
      - 27
      - 0.7531
-     - 2.67
-     - -8.524
-     - -8.128
+     - 5.49
+     - -3.586
+     - -4.260
    * - ss
      - 85
      - 0.7439
-     - 2.62
-     - -8.797
-     - -8.393
+     - 5.25
+     - -3.717
+     - -4.425
    * - ff
      - -20
      - 0.7727
-     - 2.00
-     - -8.935
-     - -7.646
+     - 3.69
+     - -3.773
+     - -3.978
    * - ff
      - 27
      - 0.7656
-     - 2.02
-     - -9.123
-     - -7.859
+     - 3.68
+     - -3.868
+     - -4.124
    * - ff
      - 85
      - 0.7560
-     - 2.05
-     - -9.363
-     - -8.136
+     - 3.75
+     - -3.987
+     - -4.297
+
 
 The read shares each capacitor's charge with its bus wire, so the read level
 is Cs/(Cs + Cbus) of the stored one, about the level set before. The transfer
@@ -261,20 +267,20 @@ doubles the sharing loss.
 blocks/cds_cell/layout.py reads every size from the netlist and draws the
 cell from the library's primitives: each switch as a one-unit row with its end
 dummies in its own substrate-tap ring, the four rows stacked on the left, a
-channel of met3 tracks (VIN, A, B, OUTA, OUTB, S1, S2, RD and AVSS), and both
-capacitors in one MiM array of 7.71 um units with a ring of dummy units on
+channel of met3 tracks (VIN, S1, S2, RD, AVSS, A, B, OUTA and OUTB), and both
+capacitors in one MiM array of 12.05 um units with a ring of dummy units on
 AVSS. The dummies of the switch rows sit on the rows' sources (VIN, A and B)
 with their gates on the rings, so the schematic lists them (MDVIN, MDA and
 MDB). A substrate-tap ring round the whole cell is tied to the AVSS track on
 its bottom side. The pins are labelled on the met3 tracks, and AVDD on the
-array's met3 edge. The cell measures 51.47 um by 45.89 um (2362 um2),
+array's met3 edge. The cell measures 64.49 um by 63.25 um (4079 um2),
 narrower than the channel's 168.69 um, so one cell sits beside one channel.
 
-``signoff run signoff/cds_cell.toml`` of 2026-12-22 at the commit that adds
-the layout ends in SIGNOFF PASS: DRC and LVS clean, and every binding row met
-on the netlist that Magic extracted, as the following table gives. The
-project's own stretch row pipeline_gain, the transfer bench with four idle
-cells on the read bus, is missed and gates nothing.
+``signoff run signoff/cds_cell.toml`` of 2026-12-22 at the commit that sizes
+the capacitor for the read ends in SIGNOFF PASS: DRC and LVS clean, and every
+row met on the netlist that Magic extracted, as the following table gives.
+The project's own stretch row pipeline_gain is the transfer bench with four
+idle cells on the read bus.
 
 .. list-table::
    :header-rows: 1
@@ -286,36 +292,37 @@ cells on the read bus, is missed and gates nothing.
      - Worst
    * - transfer_gain
      - 0.90 to 1.02 V/V
-     - 0.9418 to 0.9441 V/V
+     - 0.9743 to 0.9748 V/V
      - ff, -20 C
    * - write_read
      - 5 mV
-     - 0.556 to 0.706 mV
+     - 0.307 to 0.341 mV
      - ss, -20 C
    * - pedestal_spread (stretch)
      - 2 mV sigma
-     - 0.246 mV
+     - 0.102 mV
      - tt, 27 C, 40 samples
    * - pipeline_gain (stretch, own)
      - at least 0.90 V/V
-     - 0.8637 to 0.8648 V/V
+     - 0.9349 to 0.9363 V/V
      - ss, 85 C
 
-The transfer gain falls from 0.993 on the schematic to 0.942 after
-extraction. In the extracted run at tt and 27 C the held difference just
-before the read is 294.5 mV for the 300 mV step: VIN's step couples -3.3 mV
+A first layout with the 123.6 fF capacitor that kT/C alone asks for also
+ended in SIGNOFF PASS, with a transfer gain of 0.942, but its pipeline read
+only 0.864. In its extracted run at tt and 27 C the held difference just
+before the read was 294.5 mV for the 300 mV step: VIN's step coupled -3.3 mV
 into the held A through the write switch and the wiring, S2's edge -0.7 mV,
-and the bus preset 1.9 mV more into B than into A (figures of an ngspice run of
-the signoff deck with more probes, outside CI). The read then keeps 96 % of it
-from one cell and 88 % on a bus of five, which reads only 0.864, because each idle cell adds about
-3.5 fF of read switch and wiring to the 140 fF of the held node, so the cell
-as drawn does not serve a pipeline of five with a voltage-mode read. That case
-is a listed miss (misses:case:pipeline_read_gain); a larger capacitor, a
-smaller read switch or a charge-mode read amplifier would mend it.
+and the bus preset 1.9 mV more into B than into A (an ngspice run of the
+signoff deck with more probes, outside CI). The read then kept 96 % of it from
+one cell and 88 % on a bus of five, because each idle cell adds about 3.8 fF of
+read switch and wiring to the held node's 140 fF. The capacitor is therefore
+sized for the read as well (section 3), and with 297.7 fF the transfer bench
+holds 297.8 mV before the read at tt and 27 C and the pipeline reads 0.935.
 
 
 6 Open work
 ===========
 
-The plan's review is recorded in the design review (section 4). The read
-gain of a pipeline of five (section 5) is the open item of this cell.
+The plan's review is recorded in the design review (section 4). The cell's
+load on the channel was reviewed with the 123.6 fF capacitor only, and the
+channel has not been run with the 297.7 fF cell attached.

@@ -173,7 +173,7 @@ temperature. Run alone on the 8-core machine while other CI runs shared it,
 ``signoff run signoff/csa_channel.toml --only faults`` took 907 s wall and
 19.7 core-minutes.
 
-The sampling cell's whole sign-off run (DRC, LVS, extraction and four
+The sampling cell's whole sign-off run with its first layout (DRC, LVS, extraction and four
 benches, the pedestal bench with 40 mismatch samples) took 31.9 s wall and
 2.7 core-minutes on the same machine, and its sizing script, 27 points of
 three ngspice runs each and two for kT/C, about 40 s wall on 6 workers.

@@ -351,8 +351,10 @@ findings are given in the following table, with the severity of section 3.
        0.90 minimum. With 10 fF more on each bus wire the gain is 0.906.
      - The pipeline bench, the transfer bench with four idle cells on the
        bus, runs after extraction as the project's own stretch row.
-     - open: the pipeline row reads 0.864 after extraction, a listed miss
-       (misses:case:pipeline_read_gain)
+     - closed: with 123.6 fF the pipeline read 0.864 after extraction, so
+       the capacitor is sized for the read of five cells too (297.7 fF), and
+       the pipeline now reads 0.935 to 0.936 (sampling cell datasheet,
+       section 5)
    * - S2
      - 3
      - The restore has not settled at 52 ns: the extracted channel's OUT
@@ -387,6 +389,7 @@ The reviewer found settling (8.4 ns at ss and -20 C for the planned 0.6 um
 switch), the pedestal's change with level, its mismatch spread (0.243 mV),
 leakage over the hold at ff and 85 C (A - B moves less than 0.01 mV in
 646 ns), the load on the channel and the coupling through an open switch
-sound. The drawn switch is the 1.88 um two-finger one of the datasheet's
-section 3, which settles faster.
+sound, all with the planned 123.6 fF capacitor. The drawn cell has the
+1.88 um two-finger switch and the 297.7 fF capacitor of the datasheet's
+section 3; its load on the channel has not been run again.
 

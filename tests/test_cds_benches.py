@@ -12,7 +12,7 @@ from conftest import run_channel_deck
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "cds_cell.spice"
 BENCHES = ROOT / "benches" / "cds_cell"
-CAPACITOR_FF = 2.0 * (7.71 + 0.15) ** 2
+CAPACITOR_FF = 2.0 * (12.05 + 0.15) ** 2
 
 
 def test_transfer_by_hand(tmp_path):
@@ -28,13 +28,13 @@ def test_transfer_by_hand(tmp_path):
 
 
 def test_transfer_sees_a_halved_capacitor(tmp_path):
-    # read capacitors about half as large (5.31 um units, 59.6 fF) share twice as much with the same bus
+    # read capacitors half as large (8.48 um units, 148.8 fF) share twice as much with the same bus
     full, _ = run_channel_deck(tmp_path, BENCHES / "transfer.sp", NETLIST, {"vdd": 1.8})
     half = NETLIST.read_text()
     for name in ("XCA A", "XCB B"):
-        old = f"{name} AVDD sky130_fd_pr__cap_mim_m3_1 W=7.71 L=7.71"
+        old = f"{name} AVDD sky130_fd_pr__cap_mim_m3_1 W=12.05 L=12.05"
         assert old in half
-        half = half.replace(old, f"{name} AVDD sky130_fd_pr__cap_mim_m3_1 W=5.31 L=5.31")
+        half = half.replace(old, f"{name} AVDD sky130_fd_pr__cap_mim_m3_1 W=8.48 L=8.48")
     (tmp_path / "half").mkdir()
     smaller, _ = run_channel_deck(tmp_path / "half", BENCHES / "transfer.sp", half, {"vdd": 1.8})
     loss_full = 1 - full["gain"] * 300.0 / full["stored_mv"]
@@ -47,9 +47,9 @@ def test_pattern_reads_each_cell_apart(tmp_path):
     reads = [figures[f"read{cell}_mv"] for cell in range(1, 6)]
     levels = [figures[f"level{cell}_mv"] for cell in range(1, 6)]
     assert reads == sorted(reads)
-    # five read switches on the bus: by Cs / (Cs + 5 x about 1.4 fF), some 95 % of each level is read
+    # five read switches on the bus: by Cs / (Cs + 5 x about 1.4 fF), some 98 % of each level is read
     for level, read in zip(levels[1:], reads[1:]):
-        assert 0.90 * level < read < level
+        assert 0.95 * level < read < level
 
 
 # ---------------------------------------------------------------- after extraction
@@ -59,8 +59,6 @@ def extracted(row):
 
 
 @pytest.mark.signoff
-@pytest.mark.xfail(strict=True, reason="after extraction a bus of five cells reads 0.864 to 0.865 V/V against "
-                                       "0.90: each cell adds about 3.5 fF of read switch and wiring to 140 fF on A")
 def test_pipeline_of_five_reads_at_the_transfer_minimum():
     assert min(extracted("pipeline_gain")) >= 0.90
 

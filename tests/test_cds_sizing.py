@@ -16,13 +16,15 @@ spec.loader.exec_module(sizing)
 
 def test_capacitor_by_hand():
     # a third of the channel's noise at its goal: 1000 x 1.602e-19 C x 5.3 mV/fC / 3 = 283.0 uV for two samples,
-    # so C >= 2 kT / (283 uV)^2 = 2 x 1.381e-23 x 358.15 / 8.01e-8 = 123.5 fF at 85 C
+    # so C >= 2 kT / (283 uV)^2 = 2 x 1.381e-23 x 358.15 / 8.01e-8 = 123.5 fF at 85 C; the read of five
+    # cells of 3.8 fF each keeps 94 % with C >= 19 fF x 0.94 / 0.06 = 297.7 fF, which sets the size
     found = sizing.capacitor_size()
     assert found["budget_uv"] == pytest.approx(283.05, abs=0.05)
-    assert found["least_ff"] == pytest.approx(123.45, abs=0.1)
-    # 2.00 fF/um2 x (7.71 + 0.15)^2 = 123.6 fF, and 7.70 um would give 123.3 fF, too little
-    assert found["side_um"] == pytest.approx(7.71)
-    assert 2.0 * (7.70 + 0.15) ** 2 < found["least_ff"] <= found["value_ff"]
+    assert found["noise_ff"] == pytest.approx(123.45, abs=0.1)
+    assert found["read_ff"] == pytest.approx(297.67, abs=0.05)
+    # 2.00 fF/um2 x (12.05 + 0.15)^2 = 297.7 fF, and 12.04 um would give 297.2 fF, too little
+    assert found["side_um"] == pytest.approx(12.05)
+    assert 2.0 * (12.04 + 0.15) ** 2 < found["least_ff"] <= found["value_ff"]
 
 
 def test_settling_against_the_on_resistance():
@@ -48,9 +50,9 @@ def test_ktc_against_a_second_simulation():
 
 def test_pedestal_by_hand():
     # half the channel charge, Cox W L (1.8 - 0.76 - 0.65) / 2 = 2.34 fF x 0.39 V / 2, and the overlap's
-    # feedthrough, 1.88 um x 0.245 fF/um x 1.8 V, both over 123.6 fF: -3.7 and -6.7 mV, about -10 mV
+    # feedthrough, 1.88 um x 0.245 fF/um x 1.8 V, both over 297.7 fF: -1.5 and -2.8 mV, about -4.3 mV
     value = sizing.capacitor_size()["value_ff"] * 1e-15
     point = sizing.switch_point("nfet", sizing.SWITCH_WIDTH, "tt", 27, value)
-    hand = -(2.34 * 0.39 / 2 + 1.88 * 0.245 * 1.8) / 123.6 * 1e3
+    hand = -(2.34 * 0.39 / 2 + 1.88 * 0.245 * 1.8) / (value * 1e15) * 1e3
     assert 0.5 * hand > point["pedestal_base_mv"] > 2 * hand
     assert abs(point["pedestal_low_mv"] - point["pedestal_base_mv"]) < 2.0

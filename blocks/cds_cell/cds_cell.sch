@@ -42,8 +42,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 0 0 {name=CA model=cap_mim_m3_1 W=7.71 L=7.71 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -100 0 0 {name=CB model=cap_mim_m3_1 W=7.71 L=7.71 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 0 0 {name=CA model=cap_mim_m3_1 W=12.05 L=12.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -100 0 0 {name=CB model=cap_mim_m3_1 W=12.05 L=12.05 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MRA
 L=0.15
 W=1.88

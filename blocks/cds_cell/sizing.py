@@ -55,6 +55,12 @@ EDGE = 1.0
 
 # ---------------------------------------------------------------- design choices
 
+# a pipeline of five cells on one read bus, each loading it by its read switch and wiring as
+# extraction gave for the 123.6 fF cell, and the share of the stored level that the read keeps
+PIPELINE      = 5
+BUS_PER_CELL  = 3.8e-15
+READ_SHARE    = 0.94
+
 SWITCH_LENGTH = 0.15
 SWITCH_WIDTH  = 1.88
 SWITCH_FINGERS = 2
@@ -62,15 +68,23 @@ WINDOW        = TIMING["S1"][1] - TIMING["S1"][0]
 
 
 def capacitor_size():
-    """The least sampling capacitance whose two samples stay under a third of the channel's noise."""
+    """The least sampling capacitance for the noise of two samples and for the read of a pipeline.
+
+    The noise needs the two samples under a third of the channel's noise. The read shares the
+    capacitor with a bus that every cell of the pipeline loads, so it needs the capacitor large
+    against that bus.
+    """
     budget = ENC_GOAL * ELECTRON * CHANNEL_GAIN * NOISE_SHARE
     kelvin = HOTTEST + 273.15
-    least = 2 * BOLTZMANN * kelvin / budget ** 2
+    noise = 2 * BOLTZMANN * kelvin / budget ** 2
+    read = PIPELINE * BUS_PER_CELL * READ_SHARE / (1 - READ_SHARE)
+    least = max(noise, read)
     side = math.ceil(capacitor.unit_side(least * 1e15, 1) * 100 - 1e-6) / 100
     while capacitor.capacitance(side, side) * 1e-15 < least:
         side = round(side + 0.01, 2)
     value = capacitor.capacitance(side, side) * 1e-15
-    return {"budget_uv": budget * 1e6, "least_ff": least * 1e15, "side_um": side, "value_ff": value * 1e15,
+    return {"budget_uv": budget * 1e6, "noise_ff": noise * 1e15, "read_ff": read * 1e15, "least_ff": least * 1e15,
+            "side_um": side, "value_ff": value * 1e15,
             "sample_noise_uv": math.sqrt(2 * BOLTZMANN * kelvin / value) * 1e6}
 
 
@@ -207,8 +221,9 @@ def ktc(width, value, corner="tt", temp=27):
 # ---------------------------------------------------------------- report
 
 def report(size, kind, table, noise):
-    lines = [f"sampling capacitor: {size['least_ff']:.1f} fF at least for {size['budget_uv']:.0f} uV of two "
-             f"samples at {HOTTEST:g} C; unit {size['side_um']:.2f} um, {size['value_ff']:.1f} fF, "
+    lines = [f"sampling capacitor: {size['noise_ff']:.1f} fF at least for {size['budget_uv']:.0f} uV of two "
+             f"samples at {HOTTEST:g} C, {size['read_ff']:.1f} fF for {READ_SHARE:.0%} of a read through "
+             f"{PIPELINE} cells; unit {size['side_um']:.2f} um, {size['value_ff']:.1f} fF, "
              f"{size['sample_noise_uv']:.0f} uV",
              f"kT/C by .noise of the on-resistance ({noise['resistance_ohm'] / 1e3:.2f} kOhm at tt 27 C): "
              f"{noise['simulated_uv']:.1f} uV against {noise['hand_uv']:.1f} uV ({100 * (noise['ratio'] - 1):+.2f} %)",

@@ -32,7 +32,7 @@ The gallery is not signed off. `signoff run signoff/primitives.toml` of 2026-12-
 
 The row misses:case:extracted_cap_formula of signoff/pending lists the test that fails for the same cause. The two 'tool:' rows stand until Magic's extraction is mended or the project signs off on its own extraction. Until then tests/test_capacitor.py holds the extracted bench to the kit's formula plus Magic's plate term within 1 %.
 
-The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area (csa_channel:spec:area, 23404 um2 against 20000 um2) and on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), though a pipeline of five such cells reads below the transfer gain's minimum (misses:case:pipeline_read_gain), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
+The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area (csa_channel:spec:area, 23404 um2 against 20000 um2) and on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
 
 ## 2 Build flow
 
