@@ -7,10 +7,9 @@ samples of the channel's output on two equal cap_mim_m3_1 capacitors, as one
 cell of the strip chip's analog pipeline does in Acquire mode (the strip
 chip's front end note, section on Acquire mode). A write switch on S1 samples
 VIN onto capacitor A and one on S2 onto capacitor B. The capacitors' bottom
-plates sit on AVDD, a quiet plate that keeps the array's dummy ring alone on
-AVSS. A read switch on RD puts
-each capacitor on its wire of the read bus, OUTA and OUTB, where a read
-amplifier outside the cell forms the difference. The cell holds only the two
+plates sit on AVDD, which keeps the array's dummy ring alone on AVSS. A read
+switch on RD puts each capacitor on its wire of the read bus, OUTA and OUTB,
+where a read amplifier outside the cell forms the difference. The cell holds only the two
 capacitors and four nfet switches, and nothing ideal.
 
 The cell is drawn from the library's primitives and is signed off after
@@ -104,7 +103,8 @@ wire. Edges are 1 ns. The cell's timing is given in the following table.
 blocks/cds_cell/sizing.py sizes the capacitor by hand and the switch by
 ngspice runs of a switch into the capacitor at every corner and temperature,
 and prints both. The figures below come from its run of 2026-12-22 at the
-commit that adds it (``python blocks/cds_cell/sizing.py``).
+commit that sizes the capacitor for the read (``python
+blocks/cds_cell/sizing.py``).
 
 The capacitor is sized twice, and the larger figure holds. By kT/C, the two
 samples must add less noise than a third of the channel's output noise at its
@@ -228,8 +228,8 @@ ngspice decks. Each sets VIN to the channel's baseline, which it takes as
 0.7595 V at 27 C falling by 0.144 mV/C, the fit of the channel's tt values.
 The channel's ss and ff baselines lie within 13 mV of it. The read amplifier
 of every bench is ideal: voltage-controlled switches set both bus wires to
-0.9 V between 0 and 8 ns of the read cycle, and a unity-gain difference of
-the two wires is read at 36 ns. The benches are given in the following table.
+the baseline between 0 and 8 ns of the read cycle, and a unity-gain
+difference of the two wires is read at 36 ns. The benches are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -249,16 +249,17 @@ the two wires is read at 36 ns. The benches are given in the following table.
    * - pedestal
      - one cell with no step, 40 fixed-seed mismatch samples at tt and 27 C;
        pedestal_mv is the read difference
+   * - pipeline
+     - the transfer bench with four idle cells on the read bus, for the
+       project's own stretch row pipeline_gain
 
-``signoff run signoff/cds_cell.toml`` of 2026-12-22 at the commit that adds
-the benches judges the rows on the schematic, since the cell has no layout.
-The transfer gain reads 0.9927 to 0.9931 V/V at every corner and temperature,
-against 0.90 to 1.02, the pattern error 0.25 to 0.28 mV against 5 mV, and the
-pedestal's spread 0.243 mV (sigma of 40 samples) against the 2 mV stretch
-limit. Both binding rows stay on signoff/pending until the layout exists.
-tests/test_cds_benches.py holds the transfer bench to the stored 300 mV and a
-bus of 0.2 to 5 fF, and checks that a capacitor of about half the size
-doubles the sharing loss.
+Before the layout existed, ``signoff run signoff/cds_cell.toml`` of
+2026-12-22 at commit 71ec3f0 judged the rows on the schematic of the first
+plan (a 0.6 um switch and 123.6 fF, the bus set to 0.9 V): the transfer gain
+read 0.9927 to 0.9931 V/V, the pattern error 0.25 to 0.28 mV and the
+pedestal's spread 0.243 mV. tests/test_cds_benches.py holds the transfer
+bench on the present schematic to the stored 300 mV and a bus of 0.2 to 5 fF,
+and checks that a capacitor of half the size doubles the sharing loss.
 
 
 5 Layout and sign-off
