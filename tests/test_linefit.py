@@ -36,7 +36,7 @@ def bent(middle):
 # ---------------------------------------------------------------- fit by hand
 
 def test_straight_reads_give_no_error():
-    slope, offset, error = linefit.fit(linefit.pairs((CASES / "straight.log").read_text()))
+    slope, offset, error = linefit.fit(linefit.pairs((CASES / "straight.txt").read_text()))
     assert slope == pytest.approx(0.975, abs=1e-9)
     assert offset == pytest.approx(0.0, abs=1e-9)
     assert error == pytest.approx(0.0, abs=1e-9)
@@ -82,12 +82,12 @@ def test_worst_of_two_unequal_points_in_either_place(second, fourth):
 
 def test_missing_cell_fails():
     with pytest.raises(ValueError, match="printed no level of cell 5, read of cell 5"):
-        linefit.pairs((CASES / "missing.log").read_text())
+        linefit.pairs((CASES / "missing.txt").read_text())
 
 
 def test_garbled_level_fails():
     with pytest.raises(ValueError, match="read of cell 3 reads '31x.0', which is not a number"):
-        linefit.pairs((CASES / "garbled.log").read_text())
+        linefit.pairs((CASES / "garbled.txt").read_text())
 
 
 @pytest.mark.parametrize("value", ["nan", "inf"])
