@@ -61,6 +61,7 @@ class Row:
     gates: dict = field(default_factory=dict)
     risers: dict = field(default_factory=dict)
     placements: list = field(default_factory=list)
+    beside: tuple = ()
 
     def __post_init__(self):
         if not self.pattern:
@@ -220,7 +221,7 @@ class Row:
         alternating = any(device.alternating for device in devices.values())
 
         if beside:
-            self._beside(block, order, bottom, top, pads, first)
+            self._beside(block, order, bottom, top, pads)
         else:
             self._bands(block, order, bottom, top, band)
 
@@ -284,7 +285,7 @@ class Row:
             self.straps[net] = wiring.strap(block, "met2", wiring.box(min(xs) - PAD_WIDTH / 2, low,
                                                                       max(xs) + PAD_WIDTH / 2, high))
 
-    def _beside(self, block, order, bottom, top, pads, first):
+    def _beside(self, block, order, bottom, top, pads):
         """Straps below and above the device: the first net's columns reach down, the second's up."""
         middle = (bottom + top) / 2
         low_pad, high_pad = tech.snap(middle - STRAP_MIN / 2), tech.snap(middle + STRAP_MIN / 2)
@@ -315,10 +316,9 @@ class Row:
         if "top" not in bars or "bottom" not in bars:
             return
         upper, lower = bars["top"], bars["bottom"]
-        beside = getattr(self, "beside", None)
-        if beside:
+        if self.beside:
             # land where no strap stub crosses the bar: on a down column at the top, an up column below
-            down, up = beside
+            down, up = self.beside
             top_x = self._landing_x(upper, down)
             bottom_x = self._landing_x(lower, up)
         else:

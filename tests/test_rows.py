@@ -25,9 +25,14 @@ def pair(width=2.0, length=0.5):
     return {"A": unit(w=width, l=length, drain="D1", gate="G1"), "B": unit(w=width, l=length, drain="D2", gate="G2")}
 
 
-def drawn(build_folder, row, name="row"):
+def prepared(build_folder, row, name="row"):
     block = Block(name, build=build_folder)
     block.prepare(row.requests())
+    return block
+
+
+def drawn(build_folder, row, name="row"):
+    block = prepared(build_folder, row, name)
     row.draw(block, 0.0, 0.0)
     return block
 
@@ -69,8 +74,7 @@ def test_long_row_needs_no_riser(build_folder):
 @pytest.mark.parametrize("length, refused", [(0.25, True), (0.3, False)])
 def test_two_gate_nets_need_the_length_that_keeps_pads_on_one_side(build_folder, length, refused):
     row = Row(pair(length=length), "ABBA")
-    block = Block("pair", build=build_folder)
-    block.prepare(row.requests())
+    block = prepared(build_folder, row, "pair")
     if refused:
         with pytest.raises(HusaroError, match=r"gate nets G1 and G2 .* at least 0\.3 um"):
             row.draw(block, 0.0, 0.0)
@@ -167,8 +171,7 @@ def test_two_net_row_too_narrow_for_bands_takes_its_straps_beside(build_folder):
 @pytest.mark.parametrize("width, refused", [(1.55, True), (1.56, False)])
 def test_three_net_row_needs_its_least_width(build_folder, width, refused):
     row = Row(pair(width=width), "AB")
-    block = Block("bands", build=build_folder)
-    block.prepare(row.requests())
+    block = prepared(build_folder, row, "bands")
     if refused:
         with pytest.raises(HusaroError, match=r"a row of 3 nets needs fingers of at least 1\.56 um"):
             row.draw(block, 0.0, 0.0)
@@ -186,8 +189,7 @@ def test_dummy_of_another_pitch_is_refused(build_folder):
             return magic.mos(first.generator, first.w, round(first.l + 0.01, 2), nf=2, topc=1, botc=0)
 
     row = Stretched({"A": unit(l=0.5)}, "A")
-    block = Block("stretched", build=build_folder)
-    block.prepare(row.requests())
+    block = prepared(build_folder, row, "stretched")
     with pytest.raises(HusaroError, match="dummy pitch"):
         row.draw(block, 0.0, 0.0)
 

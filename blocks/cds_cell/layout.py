@@ -85,18 +85,17 @@ def build(path=NETLIST, build=None):
         cells[name] = (row, ring)
         y = ring.outer.top + CELL_GAP + (row.box.bottom - ring.outer.bottom)
     right = max(ring.outer.right for _, ring in cells.values())
-    top = max(ring.outer.top for _, ring in cells.values())
 
     # tracks in the channel right of the switches
     first = right + CHANNEL
     xs = {net: tech.snap(first + index * TRACK_PITCH) for index, net in enumerate(TRACKS)}
     ends = {net: [] for net in TRACKS}
 
-    def reach(net, y, layer="met2"):
-        """A run on layer from the switches' edge to net's track, with a via to met3 there."""
-        x = xs[net]
-        run = wiring.box(right - 0.1, y - RUN / 2, x + RUN / 2, y + RUN / 2)
-        return run, x
+    def land(net, landing):
+        """A met3 landing on net's track with via2 from the met2 below it."""
+        block.draw("met3", landing)
+        wiring.cuts(block, "via2", landing)
+        ends[net].append(landing)
 
     for name in SWITCHES:
         row, ring = cells[name]
@@ -110,30 +109,22 @@ def build(path=NETLIST, build=None):
             # a band of 0.32 um holds no via2 with its enclosures, so the landing grows by 0.05 um a side
             landing = wiring.box(x - TRACK / 2, strap.bottom - LANDING_GROWTH, x + TRACK / 2, strap.top + LANDING_GROWTH)
             block.draw("met2", landing)
-            block.draw("met3", landing)
-            wiring.cuts(block, "via2", landing)
-            ends[net].append(landing)
+            land(net, landing)
 
         # gate: up from the top bar over the ring, then over to its track
         bar = next(bar for side, bar in row.gates[unit.gate] if side == "top")
         high = tech.snap(ring.outer.top + CELL_GAP / 2)
-        if unit.gate in row.risers:
-            # the row's own riser already lands on the bar with via1, so this one starts from its met2
-            middle = row.risers[unit.gate][0].center().x
-            riser = wiring.box(middle - RISER / 2, bar.bottom, middle + RISER / 2, high + RUN / 2)
-            wiring.strap(block, "met2", riser)
-        else:
-            middle = bar.center().x
-            riser = wiring.box(middle - RISER / 2, bar.bottom, middle + RISER / 2, high + RUN / 2)
-            wiring.strap(block, "met2", riser)
+        # the row's own riser already lands on the bar with via1, so this one starts from its met2
+        joined = unit.gate in row.risers
+        middle = row.risers[unit.gate][0].center().x if joined else bar.center().x
+        riser = wiring.strap(block, "met2", wiring.box(middle - RISER / 2, bar.bottom, middle + RISER / 2,
+                                                       high + RUN / 2))
+        if not joined:
             wiring.cuts(block, "via1", wiring.box(max(riser.left, bar.left), bar.bottom,
                                                   min(riser.right, bar.right), bar.top))
         x = xs[unit.gate]
         wiring.strap(block, "met2", wiring.box(middle - RISER / 2, high - RUN / 2, x + TRACK / 2, high + RUN / 2))
-        landing = wiring.box(x - TRACK / 2, high - RUN / 2, x + TRACK / 2, high + RUN / 2)
-        block.draw("met3", landing)
-        wiring.cuts(block, "via2", landing)
-        ends[unit.gate].append(landing)
+        land(unit.gate, wiring.box(x - TRACK / 2, high - RUN / 2, x + TRACK / 2, high + RUN / 2))
 
         # ring to the AVSS track, low on its right side
         side = ring.sides()["right"]
@@ -141,10 +132,7 @@ def build(path=NETLIST, build=None):
         tie = wiring.box(side.left, low - RUN / 2, xs["AVSS"] + TRACK / 2, low + RUN / 2)
         wiring.strap(block, "met2", tie)
         wiring.cuts(block, "via1", wiring.box(side.left, tie.bottom, side.right, tie.top))
-        landing = wiring.box(xs["AVSS"] - TRACK / 2, tie.bottom, xs["AVSS"] + TRACK / 2, tie.top)
-        block.draw("met3", landing)
-        wiring.cuts(block, "via2", landing)
-        ends["AVSS"].append(landing)
+        land("AVSS", wiring.box(xs["AVSS"] - TRACK / 2, tie.bottom, xs["AVSS"] + TRACK / 2, tie.top))
 
     # capacitors right of the tracks
     array_x = xs[TRACKS[-1]] + CHANNEL + 1.5
@@ -192,7 +180,6 @@ def build(path=NETLIST, build=None):
     block.ring = outer
     block.array = array
     block.tracks = xs
-    block.top_edge = top
     return block
 
 

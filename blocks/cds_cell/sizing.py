@@ -20,6 +20,7 @@ if str(ROOT) not in sys.path:
 from husaro import HusaroError  # noqa: E402
 from husaro import capacitor  # noqa: E402
 from husaro import tech  # noqa: E402
+from husaro.sizing import CORNERS, TEMPERATURES  # noqa: E402
 
 # ---------------------------------------------------------------- specification
 
@@ -35,23 +36,19 @@ SUPPLY      = 1.8
 READ_LEVEL  = 0.9
 
 # channel baseline (V) at each corner and temperature, OUT before the charge in the channel's
-# noise bench after extraction; it falls by up to FULL_SCALE for a full charge
+# noise bench after extraction (signoff run of the channel at commit a938e20); it falls by up to
+# FULL_SCALE for a full charge
 BASELINE = {
     ("tt", -20): 0.7667, ("tt", 27): 0.7595, ("tt", 85): 0.7501,
     ("ss", -20): 0.7605, ("ss", 27): 0.7531, ("ss", 85): 0.7439,
     ("ff", -20): 0.7727, ("ff", 27): 0.7656, ("ff", 85): 0.7560,
 }
-CORNERS = ("tt", "ss", "ff")
-TEMPERATURES = (-20, 27, 85)
 
 # ---------------------------------------------------------------- timing (ns, 132 ns cycle)
 
-TIMING = {
-    "PRST": (0, 10),
-    "S1": (14, 52),
-    "S2": (14, 130),
-}
-EDGE = 1.0
+S1_CLOSE = 14
+S1_OPEN  = 52
+EDGE     = 1.0
 
 # ---------------------------------------------------------------- design choices
 
@@ -64,7 +61,7 @@ READ_SHARE    = 0.94
 SWITCH_LENGTH = 0.15
 SWITCH_WIDTH  = 1.88
 SWITCH_FINGERS = 2
-WINDOW        = TIMING["S1"][1] - TIMING["S1"][0]
+WINDOW        = S1_OPEN - S1_CLOSE
 
 
 def capacitor_size():

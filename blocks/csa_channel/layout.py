@@ -34,7 +34,6 @@ RUN_WIDTH = 0.4
 FLIPPED   = ("bias",)
 SHIELDED  = "IN"
 SHIELD_NET = "AVSS"
-SHIELD_MARGIN = 0.3
 # met5 round a part's wire of IN: a 0.17 um li wire grows to the 1.6 um least width
 SHIELD_GROWTH = 0.75
 TIE       = 1.2
@@ -357,22 +356,18 @@ def channel_of(pin, columns):
 
 
 # ---------------------------------------------------------------- shield
-# Met5 tied to AVSS covers every wire of IN that the channel draws, its stubs, runs, bridge and
-# tracks, so that no other net's wire couples to IN from above. The rails' tracks lie beside IN's.
+# Met5 tied to AVSS covers every wire of IN outside M1's ring, the channel's stubs, runs and
+# tracks and the parts' own, so that no other net's wire couples to IN from above. The rails'
+# tracks lie beside IN's.
 
 def shield(channel):
-    wires = [box for net, _, box in channel.wires if net == SHIELDED]
-    if not wires:
+    if not any(net == SHIELDED for net, _, _ in channel.wires):
         raise HusaroError(f"the channel draws no wire of {SHIELDED} to shield")
     width = tech.WIDTH["met5"]
     dbu = channel.layout.dbu
     cover = db.Region()
-    for box in wires:
-        grow_x = max(SHIELD_MARGIN, (width - box.width()) / 2)
-        grow_y = max(SHIELD_MARGIN, (width - box.height()) / 2)
-        cover.insert(box.enlarged(grow_x, grow_y).to_itype(dbu))
 
-    # and every wire of IN inside the parts, but for the input device within its ring
+    # every wire of IN, the channel's and the parts', but for the input device within its ring
     try:
         found = guard.outside(guard.Nets(channel.layout, channel.top))
     except guard.Undecided as error:

@@ -383,10 +383,13 @@ def build(netlist=NETLIST, build=None):
         block.draw("li", tap)
         block.draw("nsdm", tap.enlarged(tech.TAP_IMPLANT_ENCLOSURE, tech.TAP_IMPLANT_ENCLOSURE))
         # contacted, since Magic's latch-up rule counts only contacted taps
-        count = int((ring.inner.width() - 2 * TAP_CLEARANCE - 0.17) / rings.CUT_PITCH) + 1
+        count = math.floor((ring.inner.width() - 2 * TAP_CLEARANCE - rings.CUT_SIZE) / rings.CUT_PITCH + 1e-9) + 1
+        if count < 1:
+            raise HusaroError(f"the tap strip at {middle:.2f} um is too short for a contact")
+        half = rings.CUT_SIZE / 2
         for number in range(count):
             left = tech.snap(ring.inner.left + TAP_CLEARANCE + number * rings.CUT_PITCH)
-            block.draw("licon", wiring.box(left, middle - 0.085, left + 0.17, middle + 0.085))
+            block.draw("licon", wiring.box(left, middle - half, left + rings.CUT_SIZE, middle + half))
 
     # dummy gates sideways to the ring
     for line in lines:

@@ -11,8 +11,8 @@ from husaro import HusaroError
 from husaro import tech
 
 SIGNAL = "IN"
-BODY_REACH = 10.0
 GROUND = "AVSS"
+BODY_REACH = 10.0
 
 # wiring layers bottom up, each shielded only by a layer above it
 WIRES = ("li", "met1", "met2", "met3", "capm", "met4", "met5")
@@ -194,7 +194,6 @@ def shield(nets, signal, ground, inside):
     """Every wire of signal outside 'inside' lies under ground metal on a layer above it."""
     if ground is None:
         raise Undecided(f"no {GROUND} label tells the shield's net")
-    keep_out = db.Region(inside) if inside is not None else db.Region()
     worst = None
     count = 0
     for number, layer in enumerate(WIRES):
@@ -203,7 +202,7 @@ def shield(nets, signal, ground, inside):
             if upper != "capm":
                 above += nets.shapes(ground, upper)
         above.merge()
-        for polygon in (nets.shapes(signal, layer) - keep_out).each():
+        for polygon in (nets.shapes(signal, layer) - inside).each():
             count += 1
             wire = db.Region(polygon)
             bare = (wire - above).area()
@@ -220,25 +219,26 @@ def shield(nets, signal, ground, inside):
                                    f"{GROUND} metal")
 
 
-def outside(nets):
-    """Every wire of IN outside its device, by layer, and the device's area (the ring's hole where closed)."""
+def locate(nets):
+    """The signal and ground nets, the device's gate region, and its ring's hole with the ring's verdict."""
     signal = nets.labelled(SIGNAL)
     if signal is None:
         raise Undecided(f"no {SIGNAL} label in cell {nets.top.name}")
+    ground = nets.labelled(GROUND)
     gate = device(nets, signal)
-    hole, _ = ring(nets, gate, nets.labelled(GROUND))
+    hole, around = ring(nets, gate, ground)
     inside = db.Region(hole) if hole is not None else db.Region(gate.bbox())
+    return signal, ground, inside, around
+
+
+def outside(nets):
+    """Every wire of IN outside its device by layer, the device being the ring's hole where the ring is closed."""
+    signal, _, inside, _ = locate(nets)
     return {layer: nets.shapes(signal, layer) - inside for layer in WIRES}
 
 
 def check(path):
     """The verdicts on the layout at path; raises Undecided where the check cannot judge it."""
     nets = Nets.read(path)
-    signal = nets.labelled(SIGNAL)
-    if signal is None:
-        raise Undecided(f"no {SIGNAL} label in {path}")
-    ground = nets.labelled(GROUND)
-    gate = device(nets, signal)
-    hole, around = ring(nets, gate, ground)
-    inside = hole if hole is not None else gate.bbox()
+    signal, ground, inside, around = locate(nets)
     return Report([around, shield(nets, signal, ground, inside)])
