@@ -67,8 +67,9 @@ each of those wires and that it is one net with the AVSS track.
 2 Sign-off after extraction
 ===========================
 
-`signoff run signoff/csa_channel.toml` on 2026-12-22, on the layout of
-attempt 4 below, found the layout clean in DRC (the kit's KLayout deck
+`signoff run signoff/csa_channel.toml` on 2026-12-22 in a clean clone of
+commit c87397a, whose layout is attempt 4 below with the shield of section 1,
+found the layout clean in DRC (the kit's KLayout deck
 and Magic's rules) and in LVS (netgen matched every device and port uniquely),
 and measured every row on the netlist that Magic extracted with coupling
 capacitance ("c"). The schematic holds three dummies that the layout needs
@@ -91,17 +92,17 @@ The worst value of each row is given in the following table.
      - 6.8 %
    * - rise_time
      - 60 ns
-     - 6.75 ns
+     - 6.79 ns
      - ss, 85 C, 20 fC
      - 89 %
    * - enc
      - 2000 e
-     - 871.8 e
+     - 872.9 e
      - ff, 85 C
      - 56 %
    * - reset_recovery
      - 5 mV
-     - 1.305 mV
+     - 1.320 mV
      - ff, 85 C
      - 74 %
    * - current
@@ -140,81 +141,81 @@ The values at each corner and temperature are given in the following table.
    * - tt
      - -20
      - 4.913
-     - 5.36
-     - 688.9
-     - 0.797
+     - 5.39
+     - 689.8
+     - 0.799
      - 471.0
-     - 0.106
+     - 0.105
    * - tt
      - 27
      - 4.913
-     - 5.88
-     - 765.3
-     - 0.543
+     - 5.92
+     - 766.2
+     - 0.553
      - 474.4
      - 0.121
    * - tt
      - 85
      - 4.910
-     - 6.71
-     - 868.3
-     - 0.909
+     - 6.75
+     - 869.3
+     - 0.935
      - 476.3
      - 0.172
    * - ss
      - -20
      - 4.920
-     - 5.41
-     - 685.7
-     - 0.262
+     - 5.44
+     - 686.6
+     - 0.264
      - 468.9
      - 0.099
    * - ss
      - 27
      - 4.920
-     - 5.95
-     - 761.9
-     - 0.510
+     - 5.98
+     - 762.8
+     - 0.495
      - 472.1
      - 0.115
    * - ss
      - 85
      - 4.917
-     - 6.75
-     - 864.2
-     - 0.531
+     - 6.79
+     - 865.2
+     - 0.578
      - 473.9
      - 0.180
    * - ff
      - -20
      - 4.904
-     - 5.38
-     - 692.1
-     - 1.300
+     - 5.41
+     - 693.0
+     - 1.303
      - 473.0
      - 0.113
    * - ff
      - 27
      - 4.904
-     - 5.91
-     - 768.5
-     - 1.180
+     - 5.94
+     - 769.4
+     - 1.187
      - 476.5
      - 0.128
    * - ff
      - 85
      - 4.900
-     - 6.71
-     - 871.8
-     - 1.305
+     - 6.75
+     - 872.9
+     - 1.320
      - 478.7
      - 0.169
 
 The noise bench's post script, which gathers the extracted fingers under the
-schematic's instances, gives at tt and 27 C in that run: M1 692.2 e rms
-(81.8 % of the noise power), the split source 192.3 e (6.3 %), the load
-182.6 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
-diode 77.9 e (1.0 %).
+schematic's instances, gives at tt and 27 C in that run: M1 693.1 e rms
+(81.8 % of the noise power), the split source 192.6 e (6.3 %), the load
+182.8 e (5.7 %), the cascode gate diode 113.2 e (2.2 %) and the reference
+diode 78.0 e (1.0 %).
 
 With wire resistance extracted too ("rc", 52 786 resistors), ENC at tt and
 27 C reads 807.8 e against 765.3 e with "c", 5.6 % more. The figure comes from
@@ -226,7 +227,7 @@ pulse, 0.2869 uV at the shaper's peak per electron), on the netlist of
 netlist gives 765.27 e, as the full deck does. The short deck takes 4.7
 minutes on one core; the full deck on the "rc" netlist was stopped after 37
 minutes in an earlier session. Scaled by the same 5.6 %, the worst "c" figure
-(871.8 e at ff and 85 C) would be about 921 e, inside the 1000 e goal. The
+(872.9 e at ff and 85 C) would be about 922 e, inside the 1000 e goal. The
 noise bench's post script cannot gather the fingers of the "rc" netlist under
 the schematic's instances, because the resistors split every net, so its
 contributions were not divided there.

@@ -42,7 +42,7 @@ exists and passes.
        0.90 mV of recovery, and tests/test_csa_sizing.py simulates a damping
        of 0.92 to 1.01 at every corner with a 4.3 um switch (channel
        schematic record, section 3). After extraction the signoff run of
-       2026-12-22 on the two-column layout reads 0.32 to 1.30 mV (channel
+       2026-12-22 at commit c87397a reads 0.26 to 1.32 mV (channel
        layout record, section 2), so the switch keeps its 4.3 um; the damping
        has not been simulated on the extracted netlist
    * - R2
@@ -70,8 +70,8 @@ exists and passes.
      - closed: signoff's fault check of 2026-12-22 runs all seven named
        faults of signoff/csa_channel.toml and catches five. With M1 halved
        to 400 um, ENC after extraction reads 741.5 to 910.9 e (worst ff,
-       85 C), 4.5 % above the design's 871.8 e, and the rise time 5.57 to
-       7.47 ns (worst ss, 85 C, 20 fC), 11 % above 6.75 ns, against limits
+       85 C), 4.4 % above the design's 872.9 e, and the rise time 5.57 to
+       7.47 ns (worst ss, 85 C, 20 fC), 10 % above 6.79 ns, against limits
        of 2000 e and 60 ns. Both stand on signoff/pending as
        csa_channel:faults:input_half_width_enc and
        csa_channel:faults:input_half_width_rise
