@@ -165,6 +165,16 @@ those that signoff and pytest print in the same runs.
      - the guard check and the seven faults; the channel's spec check took
        421 s, its fault check 217 s and pytest 425 s (601 tests)
      - 1221
+   * - 5c7e882
+     - the sampling cell laid out and signed off, with its pipeline bench
+     - 1271
+   * - d771c20
+     - the same, README only
+     - 1283
+   * - 2de527b
+     - the channel with its full shield; pytest 324 s (628 passed,
+       4 listed misses), on 2026-12-23 after the machine was restarted
+     - 1072
 
 The fault check runs each of the seven patches in a copy of the project: it
 rebuilds the netlist and the layout, and runs only the check that the fault

@@ -135,7 +135,10 @@ exists and passes.
        the second at 130 ns, as in the Husaro architecture, section 3.5.
      - The transfer bench with a 300 mV step, its sign compared with a hand
        calculation.
-     - open
+     - closed: benches/cds_cell/transfer.sp ends the first sample at 52 ns
+       and the second at 130 ns, and tests/test_cds_benches.py
+       (test_transfer_by_hand) requires the stored difference to be
+       300 mV within 1.5 mV and the gain to be positive on the schematic
    * - R8
      - 8
      - A wildcard pending row turns the regression of a met row into SIGNOFF
@@ -186,7 +189,9 @@ configuration of its block.
        baseline for the corner (about 0.85 V) and lowers VIN by 0 to 650 mV
        for the second.
      - transfer, pattern, pedestal
-     - not built yet
+     - built: the three benches of signoff/cds_cell.toml take the first
+       sample at the channel's baseline after extraction, 0.744 to 0.773 V
+       over corners and temperatures, and lower VIN from there
    * - 3
      - The rising edge of PHDR is not defined. A rise at 8 ns leaves about
        2 mV on IN, which returns 65 times larger at OUT.
