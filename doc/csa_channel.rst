@@ -241,12 +241,14 @@ earlier routing ran the IN track beside IBIAS and both ends of a long bridge,
 which put 36 fF between IN and PRE and dropped the gain to 4.34 mV/fC.
 
 The layout measures 168.69 um by 138.74 um, 23 404 um2, against the
-20 000 um2 limit and the 12 000 um2 goal. The parts alone take 15 300 um2
-(the pfet part 8 900 um2, the feedback capacitors 1 990 um2, the bias part
-1 270 um2, the two filters 1 370 um2, the input device 930 um2 and the
-follower 800 um2), so the limit leaves 4 700 um2 for the gaps, the two
-routing channels and the pins, 31 % of the parts, where the layout now takes
-8 100 um2. The attempts so far are
+20 000 um2 limit and the 12 000 um2 goal. The parts alone take 15 700 um2
+(the pfet part 8 880 um2, the feedback capacitors 1 990 um2, the bias part
+1 270 um2, the two filters 1 370 um2, the follower 1 290 um2 and the input
+device 930 um2, each the box of the part as the layout script places it on
+2026-12-23; the follower is wider here than the gallery's 800 um2 cell,
+because it is drawn at the channel's sizes), so the limit leaves 4 300 um2
+for the gaps, the two routing channels and the pins, 27 % of the parts, where
+the layout now takes 7 700 um2. The attempts so far are
 given in the following table, each measured by the area report of the
 layout run. Signoff's area row reads the same figure for attempts 1, 3 and 4.
 
@@ -276,9 +278,24 @@ layout run. Signoff's area row reads the same figure for attempts 1, 3 and 4.
 
 The limit is not reached by packing alone. The remaining waste is the two
 channels (about 4 100 um2), the top of the first column, which holds only the
-bridges, and the empty ends of the pfet part's shorter rows. Routing over the parts and drawing the pfet part's rows side by side
-are the next steps. The area row stays on signoff/pending with its best
-figure.
+bridges, and the empty ends of the pfet part's shorter rows. The following
+estimate, made on 2026-12-23 from the part boxes and tracks of attempt 4 as
+the layout script places them and not from a drawn layout, shows how far
+packing within this floorplan can go.
+
+- With every pin of the first column facing the middle channel, the left
+  channel (9.65 um) and the bridges go, and the middle channel takes three
+  more tracks (IN, OUT and PRST, 2.7 um): 161.7 um by 138.74 um, about
+  22 400 um2.
+- In the pfet part, the rows of XMP5 and XMPC side by side save 4.1 um of
+  height, XCS on one line of seven 17.2 um fingers about 2.9 um, and XCL on
+  one line of six 27.6 um fingers about 3.9 um, the same W L in each: the
+  part falls to about 127.8 um, above the first column's 118.1 um, for about
+  20 700 um2 in all.
+
+Packing alone thus stays about 3 % above the limit, and routing over the
+parts, which removes most of the middle channel's 18.4 um, is the step that
+can reach it. The area row stays on signoff/pending with its best figure.
 
 
 3 Guard check and faults
