@@ -57,7 +57,7 @@ $(BUILD)/sizing/tables.stamp: $(wildcard husaro/sizing/*.py) husaro/tech.py | $(
 	touch $@
 
 # The sampling cell's switch is sized by ngspice runs at every corner and temperature.
-$(BUILD)/sizing/cds_cell.json: blocks/cds_cell/sizing.py husaro/capacitor.py | $(SETUP)
+$(BUILD)/sizing/cds_cell.json: blocks/cds_cell/sizing.py husaro/capacitor.py husaro/sizing/gmid.py | $(SETUP)
 	@mkdir -p $(@D)
 	PYTHONPATH=. $(PYTHON) $< --json $@ --jobs $(SIZING_JOBS) | tee $(BUILD)/sizing/cds_cell.txt
 

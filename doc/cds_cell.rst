@@ -100,11 +100,12 @@ wire. Edges are 1 ns. The cell's timing is given in the following table.
 3 Sizing
 ========
 
-blocks/cds_cell/sizing.py sizes the capacitor by hand and the switch by
-ngspice runs of a switch into the capacitor at every corner and temperature,
-and prints both. The figures below come from its run of 2026-12-22 at the
-commit that sizes the capacitor for the read (``python
-blocks/cds_cell/sizing.py``).
+blocks/cds_cell/sizing.py sizes the capacitor from kT/C and the read's charge
+share, and the switch by ngspice runs of a switch into the capacitor at every
+corner and temperature, and prints both. The figures below come from its run
+of 2026-12-22 at the commit that sizes the capacitor for the read (``python
+blocks/cds_cell/sizing.py``), and its run of 2026-12-23 printed the same
+figures.
 
 The capacitor is sized twice, and the larger figure holds. By kT/C, the two
 samples must add less noise than a third of the channel's output noise at its
@@ -324,6 +325,7 @@ holds 297.8 mV before the read at tt and 27 C and the pipeline reads 0.935.
 6 Open work
 ===========
 
-The plan's review is recorded in the design review (section 4). The cell's
-load on the channel was reviewed with the 123.6 fF capacitor only, and the
-channel has not been run with the 297.7 fF cell attached.
+The plan's review is recorded in the design review (section 4). The
+reviewer's runs of the extracted channel with the cell attached used the
+123.6 fF capacitor, and the channel has not been run with the 297.7 fF cell
+attached.

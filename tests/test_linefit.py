@@ -33,7 +33,7 @@ def bent(middle):
     return points
 
 
-# ---------------------------------------------------------------- fit by hand
+# ---------------------------------------------------------------- fits against worked figures
 
 def test_straight_reads_give_no_error():
     slope, offset, error = linefit.fit(linefit.pairs((CASES / "straight.txt").read_text()))

@@ -1,4 +1,4 @@
-* pattern.sp: five cells written in round robin, then read back one at a time
+* pattern.sp: five cells written in turn, then read back
 * VIN rests at the channel's baseline, which falls about 0.15 mV/C with temperature, and each
 * cell's second sample lies its level below it; the cells share VIN and the read bus
 

@@ -1,4 +1,4 @@
-* pipeline.sp: the transfer bench with four idle cells on the read bus, as in a pipeline of five
+* pipeline.sp: transfer through a read bus of five cells
 * VIN rests at the channel's baseline, which falls about 0.15 mV/C with temperature
 .param step  = 0.3
 

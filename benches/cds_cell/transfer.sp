@@ -1,4 +1,4 @@
-* transfer.sp: stored difference over a 300 mV step, read by charge sharing
+* transfer.sp: stored difference over a 300 mV step
 * VIN rests at the channel's baseline, which falls about 0.15 mV/C with temperature
 .param step  = 0.3
 

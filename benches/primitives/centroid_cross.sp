@@ -1,4 +1,4 @@
-* centroid_cross.sp: drain current ratio of the crossed pair at equal drain voltages
+* centroid_cross.sp: drain current ratio of the crossed pair
 xdut d1 d2 g 0 0 centroid_cross
 vd1 d1 0 0.9
 vd2 d2 0 0.9

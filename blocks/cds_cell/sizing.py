@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +20,7 @@ from husaro import HusaroError  # noqa: E402
 from husaro import capacitor  # noqa: E402
 from husaro import tech  # noqa: E402
 from husaro.sizing import CORNERS, TEMPERATURES  # noqa: E402
+from husaro.sizing import gmid  # noqa: E402
 
 # ---------------------------------------------------------------- specification
 
@@ -134,17 +134,15 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def simulate(text, names):
+    """The named figures that the deck echoes, from one ngspice run in a folder of its own."""
     with tempfile.TemporaryDirectory(prefix="cds-sizing-") as folder:
         folder = Path(folder)
-        (folder / "deck.sp").write_text(text)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+        gmid.run_ngspice(folder, text)
+        log = (folder / "ngspice.log").read_text()
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
     missing = [name for name in names if name not in figures]
-    if result.returncode != 0 or missing:
-        raise HusaroError(f"ngspice gave no {', '.join(missing) or 'result'} (exit {result.returncode}): "
-                          f"{result.stdout[-600:]}{result.stderr[-600:]}")
+    if missing:
+        raise HusaroError(f"ngspice gave no {', '.join(missing)}: {gmid.tail(log)}")
     return figures
 
 

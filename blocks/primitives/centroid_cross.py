@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# centroid_cross.py: layout of a matched nfet pair as AB over BA
+# centroid_cross.py: matched nfet pair drawn as AB over BA
 # ----------------------------------------------------------------
 
 import sys
