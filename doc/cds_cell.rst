@@ -60,7 +60,8 @@ less the signal level, positive for a positive charge, and a gain is the read
 difference over the size of the step. The restore has not quite settled at
 52 ns: in the design review's run of the extracted channel with the cell
 attached, OUT still rises by 0.6 to 1.2 mV between 52 and 130 ns with no
-charge. The bench's read amplifier first sets OUTA and OUTB to the baseline
+charge, and by 1.8 to 2.4 mV in the run of section 5 with the 297.7 fF
+cell. The bench's read amplifier first sets OUTA and OUTB to the baseline
 and lets them float, and RD then shares each capacitor's charge with its
 wire. Edges are 1 ns. The cell's timing is given in the following table.
 
@@ -321,11 +322,56 @@ read switch and wiring to the held node's 140 fF. The capacitor is therefore
 sized for the read as well (section 3), and with 297.7 fF the transfer bench
 holds 297.8 mV before the read at tt and 27 C and the pipeline reads 0.935.
 
+benches/cds_cell/channel_load.sp runs two extracted channels on the same
+charge, with the extracted 297.7 fF cell writing from the first one's OUT and
+its read switches off. It was run on 2026-12-23, outside signoff, on the
+extracted netlists of the clean-clone CI run of commit 2de527b, whose layouts
+are those of this datasheet, at three corners with a 120 fC charge at 60 ns
+and with none. The results are given in the following table. The step is OUT
+at 51.5 ns less OUT at 129.5 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 18
+
+   * - Corner
+     - Step, loaded (mV)
+     - Step, bare (mV)
+     - A - B (mV)
+     - A - B, no charge (mV)
+   * - tt, 27 C
+     - 590.08
+     - 590.15
+     - 591.55
+     - -1.82
+   * - ss, 85 C
+     - 588.19
+     - 588.32
+     - 589.57
+     - -2.31
+   * - ff, -20 C
+     - 589.95
+     - 590.00
+     - 591.47
+     - -1.73
+
+The cell changes the channel's step by at most 0.13 mV and its level before
+the charge by at most 0.16 mV. A settled capacitor draws no current, and the
+write settles in well under 1 ns, so a hand estimate gives no change. The
+stored difference exceeds the step by 1.4 to 1.5 mV, because the pedestal of
+B grows at the lower level (-5.0 mV at the baseline and -6.4 mV 590 mV below
+it at tt and 27 C). The hand bound is half the extra channel charge of the
+switch, 2.5 fF x 0.59 V / 2 over 298 fF, which gives 2.5 mV. With no charge,
+OUT rises by 1.8 to 2.4 mV over the hold, in the bare channel too (1.79 to
+2.24 mV), which is the restore's tail and not the cell's load. The design
+review's run with the 123.6 fF cell gave 0.6 to 1.2 mV over 52 to 130 ns.
+tests/test_cds_benches.py runs the bench at tt and 27 C on the netlists of
+the last sign-off runs.
+
 
 6 Open work
 ===========
 
 The plan's review is recorded in the design review (section 4). The
-reviewer's runs of the extracted channel with the cell attached used the
-123.6 fF capacitor, and the channel has not been run with the 297.7 fF cell
-attached.
+difference between the restore tail found here and the reviewer's figure has
+not been traced.

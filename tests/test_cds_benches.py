@@ -67,3 +67,28 @@ def test_pipeline_of_five_reads_at_the_transfer_minimum():
 def test_pipeline_reads_below_one_cell():
     # four idle read switches can only add load to the bus
     assert max(extracted("pipeline_gain")) < min(extracted("transfer_gain"))
+
+
+# ---------------------------------------------------------------- the channel writing the cell
+
+def signoff_netlist(config, bench):
+    """The extracted netlist that signoff's last run of config gave the bench."""
+    found = sorted((ROOT / "build" / "signoff" / config / "spec" / bench).glob("*/cells.spice"))
+    if not found:
+        pytest.fail(f"no extracted netlist of {config} under build/signoff: run `signoff run signoff/{config}.toml` "
+                    f"first", pytrace=False)
+    return found[0].read_text()
+
+
+@pytest.mark.signoff
+def test_cell_leaves_the_channel_step(tmp_path):
+    # a settled capacitor draws no current, and the write settles in well under a ns ((0.3 + 1.9) kOhm
+    # x 0.3 pF), so OUT steps as the bare channel does; the stored difference adds the pedestal's rise
+    # at the lower level, at most half the extra channel charge, 2.5 fF x 0.59 V / 2 / 298 fF = 2.5 mV
+    both = signoff_netlist("csa_channel", "pulse") + signoff_netlist("cds_cell", "transfer")
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "channel_load.sp", both,
+                                  {"vdd": 1.8, "cdet": "10p", "qin": "120f"})
+    assert figures["bare_step_mv"] > 550
+    assert figures["load_step_mv"] == pytest.approx(figures["bare_step_mv"], rel=1e-3)
+    assert abs(figures["load_shift_mv"]) < 0.5
+    assert 0 < figures["stored_mv"] - figures["load_step_mv"] < 3.0
