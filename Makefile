@@ -20,7 +20,7 @@ LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 ROWS    := nfet_short_a nfet_short_aa nfet_odd nfet_least pfet_row pfet_odd pfet_least
 GDS     := $(GALLERY:%=$(BUILD)/gds/%.gds) $(ROWS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/pfet_capacitor.gds
 
-.PHONY: all setup sizing netlist devices layout extracted check-extraction views signoff guard test check benchmark $(CONFIGS:%=signoff-%)
+.PHONY: all setup sizing netlist devices layout extracted check-extraction views signoff guard test check crossings benchmark $(CONFIGS:%=signoff-%)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -172,6 +172,37 @@ check:
 	$(MAKE) --no-print-directory check-extraction || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- crossing study
+
+# The shortest benches at the crossings of the specification's ranges, and
+# every row at both ends of the supply, on the extracted layouts. It runs
+# outside CI and keeps each run's figures in build/crossings/NAME.
+STUDY_JOBS ?= $(shell nproc)
+STUDY      := signoff sim -j $(STUDY_JOBS)
+CROSSED    := slow_cold,fast_cold_high fast_hot_low,slow_hot_low \
+              tt_cap_high,ss_cap_high,ff_cap_high,tt_cap_low,ss_cap_low,ff_cap_low
+CROSS_TEMP := -20 85 27
+CROSS_NAME := cold hot cap
+
+crossings: netlist layout extracted
+	@mkdir -p $(BUILD)/crossings
+	@set -e; for index in 1 2 3; do \
+	    corners=$$(echo $(CROSSED) | cut -d' ' -f$$index); \
+	    temp=$$(echo $(CROSS_TEMP) | cut -d' ' -f$$index); \
+	    name=$$(echo $(CROSS_NAME) | cut -d' ' -f$$index); \
+	    $(STUDY) signoff/crossings/csa_channel.toml pulse reset supply --corner $$corners --at temp=$$temp \
+	        --out $(BUILD)/crossings/csa_channel_$$name > $(BUILD)/crossings/csa_channel_$$name.txt 2>&1 || true; \
+	    $(STUDY) signoff/crossings/cds_cell.toml transfer --corner $$corners --at temp=$$temp \
+	        --out $(BUILD)/crossings/cds_cell_$$name > $(BUILD)/crossings/cds_cell_$$name.txt 2>&1 || true; \
+	done
+	@set -e; for vdd in 1.62 1.98; do \
+	    $(STUDY) signoff/csa_channel.toml pulse noise reset supply linearity --at vdd=$$vdd \
+	        --out $(BUILD)/crossings/csa_channel_$$vdd > $(BUILD)/crossings/csa_channel_$$vdd.txt 2>&1 || true; \
+	    $(STUDY) signoff/cds_cell.toml transfer pattern pedestal pipeline --at vdd=$$vdd \
+	        --out $(BUILD)/crossings/cds_cell_$$vdd > $(BUILD)/crossings/cds_cell_$$vdd.txt 2>&1 || true; \
+	done
+	@grep -H "^row" $(BUILD)/crossings/*.txt
 
 # ---------------------------------------------------------------- benchmark
 

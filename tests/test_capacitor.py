@@ -19,7 +19,7 @@ from husaro import tech
 from husaro.block import Block
 from husaro.capacitor import Array, Capacitor
 
-from conftest import extracted, run_bench
+from conftest import extracted, run_bench, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "capacitor"
@@ -586,3 +586,18 @@ def test_lone_unit_bench_on_own_netlist_reads_the_formula(tmp_path, side):
 def test_extracted_bench_matches_formula(gallery, name, row):
     found = {item.name: item for item in gallery("feedback_caps").capacitors(SCHEMATIC)}[name]
     assert extracted_value(row) == pytest.approx(found.drawn(), rel=0.01)
+
+
+# ---------------------------------------------------------------- kit sections
+# The kit carries two MiM models. Its combined library, which signoff and the
+# benches load, is ca (w + dw) (l + dw); the older ngspice library adds a
+# perimeter term and reads 0.1 to 0.3 % more. The formula follows the first.
+
+LONE_UNITS = ROOT / "tests" / "cases" / "capacitor" / "lone_units.sp"
+
+
+@pytest.mark.parametrize("corner, section", [("typical", "tt"), ("high", "hh"), ("low", "ll")])
+def test_formula_is_the_simulated_model(tmp_path, corner, section):
+    figures, _ = run_channel_deck(tmp_path, LONE_UNITS, "", {}, corner=section)
+    for name, (w, l) in (("one_ff", (9.47, 9.47)), ("two_ff", (7.76, 12.05)), ("six_ff", (6.0, 6.0))):
+        assert capacitor.capacitance(w, l, corner) == pytest.approx(figures[name], rel=1e-4), name

@@ -24,7 +24,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "bias_nfet"
 PORTS = ["IBIAS", "VBP", "VBL", "VBPC", "VCN", "PRE", "D1", "IN", "PRST", "AVSS"]
 SIDES = {"IBIAS": "left", "VBP": "left", "VBL": "left", "VBPC": "left", "AVSS": "left", "VCN": "top",
          "PRE": "right", "D1": "right", "IN": "right", "PRST": "right"}
-WIDTH_MAX = 58.0
+# the first column is as wide as the input device (69.2 um) and this cell
+WIDTH_MAX = 70.5
 
 
 def cell():
@@ -191,7 +192,7 @@ def test_schematic_holds_the_channel_lines_and_the_dummies(tmp_path):
     assert circuit.instances["XMCD"].nodes == ["D1", "AVSS", "D1", "AVSS"]
     assert netlist.size(circuit, "XMCD", "w", "l", "nf") == [pytest.approx(4 * 6.95), 0.5, 4]
     assert circuit.instances["XMRD"].nodes == ["PRE", "AVSS", "PRE", "AVSS"]
-    assert netlist.size(circuit, "XMRD", "w", "l", "nf") == [pytest.approx(4 * 2.15), 0.15, 4]
+    assert netlist.size(circuit, "XMRD", "w", "l", "nf") == [pytest.approx(4 * 2.17), 0.15, 4]
 
 
 def test_schematic_of_a_bad_channel_writes_nothing(tmp_path):
@@ -250,7 +251,7 @@ def test_every_device_is_drawn_at_its_netlist_size(drawn, written):
         assert placed[request.key] == 1
         assert request.get("nf") * request.get("w") == pytest.approx(item.w, rel=0.001)
         assert (request.get("l"), request.get("nf")) == (item.l, item.nf)
-    assert sum(placed.values()) == 8 + 3 + 2 + 1 + 2 + 2
+    assert sum(placed.values()) == 11 + 3 + 2 + 2 + 2 + 2
 
 
 def test_mirror_units_share_the_row_centre(drawn):

@@ -147,8 +147,8 @@ def test_drawn_cells_match_the_lines(built):
     top = layout.top_cell()
     found = Counter(layout.cell(instance.cell_index).name for instance in top.each_inst())
     assert found == expected
-    # 64 + 2 + 2 + 2 + 8 + 32 + 2 fingers in units, 14 + 18 + 6 in capacitor devices
-    assert sum(2 * len(line.row.pattern) for line in block.lines if isinstance(line, section.RowLine)) == 112
+    # 64 + 2 + 2 + 4 + 8 + 32 + 2 fingers in units, 14 + 18 + 6 in capacitor devices
+    assert sum(2 * len(line.row.pattern) for line in block.lines if isinstance(line, section.RowLine)) == 114
 
 
 def test_pins_sit_on_the_left_edge(built):

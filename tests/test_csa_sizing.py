@@ -21,6 +21,7 @@ TABLES = ROOT / "build" / "sizing"
 NETLIST = ROOT / "build" / "netlist" / "csa_channel.spice"
 BENCHES = ROOT / "benches" / "csa_channel"
 RESET_LOOP = Path(__file__).parent / "cases" / "sizing" / "reset_loop.sp"
+SWITCH_ACROSS = Path(__file__).parent / "cases" / "sizing" / "switch_across.sp"
 PARAMS = {"vdd": 1.8, "cdet": "10p", "qin": "20f"}
 PREFIX = "sky130_fd_pr__"
 
@@ -129,13 +130,9 @@ def pencil(samples, step, order):
 
 # The sizing's three-node loop is held to 10 %: the damping window 0.8 to 1.2
 # is 20 % either side of the target, and half of it is left to the spread over
-# corners and temperatures (0.89 to 1.08 predicted). The simulated damping must
+# corners and temperatures (0.99 to 1.13 predicted). The simulated damping must
 # also lie in the window itself at every corner and temperature.
-MODEL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                               reason="at ff the three-node model reads the damping 11 to 12 % above the "
-                                      "schematic's (1.07 against 0.955 at -20 C, 1.08 against 0.969 at 27 C)")
-LOOP_CORNERS = [pytest.param(corner, temp, marks=MODEL_MISS if (corner, temp) in (("ff", -20), ("ff", 27)) else ())
-                for temp in sizing.TEMPERATURES for corner in sizing.CORNERS]
+LOOP_CORNERS = [(corner, temp) for temp in sizing.TEMPERATURES for corner in sizing.CORNERS]
 
 
 @pytest.mark.parametrize("corner, temp", LOOP_CORNERS)
@@ -159,7 +156,9 @@ def test_damping_matches_reset_loop(nominal, tmp_path, corner, temp):
     residue = samples - (modes @ np.linalg.lstsq(modes, samples.astype(complex), rcond=None)[0]).real
     if np.abs(residue).max() > 0.01:
         pytest.fail(f"three poles {poles} leave {np.abs(residue).max():.3f} of the response", pytrace=False)
-    simulated = sizing.damping_of(poles)
+    # a real pole ten times slower than the loop's is the cascode gates' bias settling
+    loop = [pole for pole in poles if abs(pole) > 0.1 * np.abs(poles).max()]
+    simulated = sizing.damping_of(np.array(loop if len(loop) >= 2 else poles))
     print(f"reset loop damping at {corner}, {temp} C: simulated {simulated:.3f}, predicted {predicted:.3f}; poles "
           + ", ".join(f"{pole:.3e}" for pole in poles))
     low, high = sizing.DAMPING_RANGE
@@ -264,8 +263,8 @@ def test_main_names_missing_table(tmp_path, capsys, made):
 def test_main_flags_one_corner(monkeypatch, capsys, corner, temp):
     evaluate = sizing.evaluate
 
-    def shifted(devices, table):
-        point = evaluate(devices, table)
+    def shifted(devices, table, *others):
+        point = evaluate(devices, table, *others)
         if (table.corner, table.temp) == (corner, temp):
             point["gain"] = sizing.limits()[1] + 0.01
         return point
@@ -307,3 +306,117 @@ def test_garbled_table(tmp_path, capsys):
         sizing.size(tmp_path)
     assert sizing.main(["--tables", str(tmp_path)]) == 2
     assert str(garbled) in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- loss budget at cap high
+
+def spread_point(corner="tt", temp=27, supply=1.8, cap="high", loss=0.02, headroom=None):
+    margins_of = headroom or {"XM1": 0.2}
+    return {"corner": corner, "temp": temp, "supply": supply, "cap": cap, "loss": loss,
+            "headroom": {"baseline": dict(margins_of), "full_scale": dict(margins_of)}}
+
+
+@pytest.mark.parametrize("supply", [1.62, 1.8])
+def test_budget_just_past(supply):
+    budget = sizing.LOSS_BUDGET
+    assert sizing.over_budget([spread_point(supply=supply, loss=budget - 1e-5)]) == []
+    found = sizing.over_budget([spread_point(supply=supply, loss=budget + 1e-5)])
+    assert len(found) == 1 and found[0].startswith(f"tt, 27 C, {supply:g} V: loss 2.50 %"), found
+
+
+def test_budget_held_at_its_points_only():
+    points = [spread_point(temp=85, loss=0.05), spread_point(cap="typical", loss=0.05),
+              spread_point("ff", 85, 1.62, loss=0.05)]
+    found = sizing.over_budget(points)
+    assert found == ["ff, 85 C, 1.62 V: loss 5.00 % above 2.5 %"]
+
+
+def test_budget_names_a_loss_that_is_no_number():
+    assert len(sizing.over_budget([spread_point(loss=float("nan"))])) == 1
+
+
+def test_budget_refuses_a_point_without_its_loss():
+    point = spread_point()
+    del point["loss"]
+    with pytest.raises(KeyError):
+        sizing.over_budget([point])
+
+
+def test_loss_matches_pulse_bench_at_tt(nominal, tmp_path):
+    # the bench at the kit's hh section (tt devices, res and cap high) against the model's sum at 27 C
+    devices, _, table, _ = nominal
+    point = sizing.evaluate(devices, table, 1.8, "high")
+    figures, _ = run_channel_deck(tmp_path, BENCHES / "pulse.sp", NETLIST, PARAMS, corner="hh")
+    if "gain_mv_fc" not in figures:
+        pytest.fail(f"pulse.sp gave no gain: {figures}", pytrace=False)
+    simulated = 1 - figures["gain_mv_fc"] / point["ideal_gain"]
+    print(f"loss at cap high: predicted {point['loss'] * 100:.2f} %, simulated {simulated * 100:.2f} %")
+    assert point["ideal_gain"] == pytest.approx(1e-12 / (sizing.capacitor.capacitance(9.47, 9.47, "high") * 1e-15))
+    assert point["loss"] == pytest.approx(simulated, rel=0.25)
+
+
+def test_switch_capacitance_across_cf(tmp_path):
+    circuit = netlist.read(NETLIST, "csa_channel")
+    width, length = (circuit.instances["XMR"].params[key] for key in ("w", "l"))
+    figures, _ = run_channel_deck(tmp_path, SWITCH_ACROSS, "", {"w": width, "l": length})
+    assert 0 <= figures["across_ff"] < 0.5
+
+
+BUDGET_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                reason="the loss at cap high is 2.8 to 3.1 % at 1.8 V and up to 9 % at 1.62 V "
+                                       "by the model (misses:case:loss_budget)")
+
+
+@BUDGET_MISS
+def test_design_holds_the_loss_budget(nominal):
+    devices, _, _, _ = nominal
+    points = [sizing.evaluate(devices, sizing.Corner(corner, 27, TABLES), supply, "high")
+              for corner in sizing.CORNERS for supply in sizing.SUPPLIES]
+    assert sizing.over_budget(points) == []
+
+
+# ---------------------------------------------------------------- headroom
+
+def test_headroom_just_past_at_the_locked_supply():
+    bound = sizing.HEADROOM
+    assert sizing.short_of_headroom([spread_point(cap="typical", headroom={"XMK": bound + 1e-4})]) == []
+    found = sizing.short_of_headroom([spread_point(cap="typical", headroom={"XMK": bound - 1e-4})])
+    assert len(found) == 2 and all("XMK 100 mV under 100 mV" in text for text in found), found
+
+
+def test_headroom_just_past_at_a_crossing():
+    assert sizing.short_of_headroom([spread_point("ss", 85, 1.62, "typical", headroom={"XML": 1e-4})]) == []
+    found = sizing.short_of_headroom([spread_point("ss", 85, 1.62, "typical", headroom={"XML": -1e-4})])
+    assert len(found) == 2 and found[0] == "ss, 85 C, 1.62 V, baseline: XML -0 mV under 0 mV", found
+    assert sizing.short_of_headroom([spread_point("ss", 27, 1.62, "typical", headroom={"XML": -0.5})]) == []
+
+
+@pytest.mark.parametrize("order", [("XMK", "XML"), ("XML", "XMK")])
+def test_headroom_names_the_short_device_in_either_order(order):
+    margins_of = {name: {"XMK": 0.05, "XML": 0.2}[name] for name in order}
+    found = sizing.short_of_headroom([spread_point(cap="typical", headroom=margins_of)])
+    assert [text.split(": ")[1].split()[0] for text in found] == ["XMK", "XMK"]
+
+
+def test_headroom_names_a_margin_that_is_no_number():
+    assert len(sizing.short_of_headroom([spread_point(cap="typical", headroom={"XM1": float("nan")})])) == 2
+
+
+def test_headroom_refuses_a_point_without_its_margins():
+    point = spread_point(cap="typical")
+    del point["headroom"]
+    with pytest.raises(KeyError):
+        sizing.short_of_headroom([point])
+
+
+HEADROOM_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                  reason="XMK keeps -16 to 44 mV at 120 fC and XML 86 to 98 mV at 85 C and at "
+                                         "ss -20 C (misses:case:headroom)")
+
+
+@HEADROOM_MISS
+def test_design_holds_its_headroom(nominal):
+    devices, _, _, _ = nominal
+    points = [sizing.evaluate(devices, sizing.Corner(corner, temp, TABLES), supply)
+              for corner in sizing.CORNERS for temp in sizing.TEMPERATURES for supply in sizing.SUPPLIES]
+    assert sizing.short_of_headroom(points) == []

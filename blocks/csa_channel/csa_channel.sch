@@ -79,7 +79,7 @@ N 280 350 320 350 {lab=}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MPL
 L=1
-W=18.92
+W=21.1
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,8 +121,8 @@ N 540 350 580 350 {lab=}
 C {devices/lab_pin.sym} 580 350 0 1 {name=l4 sig_type=std_logic lab=VBL}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MPC
 L=4
-W=2.22
-nf=2
+W=20.72
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +141,8 @@ N 800 200 800 170 {lab=}
 N 800 170 800 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=MN4
 L=2
-W=9.66
-nf=2
+W=38.64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,7 +163,7 @@ N 800 350 840 350 {lab=}
 C {devices/lab_pin.sym} 840 350 0 1 {name=l6 sig_type=std_logic lab=VBPC}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MP5
 L=4
-W=3.22
+W=12.88
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1000 200 0 0 {name=l7 sig_type=std_logic lab=VBPF}
 N 1060 200 1060 170 {lab=}
 N 1060 170 1060 130 {lab=}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=MN5
-L=4
+L=1
 W=0.84
 nf=2
 mult=1
@@ -554,7 +554,7 @@ C {devices/lab_wire.sym} 1120 1580 0 0 {name=l48 sig_type=std_logic lab=RL13}
 N 1160 1610 1160 1670 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1640 0 0 {name=CL
 L=8
-W=165.78
+W=168.12
 nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -584,7 +584,7 @@ N 800 1670 1160 1670 {lab=}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l52 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=ML
 L=1
-W=302.72
+W=337.6
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -603,7 +603,7 @@ N 1920 70 1920 50 {lab=}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l54 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 250 0 0 {name=MLC
 L=1
-W=70.96
+W=66.96
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -694,8 +694,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -230 0 0 {name=C2 model=cap_mim_m3_1 W=7.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 -230 0 0 {name=CF model=cap_mim_m3_1 W=9.47 L=9.47 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2030 -230 0 0 {name=MR
 L=0.15
-W=4.3
-nf=2
+W=8.68
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -781,7 +781,7 @@ C {devices/lab_pin.sym} 3220 -270 0 0 {name=l73 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 3220 -300 0 0 {name=l74 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MRD
 L=0.15
-W=8.6
+W=8.68
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -799,7 +799,7 @@ C {devices/lab_pin.sym} 3520 -270 0 0 {name=l77 sig_type=std_logic lab=PRE}
 C {devices/lab_pin.sym} 3520 -300 0 0 {name=l78 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=DMLC
 L=1
-W=35.48
+W=33.48
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

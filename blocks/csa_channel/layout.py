@@ -31,6 +31,8 @@ TRACK     = 0.9
 RUN_PITCH = 0.9
 SIDE_GAP  = 4.0
 RUN_WIDTH = 0.4
+RUN_SPACE = 0.3
+LIFTS     = 6
 FLIPPED   = ("bias",)
 SHIELDED  = "IN"
 SHIELD_NET = "AVSS"
@@ -148,14 +150,26 @@ def strip_labels(block):
 
 # ---------------------------------------------------------------- build
 
+class RunClash(HusaroError):
+    """Two nets' met4 runs too close, from pins of the two columns at nearly one height."""
+
+
 def build(path=NETLIST, build=None):
-    """The channel, built once to count the middle channel's tracks and again at that width."""
-    trial = assemble(path, build)
-    width = 2 * (STUB + STAGGER * RUN_PITCH + GAP) + (len(trial.used["right"]) - 1) * TRACK + PAD
-    return assemble(path, build, width)
+    """The channel, built once to count the middle channel's tracks and again at that width.
+
+    Where runs from the two columns meet, the second column is lifted a run pitch at a time."""
+    for attempt in range(LIFTS):
+        lift = attempt * RUN_PITCH
+        try:
+            trial = assemble(path, build, lift=lift)
+            width = 2 * (STUB + STAGGER * RUN_PITCH + GAP) + (len(trial.used["right"]) - 1) * TRACK + PAD
+            return assemble(path, build, width, lift=lift)
+        except RunClash as clash:
+            found = clash
+    raise HusaroError(f"{found}, and so at every lift up to {(LIFTS - 1) * RUN_PITCH:.1f} um")
 
 
-def assemble(path, build, channel_width=None):
+def assemble(path, build, channel_width=None, lift=0.0):
     circuit = netlist.read(path, "csa_channel")
     channel = Block("csa_channel", build=build)
     folder = channel.build / "netlist"
@@ -185,7 +199,7 @@ def assemble(path, build, channel_width=None):
     column_x = 0.0
     for column in COLUMNS:
         shelves = [[by_name[name] for name in shelf] for shelf in column]
-        y = 0.0
+        y = lift if column is not COLUMNS[0] else 0.0
         right = column_x
         for index, shelf in enumerate(shelves):
             above = sum(facing(found, box, "top") for _, _, box, found in shelf)
@@ -328,6 +342,13 @@ def route(channel, placed):
         bridge = wiring.box(tracks[("left", net)] - PAD / 2, y - PAD / 2, tracks[("right", net)] + PAD / 2, y + PAD / 2)
         channel.draw("met4", bridge)
         channel.wires.append((net, "met4", bridge))
+
+    # runs of two nets on met4 must keep their spacing
+    runs = [(net, box) for net, layer, box in channel.wires if layer == "met4"]
+    for index, (net, box) in enumerate(runs):
+        for other, other_box in runs[index + 1:]:
+            if net != other and box.enlarged(RUN_SPACE - 1e-6, RUN_SPACE - 1e-6).overlaps(other_box):
+                raise RunClash(f"met4 runs of {net} and {other} meet near {box.center()}")
 
     for (side, net), (low, high) in spans.items():
         x = tracks[(side, net)]

@@ -26,6 +26,7 @@ LIMITS = ROOT / "signoff" / "csa_channel.limits.toml"
 # ---------------------------------------------------------------- specification
 
 SUPPLY     = 1.8
+SUPPLIES   = (1.62, 1.8)
 REFERENCE  = 10e-6
 DETECTOR   = 10e-12
 RESTORE    = 1.0
@@ -41,31 +42,45 @@ FOLLOWER_CURRENT = 60e-6
 SPLIT_UNIT       = 10e-6
 LOAD_UNIT        = 5e-6
 MIRROR_UNIT      = 5e-6
-CASCODE_BIAS     = 5e-6
+CASCODE_BIAS     = 20e-6
+LOAD_CASCODE_BIAS = 20e-6
 
 M1_GM_ID         = 20.7
 SPLIT_GM_ID      = 4.5
 LOAD_GM_ID       = 15.0
 LOAD_CASCODE_GM_ID = 10.0
+LOAD_CASCODE_LENGTH = 1.0
 CASCODE_GM_ID    = 17.0
 CASCODE_LENGTH   = 0.5
+# VCN's diode is short, so that 20 uA keeps it a narrow device
+DIODE_LENGTH     = 1.0
 FOLLOWER_GM_ID   = 17.0
+FOLLOWER_LENGTH  = 1.0
 MIRROR_GM_ID     = 17.5
 
 M1_DRAIN         = 0.30
-LOAD_DROP        = 0.30
+LOAD_DROP        = 0.15
 DAMPING          = 1.0
 DAMPING_RANGE    = (0.8, 1.2)
 FILTER_CORNER    = 40e3
 FILTER_LIMIT     = 50e3
 FILTER_RESISTANCE = 540e3
-DECOUPLING_CORNER = 1e6
+# cascode gate decoupling, gate widths in um
+DECOUPLING       = {"XCN": 107.88, "XCPC": 49.68}
 
 FINGER    = 10.0
+SWITCH_FINGER = 2.2
 FINGER_GRID = 0.01
 MIN_FINGER  = 0.42
 GRID      = 0.05
 STRIP     = 40.0
+
+# gain loss at cap high on the schematic, and Vds - Vdsat of every device
+LOSS_BUDGET      = 0.025
+LOSS_TEMPERATURE = 27
+LOSS_CROSSINGS   = (("ff", 85, 1.62),)
+HEADROOM         = 0.100
+HEADROOM_CROSSINGS = (("ss", 85, 1.62), ("ff", 85, 1.62))
 
 # windows that every bench holds the operating point to
 M1_WINDOW  = (350e-6, 450e-6)
@@ -187,20 +202,21 @@ def size(folder):
     unit = LOAD_UNIT / density
     count = round(load / LOAD_UNIT)
     add("XML", "pfet_01v8", unit * count, 1.0, 2 * count)
-    add("XMPL", "pfet_01v8", unit, 1.0, 2)
+    ratio = round(MIRROR_UNIT / LOAD_UNIT)
+    add("XMPL", "pfet_01v8", unit * ratio, 1.0, 2 * ratio)
 
-    density = table.density("pfet_01v8", LOAD_CASCODE_GM_ID, 0.3, LOAD_DROP, 1.0)
+    density = table.density("pfet_01v8", LOAD_CASCODE_GM_ID, 0.3, LOAD_DROP, LOAD_CASCODE_LENGTH)
     width = round_grid(load / density)
-    cascode_p = add("XMLC", "pfet_01v8", width, 1.0, fingers_for(width))
+    cascode_p = add("XMLC", "pfet_01v8", width, LOAD_CASCODE_LENGTH, fingers_for(width))
 
     density = table.density("nfet_01v8", CASCODE_GM_ID, 1.0, M1_DRAIN, CASCODE_LENGTH)
     width = round_grid(load / density)
     cascode_n = add("XMC", "nfet_01v8", width, CASCODE_LENGTH, fingers_for(width))
 
     # follower, lvt with its body on its source
-    density = table.density("nfet_01v8_lvt", FOLLOWER_GM_ID, 1.0, 0.0, 1.0)
+    density = table.density("nfet_01v8_lvt", FOLLOWER_GM_ID, 1.0, 0.0, FOLLOWER_LENGTH)
     width = round_grid(FOLLOWER_CURRENT / density)
-    add("XMF", "nfet_01v8_lvt", width, 1.0, fingers_for(width))
+    add("XMF", "nfet_01v8_lvt", width, FOLLOWER_LENGTH, fingers_for(width))
 
     # nfet mirror from IBIAS, in two-finger units of MIRROR_UNIT
     density = table.density("nfet_01v8", MIRROR_GM_ID, 0.7, 0.0, 2.0)
@@ -208,24 +224,29 @@ def size(folder):
     add("XMNB", "nfet_01v8", 2 * unit, 2.0, 4)
     add("XMN2", "nfet_01v8", 2 * unit, 2.0, 4)
     add("XMN3", "nfet_01v8", unit, 2.0, 2)
-    add("XMN4", "nfet_01v8", unit, 2.0, 2)
+    count = round(LOAD_CASCODE_BIAS / MIRROR_UNIT)
+    add("XMN4", "nfet_01v8", unit * count, 2.0, 2 * count)
+
     count = round(FOLLOWER_CURRENT / MIRROR_UNIT)
     add("XMK", "nfet_01v8", unit * count, 2.0, 2 * count)
 
     # cascode gate diodes: VCN puts M1's drain at M1_DRAIN, VBPC leaves LOAD_DROP across the load
     target = table.vgs("nfet_01v8", load / cascode_n.width, 1.0, M1_DRAIN, CASCODE_LENGTH) + M1_DRAIN
-    width = CASCODE_BIAS / (table.value("nfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0)
-    add("XMN5", "nfet_01v8", max(width, 2 * MIN_FINGER), 4.0, 2)
-    target = table.vgs("pfet_01v8", load / cascode_p.width, 0.3, LOAD_DROP, 1.0) + LOAD_DROP
-    width = MIRROR_UNIT / (table.value("pfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0)
-    add("XMPC", "pfet_01v8", max(width, 2 * MIN_FINGER), 4.0, 2)
+    width = CASCODE_BIAS / (table.value("nfet_01v8", "ID", target, target, 0.0, DIODE_LENGTH) / 5.0)
+    add("XMN5", "nfet_01v8", max(width, 2 * MIN_FINGER), DIODE_LENGTH, 2)
+    target = table.vgs("pfet_01v8", load / cascode_p.width, 0.3, LOAD_DROP, cascode_p.length) + LOAD_DROP
+    width = LOAD_CASCODE_BIAS / (table.value("pfet_01v8", "ID", target, target, 0.0, 4.0) / 5.0)
+    add("XMPC", "pfet_01v8", max(width, 2 * MIN_FINGER), 4.0, fingers_for(width))
 
-    # reset switch for the damping target, two fingers
+    # reset switch for the damping target at the low supply, where PRST drives it least; its
+    # fingers stay short, so that the switch row keeps the height of the cascode's
     devices["XMR"] = Device("XMR", "nfet_01v8", 2.0, 0.15, 2)
     for _ in range(6):
-        point = evaluate(devices, table)
-        ratio = (DAMPING / point["damping"]) ** 2
-        devices["XMR"] = Device("XMR", "nfet_01v8", round_grid(devices["XMR"].width * ratio), 0.15, 2)
+        point = evaluate(devices, table, SUPPLIES[0])
+        width = devices["XMR"].width * (DAMPING / point["damping"]) ** 2
+        fingers = 2 * max(1, math.ceil(width / (2 * SWITCH_FINGER) - 1e-9))
+        finger = round(round(width / fingers / FINGER_GRID) * FINGER_GRID, 2)
+        devices["XMR"] = Device("XMR", "nfet_01v8", round(finger * fingers, 4), 0.15, fingers)
 
     # bias filters: res_high_po strips and MOS capacitors below FILTER_CORNER
     strips = math.ceil(FILTER_RESISTANCE / strip_resistance())
@@ -237,24 +258,19 @@ def size(folder):
         width = round_grid(capacitance / per_um)
         add(name, "pfet_01v8", width, 8.0, fingers_for(width))
 
-    # cascode gate decoupling, below the shaper's band
-    for name, model, node, diode in (("XCN", "nfet_01v8", "cascode_gate", "XMN5"),
-                                     ("XCPC", "pfet_01v8", "load_cascode_gate", "XMPC")):
-        length = 4.0 if model == "nfet_01v8" else 8.0
-        vgs = operating[node]
-        gm = table.value(model, "GM", vgs, vgs, 0.0, 4.0) / 5.0 * devices[diode].width
-        per_um = table.value(model, "CGG", vgs, 0.0, 0.0, length) / 5.0
-        width = round_grid(gm / (2 * math.pi * DECOUPLING_CORNER) / per_um)
-        add(name, model, width, length, fingers_for(width))
+    # cascode gate decoupling
+    for name, model in (("XCN", "nfet_01v8"), ("XCPC", "pfet_01v8")):
+        width = DECOUPLING[name]
+        add(name, model, width, 4.0 if model == "nfet_01v8" else 8.0, fingers_for(width))
 
     return devices, strips
 
 
-def evaluate(devices, table):
-    """Operating point, loop figures and current of the sized channel at one corner."""
+def evaluate(devices, table, supply=SUPPLY, cap="typical"):
+    """Operating point, loop figures, losses, headroom and current of the sized channel at one corner."""
     d = devices
-    cf = capacitor.capacitance(CF_SIDE, CF_SIDE) * 1e-15
-    c2 = capacitor.capacitance(C2_SIDE, C2_SIDE) * 1e-15
+    cf = capacitor.capacitance(CF_SIDE, CF_SIDE, cap) * 1e-15
+    c2 = capacitor.capacitance(C2_SIDE, C2_SIDE, cap) * 1e-15
 
     # nfet mirror
     reference_gate = table.diode("nfet_01v8", REFERENCE / d["XMNB"].width, 2.0)
@@ -264,32 +280,34 @@ def evaluate(devices, table):
     split_gate = table.diode("pfet_01v8", table.current(d["XMN2"], reference_gate, 0.4) / d["XMPB"].width, 4.0)
     load_gate = table.diode("pfet_01v8", table.current(d["XMN3"], reference_gate, 0.8) / d["XMPL"].width, 1.0)
     bias_current = table.current(d["XMP5"], split_gate, 0.8)
-    cascode_gate = table.diode("nfet_01v8", bias_current / d["XMN5"].width, 4.0)
-    load_cascode_gate = table.diode("pfet_01v8", table.current(d["XMN4"], reference_gate, 0.3) / d["XMPC"].width, 4.0)
+    cascode_gate = table.diode("nfet_01v8", bias_current / d["XMN5"].width, d["XMN5"].length)
+    load_cascode_current = table.current(d["XMN4"], reference_gate, 0.3)
+    load_cascode_gate = table.diode("pfet_01v8", load_cascode_current / d["XMPC"].width, d["XMPC"].length)
 
     drop = LOAD_DROP
     for _ in range(4):
         load = table.current(d["XML"], load_gate, drop)
-        split = table.current(d["XMS"], split_gate, SUPPLY - drain)
+        split = table.current(d["XMS"], split_gate, supply - drain)
         drain = cascode_gate - table.vgs("nfet_01v8", load / d["XMC"].width, 1.0, drain, d["XMC"].length)
-        drop = load_cascode_gate - table.vgs("pfet_01v8", load / d["XMLC"].width, 0.3, drop, 1.0)
+        drop = load_cascode_gate - table.vgs("pfet_01v8", load / d["XMLC"].width, 0.3, drop, d["XMLC"].length)
 
     m1_current = split + load
     input_level = table.vgs("nfet_01v8", m1_current / d["XM1"].width, drain, 0.0, 0.5)
     restored = input_level + RESTORE * c2 / cf
+    full_scale = restored - FULL_SCALE / cf
     m1 = table.small_signal(d["XM1"], m1_current, drain)
 
     # cascodes and load at the restored level
     cascode = table.small_signal(d["XMC"], load, restored - drain, drain)
-    load_cascode = table.small_signal(d["XMLC"], load, SUPPLY - drop - restored, drop)
+    load_cascode = table.small_signal(d["XMLC"], load, supply - drop - restored, drop)
     load_device = table.small_signal(d["XML"], load, drop)
-    split_device = table.small_signal(d["XMS"], split, SUPPLY - drain)
+    split_device = table.small_signal(d["XMS"], split, supply - drain)
 
     # follower and its sink
     sink = table.current(d["XMK"], reference_gate, 0.8)
-    follower = table.small_signal(d["XMF"], sink, SUPPLY - restored + 0.5)
+    follower = table.small_signal(d["XMF"], sink, supply - restored + 0.5)
     output = restored - follower["vgs"]
-    follower = table.small_signal(d["XMF"], sink, SUPPLY - output)
+    follower = table.small_signal(d["XMF"], sink, supply - output)
     sink_device = table.small_signal(d["XMK"], sink, output)
 
     # open-loop gain, follower gain and the feedback through M1's drain
@@ -300,43 +318,88 @@ def evaluate(devices, table):
     follower_gain = follower["gm"] / (follower["gm"] + follower["gds"] + sink_device["gds"])
     parallel = abs(m1["cgd"]) * cascode["gds"] / (cascode["gm"] + cascode["gmb"] + drain_conductance)
     input_capacitance = DETECTOR + m1["cgg"] + c2
-    gain = (1 / cf) * (1 - input_capacitance / (open_loop * cf)) * follower_gain * cf / (cf + parallel)
+    losses = {
+        "open_loop": input_capacitance / (open_loop * cf),
+        "follower": 1 - follower_gain,
+        "parallel": parallel / (cf + parallel),
+    }
+    gain = (1 / cf) * (1 - losses["open_loop"]) * follower_gain * cf / (cf + parallel)
 
     # reset loop, with the follower not following while OUT sits on its sink
     loop = reset_loop(devices, table, m1, split_device, load_cascode, load_device, load, input_level, drain,
-                      cf, c2)
+                      cf, c2, supply)
 
     # the supply row is read in reset, where OUT sits low and the sink leaves saturation
-    reset_output = reset_level(d, table, reference_gate, input_level)
+    reset_output = reset_level(d, table, reference_gate, input_level, supply)
     reset_sink = table.current(d["XMK"], reference_gate, reset_output)
     bias = (REFERENCE + table.current(d["XMN2"], reference_gate, 0.4) + table.current(d["XMN3"], reference_gate, 0.8)
-            + table.current(d["XMN4"], reference_gate, 0.3) + bias_current)
+            + load_cascode_current + bias_current)
     current = bias + m1_current + reset_sink
     acquisition_current = bias + m1_current + sink
 
+    nodes = {"supply": supply, "drain": drain, "drop": drop, "reference_gate": reference_gate,
+             "split_gate": split_gate, "load_gate": load_gate, "cascode_gate": cascode_gate,
+             "load_cascode_gate": load_cascode_gate, "input_level": input_level,
+             "currents": {"XM1": m1_current, "XMS": split, "XML": load, "XMC": load, "XMLC": load, "XMF": sink,
+                          "XMK": sink, "XMP5": bias_current, "XMN5": bias_current, "XMN4": load_cascode_current,
+                          "XMPC": load_cascode_current}}
+    headroom = {"baseline": margins(d, table, nodes, restored), "full_scale": margins(d, table, nodes, full_scale)}
+
     return {
-        "corner": table.corner, "temp": table.temp,
+        "corner": table.corner, "temp": table.temp, "supply": supply, "cap": cap,
         "m1_current": m1_current, "m1_gm": m1["gm"], "m1_cgg": m1["cgg"], "m1_drain": drain,
         "input_level": input_level, "restored": restored,
-        "full_scale": restored - FULL_SCALE / cf, "output": output,
+        "full_scale": full_scale, "output": output,
         "follower_current": sink, "split_current": split, "load_current": load, "load_drop": drop,
         "reference_gate": reference_gate, "split_gate": split_gate, "load_gate": load_gate,
         "cascode_gate": cascode_gate, "load_cascode_gate": load_cascode_gate,
         "open_loop": open_loop, "follower_gain": follower_gain, "parallel": parallel,
+        "losses": losses, "loss": sum(losses.values()), "ideal_gain": 1e-12 / cf,
         "input_capacitance": input_capacitance, "output_capacitance": loop["output_capacitance"],
         "drain_capacitance": loop["drain_capacitance"], "switch_resistance": loop["switch_resistance"],
         "damping": loop["damping"], "loop_poles": [[pole.real, pole.imag] for pole in loop["poles"]],
         "gain": gain * 1e-12, "current": current, "acquisition_current": acquisition_current,
-        "reset_output": reset_output,
+        "reset_output": reset_output, "headroom": headroom,
     }
 
 
-def reset_level(devices, table, reference_gate, input_level):
+def margins(devices, table, nodes, level):
+    """Vds - Vdsat of every device in saturation, with PRE at LEVEL; diodes and switches left out."""
+    d = devices
+    supply = nodes["supply"]
+    currents = nodes["currents"]
+    follower = table.vgs("nfet_01v8_lvt", currents["XMF"] / d["XMF"].width, supply - level + 0.5, 0.0,
+                         d["XMF"].length)
+    output = level - follower
+
+    # name: (gate-source, drain-source, source-bulk), magnitudes
+    bias = {
+        "XM1":  (nodes["input_level"], nodes["drain"], 0.0),
+        "XMS":  (supply - nodes["split_gate"], supply - nodes["drain"], 0.0),
+        "XMC":  (nodes["cascode_gate"] - nodes["drain"], level - nodes["drain"], nodes["drain"]),
+        "XML":  (supply - nodes["load_gate"], nodes["drop"], 0.0),
+        "XMLC": (supply - nodes["drop"] - nodes["load_cascode_gate"], supply - nodes["drop"] - level, nodes["drop"]),
+        "XMF":  (follower, supply - output, 0.0),
+        "XMK":  (nodes["reference_gate"], output, 0.0),
+        "XMN2": (nodes["reference_gate"], nodes["split_gate"], 0.0),
+        "XMN3": (nodes["reference_gate"], nodes["load_gate"], 0.0),
+        "XMN4": (nodes["reference_gate"], nodes["load_cascode_gate"], 0.0),
+        "XMP5": (supply - nodes["split_gate"], supply - nodes["cascode_gate"], 0.0),
+    }
+    result = {}
+    for name, (vgs, vds, vsb) in bias.items():
+        device = d[name]
+        saturation = table.value(device.model, "VDSAT", vgs, max(vds, 0.0), min(vsb, 0.6), device.length)
+        result[name] = vds - abs(saturation)
+    return result
+
+
+def reset_level(devices, table, reference_gate, input_level, supply=SUPPLY):
     """OUT in reset, where the follower's gate sits at IN's level: the sink's current equals the follower's."""
     low, high = 0.0, input_level
     for _ in range(30):
         output = (low + high) / 2
-        follower = table.current(devices["XMF"], input_level - output, SUPPLY - output)
+        follower = table.current(devices["XMF"], input_level - output, supply - output)
         if follower > table.current(devices["XMK"], reference_gate, output):
             low = output
         else:
@@ -344,7 +407,8 @@ def reset_level(devices, table, reference_gate, input_level):
     return (low + high) / 2
 
 
-def reset_loop(devices, table, m1, split_device, load_cascode, load_device, load, input_level, drain, cf, c2):
+def reset_loop(devices, table, m1, split_device, load_cascode, load_device, load, input_level, drain, cf, c2,
+               supply=SUPPLY):
     """Poles and damping of the loop that holds IN in reset, on three nodes: IN, M1's drain and PRE.
 
     The switch's conductance and Cf join IN and PRE; M1 drives its drain, and the cascode carries
@@ -355,15 +419,15 @@ def reset_loop(devices, table, m1, split_device, load_cascode, load_device, load
     switch = d["XMR"]
     vsb = min(input_level, 0.6)
     scale = switch.width / 5.0
-    conductance = table.value("nfet_01v8", "GDS", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
-    switch_drain = table.value("nfet_01v8", "CDD", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
-    switch_source = table.value("nfet_01v8", "CSS", SUPPLY - input_level, 0.0, vsb, switch.length) * scale
+    conductance = table.value("nfet_01v8", "GDS", supply - input_level, 0.0, vsb, switch.length) * scale
+    switch_drain = table.value("nfet_01v8", "CDD", supply - input_level, 0.0, vsb, switch.length) * scale
+    switch_source = table.value("nfet_01v8", "CSS", supply - input_level, 0.0, vsb, switch.length) * scale
 
     cascode = table.small_signal(d["XMC"], load, max(input_level - drain, 0.05), drain)
     cascode_source = table.value("nfet_01v8", "CSS", cascode["vgs"], max(input_level - drain, 0.05), drain,
                                  d["XMC"].length) / 5.0 * d["XMC"].width
     follower = table.small_signal(d["XMF"], table.current(d["XMK"], table.diode(
-        "nfet_01v8", REFERENCE / d["XMNB"].width, 2.0), 0.8), SUPPLY - input_level + 0.5)
+        "nfet_01v8", REFERENCE / d["XMNB"].width, 2.0), 0.8), supply - input_level + 0.5)
 
     overlap = abs(m1["cgd"])
     input_capacitance = DETECTOR + c2 + m1["cgg"] - overlap + switch_source
@@ -440,6 +504,41 @@ def faults(point, devices, strips, table, gain_range, current_limit):
     return found
 
 
+def over_budget(points, budget=LOSS_BUDGET):
+    """Points at cap high whose loss sum leaves the budget: 27 C at either supply, and the crossings."""
+    held = []
+    for point in points:
+        if point["cap"] != "high":
+            continue
+        place = (point["corner"], point["temp"], point["supply"])
+        if point["temp"] == LOSS_TEMPERATURE or place in LOSS_CROSSINGS:
+            if not math.isfinite(point["loss"]) or point["loss"] > budget:
+                held.append(f"{point['corner']}, {point['temp']} C, {point['supply']:g} V: loss "
+                            f"{point['loss'] * 100:.2f} % above {budget * 100:g} %")
+    return held
+
+
+def short_of_headroom(points, bound=HEADROOM):
+    """Devices whose Vds - Vdsat is under the bound at the locked corners (1.8 V) or under zero at a crossing."""
+    named = []
+    for point in points:
+        if point["cap"] != "typical":
+            continue
+        place = (point["corner"], point["temp"], point["supply"])
+        if point["supply"] == SUPPLY:
+            least = bound
+        elif place in HEADROOM_CROSSINGS:
+            least = 0.0
+        else:
+            continue
+        for state, margins_of in point["headroom"].items():
+            for name, margin in margins_of.items():
+                if not math.isfinite(margin) or margin < least:
+                    named.append(f"{point['corner']}, {point['temp']} C, {point['supply']:g} V, {state}: "
+                                 f"{name} {margin * 1e3:.0f} mV under {least * 1e3:.0f} mV")
+    return named
+
+
 # ---------------------------------------------------------------- report
 
 
@@ -499,7 +598,7 @@ def main(argv=None):
     try:
         devices, strips = size(args.tables)
         gain_low, gain_high, current_limit = limits()
-        points, found = [], []
+        points, spread, found = [], [], []
         for corner in CORNERS:
             for temp in TEMPERATURES:
                 table = Corner(corner, temp, args.tables)
@@ -507,21 +606,60 @@ def main(argv=None):
                 points.append(point)
                 found += [f"{corner}, {temp} C: {text}"
                           for text in faults(point, devices, strips, table, (gain_low, gain_high), current_limit)]
+                for supply in SUPPLIES:
+                    for cap in ("typical", "high"):
+                        spread.append(point if (supply, cap) == (SUPPLY, "typical")
+                                      else evaluate(devices, table, supply, cap))
     except HusaroError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
 
     report(devices, strips, points, args.tables)
+    report_spread(spread)
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
         Path(args.json).write_text(json.dumps({"devices": [asdict(device) for device in devices.values()],
-                                               "strips": strips, "points": points}, indent=1) + "\n")
+                                               "strips": strips, "points": points, "spread": spread},
+                                              indent=1) + "\n")
+
+    # budget and headroom misses stand on signoff/pending, so they are printed, not failed
+    open_items = over_budget(spread) + short_of_headroom(spread)
+    if open_items:
+        print()
+        for text in open_items:
+            print(f"open: {text}")
     if found:
         print()
         for text in found:
             print(f"sizing: {text}", file=sys.stderr)
         return 1
     return 0
+
+
+def report_spread(spread):
+    print()
+    print(f"gain loss at cap high, % of 1/Cf (budget {LOSS_BUDGET * 100:g} %)")
+    print(f"{'corner':8s} {'temp':>5s} {'AVDD':>5s} {'1/Cf':>6s} {'A':>7s} {'open':>6s} {'Gsf':>6s} "
+          f"{'Cpar':>6s} {'sum':>6s} {'gain':>6s}")
+    for point in spread:
+        if point["cap"] != "high":
+            continue
+        losses = point["losses"]
+        print(f"{point['corner']:8s} {point['temp']:5d} {point['supply']:5.2f} {point['ideal_gain']:6.3f} "
+              f"{point['open_loop']:7.0f} {losses['open_loop'] * 100:6.2f} {losses['follower'] * 100:6.2f} "
+              f"{losses['parallel'] * 100:6.2f} {point['loss'] * 100:6.2f} {point['gain']:6.3f}")
+
+    print()
+    print("Vds - Vdsat in mV at the baseline and at 120 fC, typical caps")
+    names = list(spread[0]["headroom"]["baseline"])
+    print(f"{'corner':8s} {'temp':>5s} {'AVDD':>5s} {'state':8s} " + " ".join(f"{name:>5s}" for name in names))
+    for point in spread:
+        if point["cap"] != "typical":
+            continue
+        for state, label in (("baseline", "baseline"), ("full_scale", "120 fC")):
+            margins_of = point["headroom"][state]
+            print(f"{point['corner']:8s} {point['temp']:5d} {point['supply']:5.2f} {label:8s} "
+                  + " ".join(f"{margins_of[name] * 1e3:5.0f}" for name in names))
 
 
 if __name__ == "__main__":

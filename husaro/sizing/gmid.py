@@ -50,7 +50,7 @@ FOLDER  = Path("build/sizing")
 # the overlap and junction terms, with the signs of the gm/ID starter kit.
 
 PARAMETERS = ("id", "vth", "igd", "igs", "gm", "gmbs", "gds", "cgg", "cgs", "csg", "cgd", "cdg",
-              "cgb", "cdd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+              "cgb", "cdd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs", "vdsat")
 
 QUANTITIES = {
     "ID":  ((1, "id"),),
@@ -68,6 +68,7 @@ QUANTITIES = {
     "CGB": ((-1, "cgb"), (1, "cgbo")),
     "CDD": ((1, "cdd"), (1, "cgdo"), (1, "capbd")),
     "CSS": ((1, "css"), (1, "cgso"), (1, "capbs")),
+    "VDSAT": ((1, "vdsat"),),
 }
 
 AXES     = ("L", "VGS", "VDS", "VSB")

@@ -1,13 +1,13 @@
-* reset_loop.sp: 1 fC into IN with the channel in reset
+* reset_loop.sp: 10 fC into IN with the channel in reset
 xdut in out prst phdr ibias avdd 0 csa_channel
 vdd   avdd  0 {vdd}
 ibias avdd  ibias 10u
 cdet  in    0 {cdet}
 vprst prst  0 {vdd}
 vphdr phdr  0 1.0
-iinj  0     in pulse(0 1u 1n 10p 10p 0.99n)
+iinj  0     in pulse(0 10u 1n 10p 10p 0.99n)
 
-* tight tolerances for a response of about 70 uV
+* tight tolerances for a response of about 0.7 mV
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
 .control
