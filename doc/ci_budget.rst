@@ -210,6 +210,16 @@ csa_channel (spec check 215 s, fault check 142 s) on four cores. The
 wire-resistance study times a channel run on the full rc network (wire
 resistance record, section 3), which CI does not run.
 
+The crossing study keeps one row in CI, reset_recovery_slow_hot_low. Its one
+reset run on the own extraction took 16.9 s wall and 16.4 s of one core in
+``signoff sim signoff/csa_channel.toml reset --corner ss --at temp=85 --at
+vdd=1.62 -j 1`` at commit a2ec464 on 2026-12-23, which also ran the locked
+reset row once at that point. ``signoff run signoff/csa_channel.toml`` on the
+same design took 261 s wall and 1012 core-seconds on eight cores while other
+runs shared the machine. The channel's sizing now also evaluates every corner
+at 1.62 V and at cap high, which adds under a second. The clean-clone CI time
+of that commit is given in its closing note.
+
 One run of a channel bench on the schematic takes 0.8 to 2.4
 core-seconds. The core time of the tables is the sum of the sweeps' own run
 times, as the table builder prints it. They are the largest new step, about

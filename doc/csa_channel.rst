@@ -491,6 +491,111 @@ the split source 192.2 e; the load 182.4 e; the cascode gate diode 113.2 e;
 the reference diode 76.1 e).
 
 
+2.2 Sign-off after the crossing mends
+-------------------------------------
+
+The crossing study (crossing study record, section 4) biased the cascode
+gates at 20 uA, set AVDD - PL to 0.15 V and sized the reset switch for the
+low supply. ``signoff run signoff/csa_channel.toml`` on 2026-12-23, run on the
+schematic and layout of commit a2ec464 before they were committed, gives
+SIGNOFF OPEN on the area and the two half-width faults only, and the values
+at each corner and temperature in the following table. The kept crossing
+reset_recovery_slow_hot_low, added after that run, reads 1.01 mV at ss, 85 C
+and 1.62 V in ``make crossings`` at commit a2ec464.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 14 12 12 14 12 10
+
+   * - Corner
+     - Temp (C)
+     - Gain (mV/fC)
+     - Rise (ns)
+     - ENC (e)
+     - Recovery (mV)
+     - Current (uA)
+     - INL (%)
+   * - tt
+     - -20
+     - 5.127
+     - 5.55
+     - 723.5
+     - 0.484
+     - 504.6
+     - 0.052
+   * - tt
+     - 27
+     - 5.129
+     - 6.06
+     - 796.1
+     - 0.092
+     - 510.2
+     - 0.076
+   * - tt
+     - 85
+     - 5.128
+     - 6.88
+     - 894.2
+     - 0.128
+     - 515.7
+     - 0.122
+   * - ss
+     - -20
+     - 5.132
+     - 5.52
+     - 724.6
+     - 0.086
+     - 503.1
+     - 0.052
+   * - ss
+     - 27
+     - 5.133
+     - 6.04
+     - 796.9
+     - 0.510
+     - 508.9
+     - 0.078
+   * - ss
+     - 85
+     - 5.133
+     - 6.88
+     - 894.8
+     - 0.188
+     - 514.4
+     - 0.130
+   * - ff
+     - -20
+     - 5.121
+     - 5.60
+     - 723.7
+     - 0.566
+     - 506.1
+     - 0.053
+   * - ff
+     - 27
+     - 5.123
+     - 6.10
+     - 796.2
+     - 0.207
+     - 511.6
+     - 0.074
+   * - ff
+     - 85
+     - 5.123
+     - 6.89
+     - 894.5
+     - 0.192
+     - 517.0
+     - 0.116
+
+The gain keeps 11.6 % of margin to its lower limit at the worst point (ff,
+-20 C), above the project's goal of 10 %. ENC stays under the 1000 e goal at
+85 C. The current now exceeds the 500 uA goal of the plan's operating point by
+up to 17 uA, because the two cascode gate diodes draw 30 uA more, and keeps
+14 % of the 600 uA limit. The layout takes 25 071 um2 (168.69 um by
+148.62 um).
+
+
 3 Guard check and faults
 ========================
 

@@ -8,7 +8,8 @@ design review of the plan found eight cases in which a block or its
 verification can fail, and a second review of the plan found three more in the
 bench stimuli. Each case is recorded here with its fix, the test or run that
 closes it and its present state. The reviews of the library, of the sampling
-cell's plan and of the landed project follow in sections 3 to 5.
+cell's plan and of the landed project follow in sections 3 to 5, the own
+extraction in section 6 and the crossing study in section 7.
 
 
 1 Findings
@@ -97,8 +98,9 @@ exists and passes.
        schematic record, section 4). After extraction the gain is 4.861 to
        4.883 mV/fC, 5.9 % above the minimum. Of the 6.4 % lost against the
        schematic, Magic's capm term accounts for about 4.4 % (channel layout
-       record, section 2). The crossing run is
-       not built yet
+       record, section 2). The crossing study (section 7) ran both cap
+       corners: cap low is met (5.843 to 5.856 mV/fC), cap high is missed
+       (4.525 to 4.533 mV/fC) and listed
    * - R5
      - 5
      - An unfiltered 1:40 bias mirror adds about 1550 e, for about 1650 e in
@@ -668,3 +670,73 @@ the channel too. Architecture section 3.4 credits 4.6 % of the layout loss to
 the plate term, where 3.9 % goes. On the full rc network the recovery keeps
 only 16 % of its margin at ff and 85 C, with M1's gate resistance overstated by
 Magic's one-point gate by an amount not measured yet.
+
+
+7 Crossing study
+================
+
+The crossing study (crossing study record) ran the shortest benches of both
+blocks on the own extraction at every crossing of architecture section 6.4.
+The findings of the plan's reviews that it was to close are given in the
+following table, with the figures of ``make crossings`` and of
+``signoff run signoff/csa_channel.toml`` on the design of commit a2ec464.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Closed by
+   * - R4
+     - 2
+     - At cap high the gain read 4.497 to 4.511 mV/fC after extraction,
+       against 4.59 (1/Cf 4.751 mV/fC with the combined model, so 3.39 % of
+       loss is allowed).
+     - The restore drift of the cascode gates removed (T1), which raised the
+       gain by 0.7 % on the schematic. The cap-high crossings still read
+       4.525 to 4.533 mV/fC, and five recorded attempts traded the rest of
+       the loss against the recovery.
+     - open: misses:crossing:tt_cap_high_gain, ss_cap_high_gain and
+       ff_cap_high_gain; test_cap_corner_table_against_kit_sections and
+       test_formula_is_the_simulated_model hold 1/Cf to the kit's model
+   * - T1
+     - 2
+     - The schematic lost 3.5 % at cap high (4.587 mV/fC at tt): the
+       follower 1.4 % and the preamplifier 2.0 %, of which the restore drift
+       took 0.7 %. The reset switch's own capacitance across Cf is
+       6e-5 fF by an ac run, not the 0.6 % estimated.
+     - The cascode gate diodes carry 20 uA, so PRE drifts 17 uV in 200 ns
+       instead of 0.69 mV. The sizing prints each loss term at every corner
+       and both supplies; the model reads 2.88 % at tt and the pulse bench
+       2.79 %. The follower gain stays 0.984 and the open-loop gain about
+       7 800, because each way tried to raise them slowed the reset loop.
+     - partly: test_loss_matches_pulse_bench_at_tt,
+       test_switch_capacitance_across_cf and the budget tests; the budget
+       itself is misses:case:loss_budget
+   * - T2
+     - 2
+     - AVDD - PL stayed near 0.24 V, so at 1.62 V the load cascode kept
+       0.07 V, and the gain at fast_hot_low read 4.366 mV/fC.
+     - XMPC sized for AVDD - PL of 0.15 V (0.141 V simulated at tt), so the
+       load cascode keeps about 0.17 V at 1.62 V. The gain at fast_hot_low
+       rose to 4.467 mV/fC, still under 4.59. The sizing prints Vds - Vdsat
+       of every device at the baseline and at 120 fC at both supplies; the
+       sink XMK is under 100 mV at 120 fC and the load XML just under it at
+       85 C.
+     - partly: the headroom tests of tests/test_csa_sizing.py;
+       misses:case:headroom and misses:crossing:fast_hot_low_gain
+   * - U1
+     - 1
+     - The recovery at slow_hot_low read 7.84 mV, against 5 mV, because PRST
+       drives the reset switch least at 1.62 V.
+     - The switch is sized for a damping of 1.0 at 1.62 V (8.68 um in four
+       fingers). The recovery there reads 1.01 mV, and at the locked corners
+       0.086 to 0.566 mV.
+     - the row reset_recovery_slow_hot_low of signoff/csa_channel.toml, on
+       every CI run
+
+The sampling cell met its transfer gain at every crossing before and after,
+and every row of both blocks is met at 1.62 and 1.98 V at the locked corners.

@@ -78,7 +78,7 @@ def test_strap_order_that_misses_or_repeats_a_net_is_refused(order):
 
 def test_interleave_centres_every_device():
     pattern = interleave({"A": 2, "B": 2, "C": 1, "D": 1})
-    assert pattern == "BACDAB"
+    assert pattern == "DDBACABDD"
     middle = (len(pattern) - 1) / 2
     for letter in "ABCD":
         places = [index for index, name in enumerate(pattern) if name == letter]
@@ -256,9 +256,9 @@ def test_every_device_is_drawn_at_its_netlist_size(drawn, written):
 
 def test_mirror_units_share_the_row_centre(drawn):
     pattern = drawn.bank.pattern
-    assert pattern == "BACDAB"
+    assert pattern == "DDBACABDD"
     middle = (len(pattern) - 1) / 2
-    for letter in "AB":
+    for letter in "ABD":
         places = [index for index, name in enumerate(pattern) if name == letter]
         assert sum(places) / len(places) == middle
 

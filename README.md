@@ -25,7 +25,7 @@ The project's own check of the input device's guard ring and the shield over IN 
 
 Every block is signed off on the netlist of the project's own extraction (section 2), named by `extracted =` for each cell of its configuration. Magic's sky130 tech file orders the MiM planes cap1 and cap2 after metal5 in its extraction section, so Magic's own netlist couples a MiM unit's met4 top plate to its met3 bottom plate through the capm plate that shields them from each other. That term read Cf as 193.85 fF and C2 as 131.21 fF against 185.09 and 125.14 fF drawn, and the two rows stood on signoff/pending as 'tool:' rows. With the planes in order, `signoff run signoff/primitives.toml` at commit a2264d5 on 2026-12-23 ends in SIGNOFF PASS, and all 18 cells are clean in DRC and LVS. doc/primitives.rst, section 2, gives the figures before and after.
 
-The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area (csa_channel:spec:area, 23404 um2 against 20000 um2) and on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
+The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area (csa_channel:spec:area, 25071 um2 against 20000 um2) and on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise). The crossing study (doc/crossings.rst) ran both blocks at the crossings of the specification's ranges. The channel was mended for the recovery at the slow, hot, low-supply crossing, which its configuration now holds as a row, and its gain is still missed at the four crossings with high caps (misses:crossing rows of signoff/pending). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
 
 ## 2 Build flow
 
@@ -42,7 +42,7 @@ A block is built in seven steps, after a set-up step that builds the Python envi
 | views | Magic and openvaf | build/lef/NAME.lef and build/osdi/NAME.osdi |
 | signoff | signoff | build/signoff/NAME/report.json |
 
-The gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff and at -20, 27 and 85 C, one single-threaded ngspice sweep each, run side by side (SIZING_JOBS, default all cores). They are written in the form that pygmid's Lookup reads, and the sizing of a block interpolates them through pygmid. The sizing prints the block's operating point and its predicted figures at every corner, and fails when one of them leaves its limit.
+The gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff and at -20, 27 and 85 C, one single-threaded ngspice sweep each, run side by side (SIZING_JOBS, default all cores). They are written in the form that pygmid's Lookup reads, with BSIM4's vdsat beside the small-signal figures, and the sizing of a block interpolates them through pygmid. The sizing prints the block's operating point and its predicted figures at every corner, and fails when one of them leaves its limit. The channel's sizing also prints, at 1.62 and 1.8 V, each term of the gain loss at cap high against its 2.5 % budget and Vds - Vdsat of every device at the baseline and at 120 fC, and names each point over the budget and each device under 100 mV at 1.8 V or under zero at a low-supply crossing. Those two lists are not met yet and stand on signoff/pending (misses:case:loss_budget and misses:case:headroom), so the sizing prints them without failing.
 
 The extracted target runs husaro/extraction.py on every cell that a configuration lists. It copies the kit's sky130A.tech and sky130A.magicrc into build/tech, changing only the planeorder lines of the tech file, so that cap1 lies between metal3 and metal4 and cap2 between metal4 and metal5. A tech file whose planeorder lines are missing or not the kit's is refused. Each cell's GDS is flattened, its outline layer is left out, and Magic extracts it flat with coupling capacitance ("c") into build/extracted/NAME.spice, with the port order of the cell's configuration. Nets that carry no label take their schematic names from KLayout's comparison of the two netlists, because the channel's noise script finds each device by its nets. A substrate that no tap ties to a labelled net (VSUBS) is tied to the benches' ground. The same script run with the kit's own tech file writes build/extracted/kit/NAME.spice for the comparison of section 5. Wire resistance is not extracted yet, and the parasitics parameter of husaro/extraction.py refuses anything but "c".
 
@@ -84,7 +84,7 @@ Two commands cover normal work. Both are run from the top of the work tree.
 | `make` | builds the environment, the gm/ID tables, the sizing, every netlist, every layout and its extracted netlist from source |
 | `make check` | runs every signoff run, the guard check, the extraction check and then the tests, building first whatever they need |
 
-The other targets of section 2, `make guard`, `make check-extraction` and `make test` can be run alone. `make check` fails when a test fails, when pytest collects no test, when the guard check or the extraction check does not pass, or when a signoff run ends in FAIL or ERROR.
+The other targets of section 2, `make guard`, `make check-extraction` and `make test` can be run alone. `make crossings` runs the crossing study outside CI: the shortest benches of both blocks at the corners of signoff/crossings/*.toml, and every bench at 1.62 and 1.98 V, with `signoff sim` on the extracted layouts, keeping the figures in build/crossings. `make check` fails when a test fails, when pytest collects no test, when the guard check or the extraction check does not pass, or when a signoff run ends in FAIL or ERROR.
 
 `make guard` runs `husaro check-guard build/gds/csa_channel.gds`, which the package also installs as a command. It finds the input device as the one device whose gate is on the net of the IN label, and prints one line for each of two requirements: a closed p+ tap ring on AVSS round that device, and AVSS on a layer above every wire of IN outside the ring, on poly, li and metal (capm never counts as a shield). When no wire of IN leaves the ring, the shield passes with a note. It exits with 0 when both pass, 1 when one fails, 2 on a usage error, and 3 when it cannot judge the layout (no such file, an unreadable file, not exactly one top cell, no IN or AVSS label, a label off its metal, labels of one name on two nets, no device or two devices on IN). The signoff runs write to separate folders, so `make -j` is safe but not needed.
 
@@ -120,8 +120,8 @@ The work tree is laid out as follows.
 | husaro/ | the library, with husaro/checks for the project's own layout checks and husaro/extraction.py for its extraction |
 | blocks/NAME/ | schematic, layout script and sizing of a block (blocks/primitives holds the gallery, blocks/csa_channel/extract_rc.tcl the extraction of the wire-resistance study) |
 | benches/NAME/ | ngspice testbenches of a block, with their scripts |
-| signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review table, CI budget, the records of each block and the channel's wire-resistance study |
+| signoff/ | sign-off configurations, locked limits and the pending list, with signoff/crossings for the crossing study's corners |
+| doc/ | design review table, CI budget, the records of each block, the crossing study and the channel's wire-resistance study |
 | tests/ | pytest tests, with tests/cases for inputs the project writes, tests/fixtures for files taken from elsewhere and tests/faults for the deliberate test bugs that signoff's fault check plants |
 
 GDS, extraction output, waveforms and logs are built from source and never committed.
