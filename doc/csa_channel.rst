@@ -666,7 +666,10 @@ not made weaker to catch them.
 
 The following items are not done yet.
 
-- The area is 23 404 um2 against the 20 000 um2 limit (section 2).
+- The area is 25 071 um2 against the 20 000 um2 limit (sections 2 and 2.2).
+- The gain is missed at the crossings with high caps (crossing study record,
+  section 5), and the wire-resistance record's figures were measured on the
+  layout before the crossing mends.
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.
