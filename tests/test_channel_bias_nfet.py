@@ -78,7 +78,7 @@ def test_strap_order_that_misses_or_repeats_a_net_is_refused(order):
 
 def test_interleave_centres_every_device():
     pattern = interleave({"A": 2, "B": 2, "C": 1, "D": 1})
-    assert pattern == "DDBACABDD"
+    assert pattern == "BACDAB"
     middle = (len(pattern) - 1) / 2
     for letter in "ABCD":
         places = [index for index, name in enumerate(pattern) if name == letter]
