@@ -243,9 +243,9 @@ of nanoseconds, so that PRE still moved by 0.69 mV in the 200 ns after the
 charge at tt and 27 C with cap high (schematic, no charge), and a 20 fC step
 read 0.7 % low. The diodes now carry 20 uA (XMP5 12.88 um, XMN5 at L 1 um,
 XMN4 in eight fingers), and the drift is 17 uV. The decoupling capacitors
-keep their widths, so the cascode gates' corner moves up to about 4 MHz,
-where their noise reaches the output through the cascodes' own source
-degeneration only. ENC rose by 2.7 % at the worst point.
+keep their widths, so the cascode gates settle faster and filter less. Their
+noise reaches the output only through the cascodes' source degeneration, and
+ENC rose by 2.7 % at the worst point.
 
 Load cascode headroom (T2). XMPC now sets AVDD - PL to the sizing's 0.15 V
 target, and the load XML is sized for that drop. At tt and 27 C the schematic
