@@ -724,8 +724,8 @@ following table, with the figures of ``make crossings`` and of
        load cascode keeps about 0.17 V at 1.62 V. The gain at fast_hot_low
        rose to 4.467 mV/fC, still under 4.59. The sizing prints Vds - Vdsat
        of every device at the baseline and at 120 fC at both supplies; the
-       sink XMK is under 100 mV at 120 fC and the load XML just under it at
-       85 C.
+       load XML keeps 50 to 55 mV, the sink XMK is under 100 mV at 120 fC,
+       and at ss, 85 C and 1.62 V the load cascode XMLC is at -12 mV.
      - partly: the headroom tests of tests/test_csa_sizing.py;
        misses:case:headroom and misses:crossing:fast_hot_low_gain
    * - U1

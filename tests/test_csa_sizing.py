@@ -22,6 +22,7 @@ NETLIST = ROOT / "build" / "netlist" / "csa_channel.spice"
 BENCHES = ROOT / "benches" / "csa_channel"
 RESET_LOOP = Path(__file__).parent / "cases" / "sizing" / "reset_loop.sp"
 SWITCH_ACROSS = Path(__file__).parent / "cases" / "sizing" / "switch_across.sp"
+BIAS_NODES = Path(__file__).parent / "cases" / "sizing" / "bias_nodes.sp"
 PARAMS = {"vdd": 1.8, "cdet": "10p", "qin": "20f"}
 PREFIX = "sky130_fd_pr__"
 
@@ -409,9 +410,18 @@ def test_headroom_refuses_a_point_without_its_margins():
         sizing.short_of_headroom([point])
 
 
+def test_headroom_nodes_match_the_schematic(nominal, tmp_path):
+    # the bias nodes do not move with the reset, so the .op in reset holds them
+    nodes = nominal[3]["nodes"]
+    figures, _ = run_channel_deck(tmp_path, BIAS_NODES, NETLIST, PARAMS)
+    for name in ("IBIAS", "VBP", "VBL", "VBPC", "VCN"):
+        print(f"{name}: predicted {nodes[name]:.3f}, simulated {figures[name.lower() + '_v']:.3f} V")
+        assert nodes[name] == pytest.approx(figures[name.lower() + "_v"], abs=0.03), name
+
+
 HEADROOM_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                  reason="XMK keeps -16 to 44 mV at 120 fC and XML 86 to 98 mV at 85 C and at "
-                                         "ss -20 C (misses:case:headroom)")
+                                  reason="XML keeps 50 to 55 mV at every locked corner, XMK -16 to 42 mV at 120 fC, "
+                                         "and XMLC -12 mV at ss, 85 C, 1.62 V (misses:case:headroom)")
 
 
 @HEADROOM_MISS

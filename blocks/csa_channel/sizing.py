@@ -337,13 +337,13 @@ def evaluate(devices, table, supply=SUPPLY, cap="typical"):
     current = bias + m1_current + reset_sink
     acquisition_current = bias + m1_current + sink
 
-    nodes = {"supply": supply, "drain": drain, "drop": drop, "reference_gate": reference_gate,
-             "split_gate": split_gate, "load_gate": load_gate, "cascode_gate": cascode_gate,
-             "load_cascode_gate": load_cascode_gate, "input_level": input_level,
-             "currents": {"XM1": m1_current, "XMS": split, "XML": load, "XMC": load, "XMLC": load, "XMF": sink,
-                          "XMK": sink, "XMP5": bias_current, "XMN5": bias_current, "XMN4": load_cascode_current,
-                          "XMPC": load_cascode_current}}
-    headroom = {"baseline": margins(d, table, nodes, restored), "full_scale": margins(d, table, nodes, full_scale)}
+    # node voltages to AVSS; the pfet diodes' figures are source-gate magnitudes from AVDD
+    nodes = {"AVDD": supply, "D1": drain, "PL": supply - drop, "IBIAS": reference_gate,
+             "VBP": supply - split_gate, "VBL": supply - load_gate, "VCN": cascode_gate,
+             "VBPC": supply - load_cascode_gate, "IN": input_level}
+    currents = {"XMF": sink}
+    headroom = {"baseline": margins(d, table, nodes, currents, restored),
+                "full_scale": margins(d, table, nodes, currents, full_scale)}
 
     return {
         "corner": table.corner, "temp": table.temp, "supply": supply, "cap": cap,
@@ -359,32 +359,32 @@ def evaluate(devices, table, supply=SUPPLY, cap="typical"):
         "drain_capacitance": loop["drain_capacitance"], "switch_resistance": loop["switch_resistance"],
         "damping": loop["damping"], "loop_poles": [[pole.real, pole.imag] for pole in loop["poles"]],
         "gain": gain * 1e-12, "current": current, "acquisition_current": acquisition_current,
-        "reset_output": reset_output, "headroom": headroom,
+        "reset_output": reset_output, "headroom": headroom, "nodes": nodes,
     }
 
 
-def margins(devices, table, nodes, level):
+def margins(devices, table, nodes, currents, level):
     """Vds - Vdsat of every device in saturation, with PRE at LEVEL; diodes and switches left out."""
     d = devices
-    supply = nodes["supply"]
-    currents = nodes["currents"]
+    n = nodes
+    supply = n["AVDD"]
     follower = table.vgs("nfet_01v8_lvt", currents["XMF"] / d["XMF"].width, supply - level + 0.5, 0.0,
                          d["XMF"].length)
     output = level - follower
 
     # name: (gate-source, drain-source, source-bulk), magnitudes
     bias = {
-        "XM1":  (nodes["input_level"], nodes["drain"], 0.0),
-        "XMS":  (supply - nodes["split_gate"], supply - nodes["drain"], 0.0),
-        "XMC":  (nodes["cascode_gate"] - nodes["drain"], level - nodes["drain"], nodes["drain"]),
-        "XML":  (supply - nodes["load_gate"], nodes["drop"], 0.0),
-        "XMLC": (supply - nodes["drop"] - nodes["load_cascode_gate"], supply - nodes["drop"] - level, nodes["drop"]),
+        "XM1":  (n["IN"], n["D1"], 0.0),
+        "XMS":  (supply - n["VBP"], supply - n["D1"], 0.0),
+        "XMC":  (n["VCN"] - n["D1"], level - n["D1"], n["D1"]),
+        "XML":  (supply - n["VBL"], supply - n["PL"], 0.0),
+        "XMLC": (n["PL"] - n["VBPC"], n["PL"] - level, supply - n["PL"]),
         "XMF":  (follower, supply - output, 0.0),
-        "XMK":  (nodes["reference_gate"], output, 0.0),
-        "XMN2": (nodes["reference_gate"], nodes["split_gate"], 0.0),
-        "XMN3": (nodes["reference_gate"], nodes["load_gate"], 0.0),
-        "XMN4": (nodes["reference_gate"], nodes["load_cascode_gate"], 0.0),
-        "XMP5": (supply - nodes["split_gate"], supply - nodes["cascode_gate"], 0.0),
+        "XMK":  (n["IBIAS"], output, 0.0),
+        "XMN2": (n["IBIAS"], n["VBP"], 0.0),
+        "XMN3": (n["IBIAS"], n["VBL"], 0.0),
+        "XMN4": (n["IBIAS"], n["VBPC"], 0.0),
+        "XMP5": (supply - n["VBP"], supply - n["VCN"], 0.0),
     }
     result = {}
     for name, (vgs, vds, vsb) in bias.items():
