@@ -34,16 +34,20 @@ MIRRORS = {"split": ("XMS", "XMPB"), "load": ("XML", "XMPL")}
 LONE = ("XMP5", "XMPC", "XMLC")
 CAPACITORS = ("XCS", "XCPC", "XCL")
 ORDER = ("XCS", "split", "XMP5", "XMPC", "XMLC", "XCPC", "load", "XCL")
+# a lone row that shares the first line of another group, on its left or right; each
+# shares no net with the group beside it, and every trunk still finds a common column
+BESIDE = {"XMLC": ("XCS", "left"), "XMP5": ("XCPC", "right")}
 INSTANCES = ("XMS", "XMPB", "XML", "XMPL", "XMP5", "XMPC", "XMLC", "XCS", "XCL", "XCPC")
 
 # ---------------------------------------------------------------- geometry
 # um; a finger of length l takes l + FINGER_SPACE, a device adds DEVICE_END
 
-WIDTH_MAX = 70.0
+WIDTH_MAX = 85.0
 FINGER_SPACE = 0.29
 DEVICE_END = 0.65
 LINE_GAP = 1.00
 LINE_DROP = 0.40
+GROUP_GAP = 1.00
 TAP_WIDTH = 0.29
 TAP_CLEARANCE = 0.34
 PIN_REACH = 1.00
@@ -204,6 +208,7 @@ class RowLine:
     row: Row
     names: dict
     diode: str = ""
+    group: str = ""
     landings: list = field(default_factory=list)
 
     def requests(self):
@@ -252,6 +257,10 @@ class CapacitorLine:
     landings: list = field(default_factory=list)
     strap: object = None
 
+    @property
+    def group(self):
+        return self.name
+
     def request(self):
         return magic.mos(GENERATOR, self.finger, self.l, nf=self.nf, topc=1, botc=0)
 
@@ -289,7 +298,7 @@ def plan(found):
                                drain=output.drain, gate=output.gate)}
             for pattern in fold(output.nf // 2, reference.nf // 2, units_per_row(output.l)):
                 lines.append(RowLine(Row(units, pattern), {"A": reference.name, "B": output.name},
-                                     diode=reference.name if "A" in pattern else ""))
+                                     diode=reference.name if "A" in pattern else "", group=group))
         elif group in LONE:
             device = found[group]
             if device.nf // 2 > units_per_row(device.l):
@@ -298,7 +307,7 @@ def plan(found):
             unit = Unit(GENERATOR, device.finger, device.l, source=device.source, drain=device.drain,
                         gate=device.gate)
             diode = group if device.drain == device.gate else ""
-            lines.append(RowLine(Row({"A": unit}, "A" * (device.nf // 2)), {"A": group}, diode=diode))
+            lines.append(RowLine(Row({"A": unit}, "A" * (device.nf // 2)), {"A": group}, diode=diode, group=group))
         else:
             capacitor = found[group]
             for fingers in split(capacitor.nf, fingers_per_line(capacitor.l)):
@@ -309,7 +318,10 @@ def plan(found):
 # ---------------------------------------------------------------- trunks
 
 def trunks(block, landings):
-    """One met3 trunk a net that several lines share, with a via stack on each landing; returns them by net."""
+    """Met3 trunks of each net that several lines share, with a via stack on each landing; returns them by net.
+
+    Where the landings of a net share no column, the net takes a chain of trunks, each two
+    neighbours landing on one line's landing, so that the line joins them."""
     shared = {}
     for landing in landings:
         shared.setdefault(landing.net, []).append(landing)
@@ -324,48 +336,101 @@ def trunks(block, landings):
         for landing in sorted(ends, key=lambda landing: -landing.area.width()):
             chosen.setdefault(landing.line, landing)
         ends = [chosen[line] for line in sorted(chosen)]
-        low = max(landing.area.left for landing in ends) + TRUNK_MARGIN + TRUNK_WIDTH / 2
-        high = min(landing.area.right for landing in ends) - TRUNK_MARGIN - TRUNK_WIDTH / 2
-        span = (min(landing.line for landing in ends), max(landing.line for landing in ends))
-        x = low
-        while any(abs(x - other) < TRUNK_PITCH and not (span[1] < reach[0] or reach[1] < span[0])
-                  for other, reach in placed):
-            x = tech.snap(x + 0.05)
-        if x > high:
-            raise HusaroError(f"no place for a trunk of {net}: its landings share no free column")
-        placed.append((x, span))
-
-        left, right = x - TRUNK_WIDTH / 2, x + TRUNK_WIDTH / 2
-        for landing in ends:
-            area = landing.area
-            stack = wiring.box(left, area.bottom, right, area.top)
-            if landing.layer == "met1":
-                block.draw("met2", stack)
-                wiring.cuts(block, "via1", stack)
-            block.draw("met3", stack)
-            wiring.cuts(block, "via2", stack)
-        drawn[net] = wiring.strap(block, "met3", wiring.box(left, min(landing.area.bottom for landing in ends), right,
-                                                            max(landing.area.top for landing in ends)))
+        drawn[net] = [trunk(block, net, part, placed) for part in chain(net, ends)]
     return drawn
+
+
+def reach(landing):
+    """Columns where a trunk can land on this landing: (low, high) of its centre line."""
+    return (landing.area.left + TRUNK_MARGIN + TRUNK_WIDTH / 2, landing.area.right - TRUNK_MARGIN - TRUNK_WIDTH / 2)
+
+
+def chain(net, ends):
+    """Runs of landings, bottom up, each sharing a column; neighbouring runs share a landing."""
+    runs, current = [], [ends[0]]
+    low, high = reach(ends[0])
+    for landing in ends[1:]:
+        one, other = reach(landing)
+        if max(low, one) <= min(high, other):
+            current.append(landing)
+            low, high = max(low, one), min(high, other)
+            continue
+        runs.append(current)
+        current = [current[-1], landing]
+        low, high = max(reach(current[0])[0], one), min(reach(current[0])[1], other)
+        if low > high:
+            raise HusaroError(f"no place for a trunk of {net}: landings on lines {current[0].line} and "
+                              f"{landing.line} share no column")
+    runs.append(current)
+    return runs
+
+
+def trunk(block, net, ends, placed):
+    low = max(reach(landing)[0] for landing in ends)
+    high = min(reach(landing)[1] for landing in ends)
+    span = (min(landing.line for landing in ends), max(landing.line for landing in ends))
+    x = tech.snap(low)
+    while any(abs(x - other) < TRUNK_PITCH and not (span[1] < lines[0] or lines[1] < span[0])
+              for other, lines in placed):
+        x = tech.snap(x + 0.05)
+    if x > high:
+        raise HusaroError(f"no place for a trunk of {net}: its landings share no free column")
+    placed.append((x, span))
+
+    left, right = x - TRUNK_WIDTH / 2, x + TRUNK_WIDTH / 2
+    for landing in ends:
+        area = landing.area
+        stack = wiring.box(left, area.bottom, right, area.top)
+        if landing.layer == "met1":
+            block.draw("met2", stack)
+            wiring.cuts(block, "via1", stack)
+        block.draw("met3", stack)
+        wiring.cuts(block, "via2", stack)
+    return wiring.strap(block, "met3", wiring.box(left, min(landing.area.bottom for landing in ends), right,
+                                                  max(landing.area.top for landing in ends)))
 
 
 # ---------------------------------------------------------------- build
 
+def pack(groups):
+    """Groups into lines bottom up: one a line, but for those of BESIDE, which join their partner's first line."""
+    lines, first = [], {}
+    for group in groups:
+        if group.group not in BESIDE:
+            lines.append([group])
+            first.setdefault(group.group, lines[-1])
+    for group in groups:
+        if group.group not in BESIDE:
+            continue
+        partner, side = BESIDE[group.group]
+        if partner not in first:
+            raise HusaroError(f"{group.group} shares a line with {partner}, which the section does not draw")
+        if side == "left":
+            first[partner].insert(0, group)
+        else:
+            first[partner].append(group)
+    return lines
+
+
 def build(netlist=NETLIST, build=None):
     found = devices(netlist)
     block = Block(NAME, build=build)
-    lines = plan(found)
+    groups = plan(found)
+    lines = pack(groups)
     wanted = {}
-    for line in lines:
-        for request in line.requests():
+    for group in groups:
+        for request in group.requests():
             wanted[request.key] = request
     block.prepare(list(wanted.values()))
 
-    # lines, bottom up, each measured as drawn
+    # lines, bottom up, each measured as drawn; the groups of a line left to right
     top = 0.0
     gaps = []
     for index, line in enumerate(lines):
-        line.draw(block, 0.0, tech.snap(top + LINE_GAP + LINE_DROP), index)
+        x, y = 0.0, tech.snap(top + LINE_GAP + LINE_DROP)
+        for group in line:
+            box = group.draw(block, x, y, index)
+            x = tech.snap(box.right + GROUP_GAP)
         drawn = extent(block, top + 0.05 if index else -LINE_DROP - 1.0)
         if index:
             gaps.append((top, drawn.bottom))
@@ -373,6 +438,7 @@ def build(netlist=NETLIST, build=None):
 
     # one filled n-well ring round every line, tap strips between lines
     ring = rings.nwell_ring(block, block.box(), RAIL, filled=True)
+    strips = []
     for low, high in gaps:
         middle = (low + high) / 2
         if high - low < TAP_WIDTH + 2 * TAP_CLEARANCE - 1e-9:
@@ -390,52 +456,73 @@ def build(netlist=NETLIST, build=None):
         for number in range(count):
             left = tech.snap(ring.inner.left + TAP_CLEARANCE + number * rings.CUT_PITCH)
             block.draw("licon", wiring.box(left, middle - half, left + rings.CUT_SIZE, middle + half))
+        strips.append(middle)
 
-    # dummy gates sideways to the ring
+    # dummy gates sideways to the ring where nothing lies between, else up to the strip above
+    for index, line in enumerate(lines):
+        for position, group in enumerate(line):
+            if not isinstance(group, RowLine):
+                continue
+            middle = group.row.box.center().x
+            for pad in group.row.dummy_gates:
+                if pad.center().x < middle and position == 0:
+                    block.draw("met1", wiring.box(ring.inner.left - TIE_REACH, pad.bottom, pad.right, pad.top))
+                elif pad.center().x >= middle and position == len(line) - 1:
+                    block.draw("met1", wiring.box(pad.left, pad.bottom, ring.inner.right + TIE_REACH, pad.top))
+                elif index < len(strips):
+                    upward(block, pad, strips[index])
+                else:
+                    block.draw("met1", wiring.box(pad.left, pad.bottom, pad.right, ring.inner.top + 0.01))
+
+    # plate straps onto the ring's nearer free side
     for line in lines:
-        if not isinstance(line, RowLine):
-            continue
-        middle = line.row.box.center().x
-        for pad in line.row.dummy_gates:
-            if pad.center().x < middle:
-                block.draw("met1", wiring.box(ring.inner.left - TIE_REACH, pad.bottom, pad.right, pad.top))
-            else:
-                block.draw("met1", wiring.box(pad.left, pad.bottom, ring.inner.right + TIE_REACH, pad.top))
-
-    # plate straps onto the ring's left side
-    landings = [landing for line in lines for landing in line.landings]
-    for landing in landings:
-        if landing.net == RAIL and landing.layer == "met2":
-            strap = landing.area
-            block.draw("met2", wiring.box(ring.outer.left, strap.bottom, strap.left + 0.1, strap.top))
-            wiring.cuts(block, "via1", wiring.box(ring.outer.left, strap.bottom, ring.inner.left, strap.top))
+        for position, group in enumerate(line):
+            for landing in group.landings:
+                if landing.net != RAIL or landing.layer != "met2":
+                    continue
+                strap = landing.area
+                if position == 0:
+                    block.draw("met2", wiring.box(ring.outer.left, strap.bottom, strap.left + 0.1, strap.top))
+                    wiring.cuts(block, "via1", wiring.box(ring.outer.left, strap.bottom, ring.inner.left, strap.top))
+                elif position == len(line) - 1:
+                    block.draw("met2", wiring.box(strap.right - 0.1, strap.bottom, ring.outer.right, strap.top))
+                    wiring.cuts(block, "via1", wiring.box(ring.inner.right, strap.bottom, ring.outer.right, strap.top))
+                else:
+                    raise HusaroError(f"{group.group} lies between two groups, so its {RAIL} plate reaches no ring side")
 
     # met3 trunks stay inside the cell, so the level above must route round them
+    landings = [landing for group in groups for landing in group.landings]
     block.trunks = trunks(block, landings)
 
-    # pins on the left edge, straps before bars
-    edge = ring.outer.left - PIN_REACH
+    # each pin labelled on one of its landings, straps before bars, lowest line first;
+    # the channel's router drops a via stack onto it
     block.pins = {}
     for net in PINS:
         ends = [landing for landing in landings if landing.net == net]
         if not ends:
             raise HusaroError(f"pin {net} touches no strap or gate bar of the section")
         landing = sorted(ends, key=lambda landing: (landing.layer != "met2", landing.line))[0]
-        area = landing.area
-        if landing.layer == "met1":
-            patch = wiring.box(area.left, area.bottom, area.left + 0.5, area.top)
-            block.draw("met2", patch)
-            wiring.cuts(block, "via1", patch)
-        stub = wiring.strap(block, "met2", wiring.box(edge, area.bottom, area.left + 0.1, area.top))
-        wiring.label(block, "met2", net, wiring.point(edge + 0.2, stub.center().y))
-        block.pins[net] = stub
-    block.lines = lines
+        centre = landing.area.center()
+        wiring.label(block, landing.layer, net, wiring.point(centre.x, centre.y))
+        block.pins[net] = landing.area
+    block.lines = groups
+    block.rows = lines
     block.ring = ring
 
     width = block.box().width()
     if width > WIDTH_MAX + 1e-9:
         raise HusaroError(f"pfet section is {width:.2f} um wide, above the {WIDTH_MAX} um limit")
     return block
+
+
+def upward(block, pad, strip):
+    """Met1 from a dummy's gate pad up to the tap strip above, with an mcon on the strip."""
+    half = tech.snap(max(pad.width(), rings.CUT_SIZE + 0.12) / 2)
+    middle = pad.center().x
+    block.draw("met1", wiring.box(middle - half, pad.bottom, middle + half, strip + rings.CUT_SIZE / 2 + 0.06))
+    cut = wiring.box(middle - rings.CUT_SIZE / 2, strip - rings.CUT_SIZE / 2, middle + rings.CUT_SIZE / 2,
+                     strip + rings.CUT_SIZE / 2)
+    block.draw("mcon", cut)
 
 
 def extent(block, above):
