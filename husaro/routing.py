@@ -21,7 +21,7 @@ PAD = 0.50
 RUN_WIDTH = 0.40
 TRACK_PITCH = 0.45
 JOG_STEP = 0.70
-JOGS = 12
+JOGS = 24
 STEP = 0.05
 # unrelated met3 keeps 1.34 um from a MiM top plate (capm.11)
 PLATE_KEEP = 1.34
@@ -357,10 +357,37 @@ class Router:
             self._draw(net, "met3", track.box())
             self._via3(net, wiring.point(track.x, y), track)
 
-    def route(self, columns, order, prefer=None, heights=()):
-        """Via stacks, tracks, runs and bridges at the given heights; returns the tracks by (net, side)."""
+    def reach_sides(self, columns):
+        """A pin whose run reaches no column of its side past the metal drawn takes the first side it reaches."""
+        for pin in self.pins:
+            if pin.side not in columns:
+                raise RouteError(f"pin {pin.net} at {pin.point} is on side {pin.side!r}, which has no columns")
+            if any(self._direct(pin, x) for x in columns[pin.side]):
+                continue
+            for side in sorted(columns):
+                if side != pin.side and any(self._direct(pin, x) for x in columns[side]):
+                    pin.side = side
+                    break
+
+    def bridged(self):
+        """Nets with pins on more than one side."""
+        sides = {}
+        for pin in self.pins:
+            sides.setdefault(pin.net, set()).add(pin.side)
+        return sorted(net for net, found in sides.items() if len(found) > 1)
+
+    def route(self, columns, order, prefer=None, below=None, pitch=None):
+        """Via stacks, tracks, runs, and the bridges one a net at pitch downwards from below;
+        returns the tracks by (net, side)."""
         self.place_vias()
+        self.reach_sides(columns)
+        heights = []
+        if below is not None:
+            heights = [tech.snap(below - index * pitch) for index in range(len(self.bridged()))]
         self.place_tracks(columns, order, prefer, floor=min(heights) if heights else None)
         self.place_runs()
+        if self.bridged() and not heights:
+            raise RouteError(f"{', '.join(self.bridged())} take tracks on two sides, and no height is given for "
+                             f"their bridges")
         self.place_bridges(heights)
         return self.tracks

@@ -49,7 +49,23 @@ def test_every_port_and_probed_net_labelled_on_met3(channel):
 def test_every_part_pin_reaches_a_track(channel):
     nets = {pin.net for pin in channel.pins}
     assert {"IN", "PRE", "D1", "VCN", "VBP", "VBPF", "VBL", "VBLF", "VBPC", "OUT", "IBIAS"} <= nets
-    assert all(any(key[1] == pin.net for key in channel.tracks) for pin in channel.pins)
+    assert all((pin.net, pin.side) in channel.tracks for pin in channel.pins)
+    assert all(pin.via is not None and pin.run is not None for pin in channel.pins)
+
+
+def test_nets_on_both_sides_are_bridged_below_the_parts(channel):
+    both = {net for net, side in channel.tracks if side == "left"} & {net for net, side in channel.tracks
+                                                                       if side == "right"}
+    assert {"AVSS", "AVDD", "D1", "PRE"} <= both
+    for net in both:
+        lows = {channel.tracks[(net, side)].low for side in ("left", "right")}
+        assert len(lows) == 1 and lows.pop() < 0.0
+
+
+def test_routing_stays_over_the_parts(channel):
+    (first_left, _), (_, second_right) = channel.bounds
+    for net, layer, box in channel.wires:
+        assert first_left - layout.PAD <= box.left and box.right <= second_right, (net, layer, box)
 
 
 def test_part_schematics_hold_the_channel_sizes(channel, tmp_path):
@@ -113,19 +129,16 @@ def test_shield_is_tied_to_the_avss_track(channel):
     for name in ("met3", "met4", "met5"):
         l2n.connect(layers[name])
     l2n.extract_netlist()
-    for side in ("left", "right"):
-        if (side, "IN") not in channel.spans:
-            continue
-        low, high = channel.spans[(side, "AVSS")]
-        rail = db.DPoint(channel.tracks[(side, "AVSS")], (low + high) / 2)
-        into = db.DPoint(channel.tracks[(side, "IN")], sum(channel.spans[(side, "IN")]) / 2)
-        assert l2n.probe_net(layers["met5"], into).cluster_id == l2n.probe_net(layers["met3"], rail).cluster_id
-        assert l2n.probe_net(layers["met3"], into).cluster_id != l2n.probe_net(layers["met3"], rail).cluster_id
+    rail_track, signal_track = channel.tracks[("AVSS", "left")], channel.tracks[("IN", "left")]
+    rail = db.DPoint(rail_track.x, (rail_track.low + rail_track.high) / 2)
+    into = db.DPoint(signal_track.x, (signal_track.low + signal_track.high) / 2)
+    assert l2n.probe_net(layers["met5"], into).cluster_id == l2n.probe_net(layers["met3"], rail).cluster_id
+    assert l2n.probe_net(layers["met3"], into).cluster_id != l2n.probe_net(layers["met3"], rail).cluster_id
 
 
 def test_channel_without_an_avss_track_beside_in_is_refused(channel, monkeypatch):
-    spans = {key: value for key, value in channel.spans.items() if key[1] != "AVSS"}
-    monkeypatch.setattr(channel, "spans", spans)
+    tracks = {key: value for key, value in channel.tracks.items() if key[0] != "AVSS"}
+    monkeypatch.setattr(channel, "tracks", tracks)
     with pytest.raises(HusaroError, match="holds IN but no AVSS track"):
         layout.shield(channel)
 
@@ -152,7 +165,7 @@ def test_area_report_is_the_measured_outline(channel, tmp_path):
             outline += region.bbox().to_dtype(written.dbu)
     area = __import__("json").loads(report.read_text())["area_um2"]
     assert area == pytest.approx(outline.width() * outline.height(), rel=1e-6)
-    assert area < 30000
+    assert area < 20000
 
 
 def test_channel_passes_the_guard_check(channel, tmp_path):

@@ -52,19 +52,56 @@ def test_split_source_folds_into_nine_rows_round_the_diode():
 
 
 def test_units_and_fingers_a_line_takes():
-    # (70 - 1 - 2 x 1.265 - 0.65) / (2 x 4.29) = 7.67, less two dummies; L 1 takes 25.5 - 2; L 8 takes 7.94
-    assert section.units_per_row(4) == 5
-    assert section.units_per_row(1) == 23
-    assert section.fingers_per_line(8) == 7
-    assert section.split(14, 7) == [7, 7]
-    assert section.split(18, 7) == [6, 6, 6]
+    # (85 - 1 - 2 x 1.265 - 0.65) / (2 x 4.29) = 9.42, less two dummies; L 1 takes 31.3 - 2; L 8 takes 9.75
+    assert section.units_per_row(4) == 7
+    assert section.units_per_row(1) == 29
+    assert section.fingers_per_line(8) == 9
+    assert section.split(14, 9) == [7, 7]
+    assert section.split(18, 9) == [9, 9]
 
 
 def test_plan_of_the_schematic_sizes():
     lines = section.plan(section.devices(CASES / "good.spice"))
     kinds = [type(line).__name__ for line in lines]
-    assert kinds.count("CapacitorLine") == 2 + 1 + 3
-    assert kinds.count("RowLine") == 7 + 3 + 1
+    assert kinds.count("CapacitorLine") == 2 + 1 + 2
+    assert kinds.count("RowLine") == 5 + 3 + 1
+
+
+def test_lone_rows_share_the_lines_beside():
+    lines = section.pack(section.plan(section.devices(CASES / "good.spice")))
+    groups = [[group.group for group in line] for line in lines]
+    assert groups[0] == ["XMLC", "XCS"]
+    assert ["XCPC", "XMP5"] in groups
+    assert sum(len(line) for line in groups) == len(groups) + 2
+
+
+def test_a_partner_that_is_not_drawn_is_refused(monkeypatch):
+    monkeypatch.setattr(section, "BESIDE", {"XMLC": ("XCN", "left")})
+    with pytest.raises(HusaroError, match="XMLC shares a line with XCN, which the section does not draw"):
+        section.pack(section.plan(section.devices(CASES / "good.spice")))
+
+
+def landing(net, left, right, line):
+    return section.Landing(net, "met2", db.DBox(left, 0.0, right, 0.4), line)
+
+
+def test_trunk_chain_joins_landings_without_a_common_column():
+    # lines 0 and 1 overlap at 5 to 10 um, lines 1 and 2 at 20 to 30 um, lines 0 and 2 nowhere
+    ends = [landing("N", 0.0, 10.0, 0), landing("N", 5.0, 30.0, 1), landing("N", 20.0, 40.0, 2)]
+    runs = section.chain("N", ends)
+    assert [[end.line for end in run] for run in runs] == [[0, 1], [1, 2]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_trunk_chain_refuses_neighbours_that_never_meet(order):
+    pair = [landing("N", 0.0, 10.0, 0), landing("N", 10.5, 30.0, 1)]
+    with pytest.raises(HusaroError, match="landings on lines 0 and 1 share no column"):
+        section.chain("N", [pair[index] for index in order] if order == (0, 1) else pair)
+
+
+def test_trunk_chain_keeps_one_run_while_a_column_is_shared():
+    ends = [landing("N", 0.0, 10.0, 0), landing("N", 8.0, 30.0, 1), landing("N", 5.0, 9.5, 2)]
+    assert len(section.chain("N", ends)) == 1
 
 
 # ---------------------------------------------------------------- limits
@@ -73,7 +110,7 @@ def test_plan_of_the_schematic_sizes():
     ("no_xms", "has no instance XMS"),
     ("odd_xms", "XMS: nf 63 must be even"),
     ("unequal_finger", "XMS and XMPB must share one finger, got 3.22 by 4.0 um and 3.23 by 4.0 um"),
-    ("wide_xmlc", "XMLC: 24 units are more than the 23 one row"),
+    ("wide_xmlc", "XMLC: 30 units are more than the 29 one row"),
     ("body_xmlc", "XMLC has body PL"),
     ("nfet_xmp5", "XMP5 is a sky130_fd_pr__nfet_01v8"),
     ("garbled", "'2o6' is not a number"),
@@ -85,7 +122,7 @@ def test_bad_netlists_are_refused(case, message):
 
 def test_a_full_row_is_taken():
     lines = section.plan(section.devices(CASES / "full_xmlc.spice"))
-    assert any(line.row.pattern == "A" * 23 for line in lines if isinstance(line, section.RowLine))
+    assert any(line.row.pattern == "A" * 29 for line in lines if isinstance(line, section.RowLine))
 
 
 def test_missing_netlist_is_refused():
@@ -151,19 +188,23 @@ def test_drawn_cells_match_the_lines(built):
     assert sum(2 * len(line.row.pattern) for line in block.lines if isinstance(line, section.RowLine)) == 114
 
 
-def test_pins_sit_on_the_left_edge(built):
+def test_pins_sit_on_their_landings(built):
     block, layout = built
     outline = block.box()
     assert outline.width() <= section.WIDTH_MAX
     labels = {}
-    index = layout.find_layer(*tech.LAYERS["met2.label"])
-    for shape in layout.top_cell().shapes(index).each():
-        labels[shape.text.string] = shape.dtext.position()
+    for name in ("met1", "met2"):
+        index = layout.find_layer(*tech.LAYERS[f"{name}.label"])
+        if index is None:
+            continue
+        for shape in layout.top_cell().shapes(index).each():
+            labels[shape.text.string] = (name, shape.dtext.position())
     assert set(block.pins) == set(section.PINS) == set(labels)
-    for net, stub in block.pins.items():
-        assert stub.left == pytest.approx(outline.left), net
-        assert stub.contains(labels[net]), net
-        assert block.covers("met2", db.DPoint(outline.left + 0.01, stub.center().y)), net
+    for net, area in block.pins.items():
+        layer, point = labels[net]
+        assert area.contains(point), net
+        assert block.covers(layer, point), net
+        assert block.ring.inner.contains(point), net
 
 
 def test_diode_and_output_columns_align(built):

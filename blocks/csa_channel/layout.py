@@ -29,7 +29,8 @@ GAP       = 1.0
 PAD       = routing.PAD
 SIDE_GAP  = 4.0
 COLUMN_GAP = 2.0
-# width of each band of candidate tracks, over the first column's left edge and the seam
+# width of the band of candidate tracks over the first column's left edge; the middle band
+# reaches as far into the first column and twice as far over the second
 BAND      = 9.0
 LEFT_CLEAR = 1.1
 BRIDGE_GAP = 0.8
@@ -44,7 +45,7 @@ TIE       = 1.2
 ORDER     = ("IN", "AVSS", "AVDD", "PRE", "D1", "VBP", "VBPF", "VBL", "VBLF", "VBPC", "VCN", "IBIAS", "OUT",
              "PRST", "PHDR")
 # shelves bottom up in each column, columns left to right, parts of a shelf left to right
-COLUMNS   = ((("input",), ("bias",), ("split_filter", "load_filter", "caps"), ("follower",)),
+COLUMNS   = ((("input",), ("bias",), ("split_filter", "caps", "load_filter"), ("follower",)),
              (("pfet",),))
 
 
@@ -253,15 +254,14 @@ def route(channel, placed):
         return [tech.snap(low + index * routing.TRACK_PITCH) for index in range(count)]
     # the left band starts clear of the via stacks on the left pins, at the first column's edge
     columns = {"left": band(first_left + LEFT_CLEAR, first_left + LEFT_CLEAR + BAND),
-               "right": band(first_right - BAND, second_left + BAND)}
-    # bridges in a band below the parts, one height a net on both sides
-    bridged = {pin.net for pin in placed if pin.side == "left"} & {pin.net for pin in placed if pin.side == "right"}
-    heights = [tech.snap(outline.bottom - BRIDGE_GAP - index * BRIDGE_PITCH) for index in range(len(bridged))]
+               "right": band(first_right - BAND, second_left + 2 * BAND)}
     nets = {pin.net for pin in placed}
     order = [net for net in ORDER if net in nets] + sorted(nets - set(ORDER))
     router = routing.Router(channel, placed)
     try:
-        router.route(columns, order, prefer={SHIELDED: outline.left}, heights=heights)
+        # bridges in a band below the parts, one height a net on both sides
+        router.route(columns, order, prefer={SHIELDED: outline.left}, below=outline.bottom - BRIDGE_GAP,
+                     pitch=BRIDGE_PITCH)
     except routing.RouteError as error:
         raise HusaroError(f"the channel's routing: {error}") from None
     channel.router = router

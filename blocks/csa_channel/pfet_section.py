@@ -511,7 +511,7 @@ def build(netlist=NETLIST, build=None):
 
     width = block.box().width()
     if width > WIDTH_MAX + 1e-9:
-        raise HusaroError(f"pfet section is {width:.2f} um wide, above the {WIDTH_MAX} um limit")
+        raise HusaroError(f"pfet section is {width:.2f} um wide, above the {WIDTH_MAX:.2f} um limit")
     return block
 
 

@@ -1,10 +1,10 @@
-** wide_xmlc.spice: cascode XMLC in 24 units, one more than a row takes
+** wide_xmlc.spice: cascode XMLC in 30 units, one more than a row takes
 .subckt csa_channel IN OUT PRST PHDR IBIAS AVDD AVSS
 XMS D1 VBPF AVDD AVDD sky130_fd_pr__pfet_01v8 L=4 W=206.08 nf=64
 XMPB VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 L=4 W=6.44 nf=2
 XMP5 VCN VBPF AVDD AVDD sky130_fd_pr__pfet_01v8 L=4 W=3.22 nf=2
 XMPC VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_01v8 L=4 W=2.22 nf=2
-XMLC PRE VBPC PL AVDD sky130_fd_pr__pfet_01v8 L=1 W=425.76 nf=48
+XMLC PRE VBPC PL AVDD sky130_fd_pr__pfet_01v8 L=1 W=532.2 nf=60
 XML PL VBLF AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=302.72 nf=32
 XMPL VBL VBL AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=18.92 nf=2
 XCS AVDD VBPF AVDD AVDD sky130_fd_pr__pfet_01v8 L=8 W=120.4 nf=14
