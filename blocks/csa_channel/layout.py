@@ -33,6 +33,9 @@ COLUMN_GAP = 2.0
 # reaches as far into the first column and twice as far over the second
 BAND      = 9.0
 LEFT_CLEAR = 1.1
+# the plane under the MiM plates reaches this far beyond them, and its tab this far to the left
+PLANE_MARGIN = 1.0
+TAB_REACH = 3.2
 BRIDGE_GAP = 0.8
 BRIDGE_PITCH = 0.8
 FLIPPED   = ("bias",)
@@ -205,11 +208,35 @@ def build(path=NETLIST, build=None):
         bounds.append((column_x, right))
         column_x = right + COLUMN_GAP
     channel.top.flatten(-1, True)
+    placed.append((plane(channel), "left", True))
     channel.bounds = bounds
     channel.pins = sides(placed)
     route(channel, channel.pins)
     shield(channel)
     return channel
+
+
+# ---------------------------------------------------------------- plane
+# A met2 plane on AVSS under the Cf and C2 array, so that no wire couples into the plates
+# of IN from below. A tab on its left, in the gap beside the array, carries its pin.
+
+def plane(channel):
+    plates = channel.region("capm")
+    if plates.is_empty():
+        raise HusaroError("the channel draws no MiM plate to lay a plane under")
+    box = plates.bbox().to_dtype(channel.layout.dbu).enlarged(PLANE_MARGIN, PLANE_MARGIN)
+    area = wiring.box(box.left, box.bottom, box.right, box.top)
+    others = channel.region("met2") & db.Region(area.enlarged(tech.SPACE["met2"], tech.SPACE["met2"]).to_itype(
+        channel.layout.dbu))
+    if not others.is_empty():
+        raise HusaroError(f"the plane under the MiM plates at {area} would meet met2 at "
+                          f"{others.bbox().to_dtype(channel.layout.dbu)}")
+    middle = area.center().y
+    tab = wiring.box(area.left - TAB_REACH, middle - PAD, area.left, middle + PAD)
+    channel.draw("met2", area)
+    channel.draw("met2", tab)
+    channel.plane = area
+    return routing.Pin(SHIELD_NET, "met2", wiring.point(tab.left + PAD / 2, middle), tab)
 
 
 # ---------------------------------------------------------------- routing

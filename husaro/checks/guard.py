@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# guard.py: input guard ring and shield check
+# guard.py: input guard ring, shield and plate check
 # ----------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -13,6 +13,10 @@ from husaro.block import read_top
 
 SIGNAL = "IN"
 GROUND = "AVSS"
+# nets whose wires may lie under a MiM plate of SIGNAL besides its own
+QUIET = ("AVSS", "AVDD")
+# wires that may not lie under a MiM plate of SIGNAL; the lowest must be GROUND throughout
+UNDER = ("met1", "met2")
 BODY_REACH = 10.0
 
 # Wiring layers bottom up. A wire is shielded only by AVSS on a layer above
@@ -217,6 +221,41 @@ def shield(nets, signal, ground, inside):
                                    f"{GROUND} on a layer above it")
 
 
+def plates(nets, signal, ground):
+    """An AVSS met2 plane under every MiM plate of signal, and no met1 or met2 of another net there.
+
+    A plate of signal is its capm (top plate), or its met3 under a capm (bottom plate)."""
+    plate = (nets.shapes(signal, "capm") + (nets.shapes(signal, "met3") & nets.drawn["capm"])).merged()
+    if plate.is_empty():
+        return Verdict("plates", True, f"{SIGNAL} has no MiM plate, so none needs a plane under it")
+    if ground is None:
+        raise Undecided(f"no {GROUND} label tells the plane's net")
+    total = plate.area() * nets.dbu ** 2
+    bare = plate - nets.shapes(ground, UNDER[-1])
+    if not bare.is_empty():
+        share = 100 * bare.area() * nets.dbu ** 2 / total
+        return Verdict("plates", False, f"{share:.1f} % of the {total:.1f} um2 of MiM plates of {SIGNAL} has no "
+                                        f"{GROUND} {UNDER[-1]} under it, first near {_um(bare.bbox(), nets.dbu)}")
+    quiet = {signal.cluster_id}
+    for name in QUIET:
+        found = nets.labelled(name)
+        if found is not None:
+            quiet.add(found.cluster_id)
+    for layer in UNDER:
+        if (nets.drawn[layer] & plate).is_empty():
+            continue
+        for net in nets.circuit.each_net():
+            if net.cluster_id in quiet:
+                continue
+            under = nets.shapes(net, layer) & plate
+            if not under.is_empty():
+                name = net.name or "an unnamed net"
+                return Verdict("plates", False, f"{layer} of {name} lies under a MiM plate of {SIGNAL} at "
+                                                f"{_um(under.bbox(), nets.dbu)}")
+    return Verdict("plates", True, f"every MiM plate of {SIGNAL} ({total:.1f} um2) lies over {GROUND} "
+                                   f"{UNDER[-1]}, with no {' or '.join(UNDER)} of another net under it")
+
+
 def locate(nets):
     """Signal and ground nets, the device's inside, and the ring's verdict"""
     signal = nets.labelled(SIGNAL)
@@ -239,4 +278,4 @@ def check(path):
     """Verdicts on the layout at path"""
     nets = Nets.read(path)
     signal, ground, inside, around = locate(nets)
-    return Report([around, shield(nets, signal, ground, inside)])
+    return Report([around, shield(nets, signal, ground, inside), plates(nets, signal, ground)])
