@@ -182,3 +182,18 @@ def test_part_sizes_are_written_whole(width):
                                 {"w": width, "l": 0.15, "nf": 2.0})
     nodes, sizes = layout.words(instance, {"D": "D", "G": "G", "S": "S", "B": "B"})
     assert sizes.split() == [f"W={width:g}" if width == 800.0 else f"W={width}", "L=0.15", "nf=2"]
+
+
+# ---------------------------------------------------------------- plane
+
+def test_plane_lies_under_every_plate(channel):
+    dbu = channel.layout.dbu
+    plates = channel.region("capm").merged()
+    assert not plates.is_empty()
+    assert (plates - db.Region(channel.plane.to_itype(dbu))).is_empty()
+
+
+def test_plane_over_other_met2_is_refused(channel):
+    # the channel already holds its plane, so a second one would lie on met2
+    with pytest.raises(HusaroError, match="would meet met2"):
+        layout.plane(channel)

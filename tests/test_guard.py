@@ -36,7 +36,8 @@ def verdicts(report):
 def test_clean_cell_passes(tmp_path):
     report = run(tmp_path, cells.guarded(covers=(1.0, 1.0)))
     assert report.passed
-    assert [line.split()[:2] for line in report.lines()] == [["PASS", "ring"], ["PASS", "shield"]]
+    assert [line.split()[:2] for line in report.lines()] == [["PASS", "ring"], ["PASS", "shield"], ["PASS", "plates"]]
+    assert "IN has no MiM plate" in verdicts(report)["plates"].text
 
 
 @pytest.mark.parametrize("gap", [0.005, 0.01])
@@ -259,3 +260,57 @@ def test_command_runs_as_a_module(tmp_path):
                             text=True, cwd=Path(__file__).resolve().parents[1])
     assert result.returncode == 1
     assert "FAIL  ring" in result.stdout
+
+
+# ---------------------------------------------------------------- plates
+
+def judge_plates(tmp_path, cell):
+    nets = guard.Nets.read(cell.write(tmp_path / "plate.gds"))
+    return guard.plates(nets, nets.labelled("IN"), nets.labelled("AVSS"))
+
+
+def test_plate_over_a_whole_plane_passes(tmp_path):
+    verdict = judge_plates(tmp_path, cells.plate())
+    assert verdict.passed, verdict.text
+    # the capm of IN, 6 um a side
+    assert "(36.0 um2)" in verdict.text
+
+
+@pytest.mark.parametrize("top, passed", [(9.0, True), (8.995, False)])
+def test_plane_must_reach_the_whole_plate(tmp_path, top, passed):
+    # the capm reaches 9.0 um, so a plane to 8.995 leaves one grid step of it bare
+    verdict = judge_plates(tmp_path, cells.plate(plane=(0.0, 0.0, 12.0, top)))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert "has no AVSS met2 under it" in verdict.text
+
+
+def test_plate_with_no_plane_under_it_fails(tmp_path):
+    verdict = judge_plates(tmp_path, cells.plate(plane=None))
+    assert not verdict.passed
+    assert verdict.text.startswith("100.0 % of the 36.0 um2 of MiM plates of IN has no AVSS met2")
+
+
+def test_signal_wire_under_the_plate_fails(tmp_path):
+    verdict = judge_plates(tmp_path, cells.plate(wire=(4.0, 5.0, 8.0, 5.4)))
+    assert not verdict.passed
+    assert verdict.text.startswith("met1 of VBP lies under a MiM plate of IN")
+
+
+def test_signal_wire_beside_the_plate_passes(tmp_path):
+    # under the bottom plate's edge, clear of the capm that starts at 3 um
+    verdict = judge_plates(tmp_path, cells.plate(wire=(2.1, 5.0, 2.9, 5.4)))
+    assert verdict.passed, verdict.text
+
+
+def test_supply_wire_under_the_plate_passes(tmp_path):
+    verdict = judge_plates(tmp_path, cells.plate(wire=(4.0, 5.0, 8.0, 5.4), wire_net="AVDD"))
+    assert verdict.passed, verdict.text
+
+
+def test_plates_without_an_avss_label_are_undecided(tmp_path):
+    cell = cells.plate(plane=None)
+    cell.top.shapes(cell.layout.layer(*cells.LAYERS["met1.label"])).clear()
+    nets = guard.Nets.read(cell.write(tmp_path / "plate.gds"))
+    with pytest.raises(guard.Undecided, match="no AVSS label tells the plane's net"):
+        guard.plates(nets, nets.labelled("IN"), nets.labelled("AVSS"))

@@ -34,7 +34,7 @@ COLUMN_GAP = 2.0
 BAND      = 9.0
 LEFT_CLEAR = 1.1
 # the plane under the MiM plates reaches this far beyond them, and its tab this far to the left
-PLANE_MARGIN = 1.0
+PLANE_MARGIN = 0.7
 TAB_REACH = 3.2
 BRIDGE_GAP = 0.8
 BRIDGE_PITCH = 0.8
@@ -226,8 +226,9 @@ def plane(channel):
         raise HusaroError("the channel draws no MiM plate to lay a plane under")
     box = plates.bbox().to_dtype(channel.layout.dbu).enlarged(PLANE_MARGIN, PLANE_MARGIN)
     area = wiring.box(box.left, box.bottom, box.right, box.top)
-    others = channel.region("met2") & db.Region(area.enlarged(tech.SPACE["met2"], tech.SPACE["met2"]).to_itype(
-        channel.layout.dbu))
+    # the plane is wide metal, so it keeps the wide spacing
+    space = tech.WIDE_SPACE["met2"]
+    others = channel.region("met2") & db.Region(area.enlarged(space, space).to_itype(channel.layout.dbu))
     if not others.is_empty():
         raise HusaroError(f"the plane under the MiM plates at {area} would meet met2 at "
                           f"{others.bbox().to_dtype(channel.layout.dbu)}")

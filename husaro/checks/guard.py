@@ -114,6 +114,24 @@ class Nets:
             return None
         return self.circuit.net_by_cluster_id(found.pop())
 
+    def names(self):
+        """The text of a label on each labelled net, by cluster id"""
+        found = {}
+        for label, drawn in LABELS.items():
+            index = self.layout.find_layer(*tech.LAYERS[label])
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    point = shapes.trans() * shape.text.trans.disp
+                    net = self.l2n.probe_net(self.layers[drawn], db.Point(point.x, point.y))
+                    if net is not None:
+                        found.setdefault(net.cluster_id, shape.text.string)
+                shapes.next()
+        return found
+
     def shapes(self, net, layer):
         return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
 
@@ -241,15 +259,17 @@ def plates(nets, signal, ground):
         found = nets.labelled(name)
         if found is not None:
             quiet.add(found.cluster_id)
+    names = None
     for layer in UNDER:
         if (nets.drawn[layer] & plate).is_empty():
             continue
+        names = names if names is not None else nets.names()
         for net in nets.circuit.each_net():
             if net.cluster_id in quiet:
                 continue
             under = nets.shapes(net, layer) & plate
             if not under.is_empty():
-                name = net.name or "an unnamed net"
+                name = names.get(net.cluster_id, "an unnamed net")
                 return Verdict("plates", False, f"{layer} of {name} lies under a MiM plate of {SIGNAL} at "
                                                 f"{_um(under.bbox(), nets.dbu)}")
     return Verdict("plates", True, f"every MiM plate of {SIGNAL} ({total:.1f} um2) lies over {GROUND} "

@@ -6,7 +6,8 @@ import klayout.db as db
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "via1": (68, 44), "met2": (69, 20), "met2.label": (69, 5),
-          "psdm": (94, 20), "nsdm": (93, 44)}
+          "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5), "via3": (70, 44), "met4": (71, 20),
+          "met4.label": (71, 5), "capm": (89, 44), "psdm": (94, 20), "nsdm": (93, 44)}
 RING = (-1.0, -1.0, 3.0, 2.5)
 WIRE = 10.0
 
@@ -168,4 +169,28 @@ def two_devices():
     cell = guarded()
     x, y = cell.nfet(x=8.0, drain="D2")
     cell.box("met1", 1.0 - 0.2, 1.55 - 0.2, x + 0.2, 1.55 + 0.2)
+    return cell
+
+
+def plate(plane=(0.0, 0.0, 12.0, 12.0), wire=None, wire_net="VBP"):
+    """A MiM unit, capm of IN over a met3 bottom plate of PRE, over an AVSS met2 plane.
+
+    plane is the plane's box, or None for no plane (AVSS then labelled on a met1 patch far
+    off); wire is the box of a met1 wire of wire_net, or None."""
+    cell = Cell("plate")
+    cell.box("met3", 2.0, 2.0, 10.0, 10.0)
+    cell.label("met3", "PRE", 2.5, 2.5)
+    cell.box("capm", 3.0, 3.0, 9.0, 9.0)
+    cell.box("via3", 5.9, 5.9, 6.1, 6.1)
+    cell.box("met4", 5.5, 5.5, 6.5, 6.5)
+    cell.label("met4", "IN", 6.0, 6.0)
+    if plane is not None:
+        cell.box("met2", *plane)
+        cell.label("met2", "AVSS", plane[0] + 0.5, plane[1] + 0.5)
+    else:
+        cell.box("met1", 30.0, 0.0, 31.0, 1.0)
+        cell.label("met1", "AVSS", 30.5, 0.5)
+    if wire is not None:
+        cell.box("met1", *wire)
+        cell.label("met1", wire_net, wire[0] + 0.1, (wire[1] + wire[3]) / 2)
     return cell
