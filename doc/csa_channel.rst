@@ -6,7 +6,8 @@ The channel's layout is assembled by blocks/csa_channel/layout.py from seven
 parts. Every part reads its device sizes from the xschem netlist of the
 channel, and every device is drawn by Magic's sky130 generators. The layout is
 clean in DRC and LVS, and after extraction it meets every binding row of the
-specification but the area at every locked corner and temperature. It is
+specification at every locked corner and temperature, the area since the
+floorplan of section 2.3. It is
 signed off on the project's own extraction, whose MiM planes lie in order
 (section 2.1). The figures of the schematic are given in the channel schematic
 record.
@@ -48,22 +49,27 @@ following table.
      - the split source and its diode, the load, the pfet cascode, their
        diodes and the three pfet capacitors, in one n-well on AVDD
 
-The parts stand in two columns. The first holds, bottom up, the input device,
-the bias part, the two filters beside the feedback capacitors, and the
-follower. The second holds the pfet part alone, 70 um wide at most. Each pin
-leaves its part by a short stub, climbs to met4 and runs to a met3 track of
-its net, either in the routing channel left of the first column or in the
-channel between the columns, which the pfet part's pins face. Pins on one side
-of a part that lie within 2.3 um of each other climb at staggered distances.
-Nets with tracks in both channels are joined on met4 just above the first
-column, which is shorter than the second. The
-tracks stand 0.9 um apart, and IN runs between the AVSS and AVDD tracks. The
-seven ports are labelled on their met3 tracks.
+The parts stand in two columns 2 um apart. The first holds, bottom up, the
+input device, the bias part, the feedback capacitors between the two filters,
+and the follower. The second holds the pfet part alone, 85 um wide at most.
+The nets are routed over the parts by the library's router (husaro.routing):
+each net takes a met3 track up and down over the parts, and each pin a via
+stack where its label lies and a met4 run across to its track. A run that
+would meet another net's met4 climbs to a free height on a short met3 jog
+beside its pin. Every shape is checked against the metal of other nets before
+it is drawn, with the wide-metal spacing beside metal over 3 um wide and
+1.34 um of keep-out round the MiM plates on met3. The left pins of the first
+column take tracks in a band over that column's left edge, and the other pins
+take tracks in a band over the seam between the columns. A net with pins in
+both bands has a track in each, joined by a met4 bridge in a strip under the
+parts, one height a net. The seven ports are labelled on their met3 tracks.
 
-Every wire of IN that the channel draws (its stubs, runs and track) lies
-under a met5 shield, which reaches down to a via stack on the AVSS track of
-the same channel. tests/test_channel_layout.py checks that the shield covers
-each of those wires and that it is one net with the AVSS track.
+An AVSS met2 plane lies under the Cf and C2 array, so that no wire couples
+into the plates of IN from below. Every wire of IN that the channel draws
+(its via stacks, runs and track) lies under a met5 shield, which reaches down
+to a via stack on AVSS's track at a height that IN's track spans too.
+tests/test_channel_layout.py checks that the shield covers each of those wires
+and is one net with the AVSS track, and that the plane lies under every plate.
 
 
 2 Sign-off after extraction
@@ -596,27 +602,183 @@ up to 17 uA, because the two cascode gate diodes draw 30 uA more, and keeps
 148.62 um).
 
 
+2.3 Floorplan over the parts
+----------------------------
+
+The floorplan of section 1 routes the nets over the parts, and the pfet part
+is drawn 85 um wide with XMLC beside the first XCS line and XMP5 beside XCPC,
+so that the two columns stand at about one height (design review, section 8,
+with the parts' footprints). Its attempts continue the table of section 2, in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20
+
+   * - Attempt
+     - Floorplan
+     - Area
+   * - 5
+     - as 4 after the crossing mends, which made the parts larger
+     - 25 071 um2
+   * - 6
+     - two columns 2 um apart, the nets on tracks over the parts and bridged
+       under them, the pfet part 85 um wide with two lone rows beside other
+       groups, the array between the filters on an AVSS met2 plane
+     - 17 893 um2
+
+The channel measures 159.88 um by 111.92 um, 17 893 um2 against the
+20 000 um2 limit: 10.5 % under it, and 49 % over the plan's aim of 12 000 um2.
+Its width takes the first column's 76.67 um, the 2 um between the columns and
+the pfet part's 80.41 um, with 0.8 um of the met5 shield beyond the first
+column's left edge. Its height takes the first column's 107.67 um and the
+strip of 4.25 um under the parts that holds the bridges of AVDD, AVSS, D1, PRE
+and VBPF. A tile of twenty channels side by side would be 3.2 mm wide at this
+width; the tile is a later cell, and no pitch is set for it yet.
+
+``signoff run signoff/csa_channel.toml`` at commit 4943cbe on 2026-12-23, on
+two cores, ends in SIGNOFF OPEN on the two half-width faults only: DRC and LVS
+clean, every row met on the own extraction, the area row met, and the five
+other faults caught. The spec check took 140 s and the fault check 161 s. The
+values at each corner and temperature are given in the following table, from
+build/signoff/csa_channel/spec/values.csv of that run, with the rise time at
+20 fC and 120 fC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 12 10 10 10 12 12 10
+
+   * - Corner
+     - Temp (C)
+     - Gain (mV/fC)
+     - Rise, 20 fC (ns)
+     - Rise, 120 fC (ns)
+     - ENC (e)
+     - Recovery (mV)
+     - Current (uA)
+     - INL (%)
+   * - tt
+     - -20
+     - 5.064
+     - 5.99
+     - 5.96
+     - 722.8
+     - 0.193
+     - 503.9
+     - 0.054
+   * - tt
+     - 27
+     - 5.065
+     - 6.53
+     - 6.55
+     - 795.3
+     - 0.546
+     - 509.6
+     - 0.078
+   * - tt
+     - 85
+     - 5.062
+     - 7.34
+     - 7.45
+     - 893.4
+     - 0.507
+     - 515.1
+     - 0.126
+   * - ss
+     - -20
+     - 5.069
+     - 5.95
+     - 5.94
+     - 723.9
+     - 0.518
+     - 502.4
+     - 0.054
+   * - ss
+     - 27
+     - 5.069
+     - 6.49
+     - 6.54
+     - 796.3
+     - 0.853
+     - 508.2
+     - 0.081
+   * - ss
+     - 85
+     - 5.066
+     - 7.30
+     - 7.44
+     - 894.2
+     - 0.396
+     - 513.8
+     - 0.136
+   * - ff
+     - -20
+     - 5.058
+     - 6.04
+     - 6.00
+     - 722.9
+     - 0.165
+     - 505.4
+     - 0.054
+   * - ff
+     - 27
+     - 5.059
+     - 6.58
+     - 6.58
+     - 795.3
+     - 0.482
+     - 511.0
+     - 0.076
+   * - ff
+     - 85
+     - 5.056
+     - 7.39
+     - 7.46
+     - 893.5
+     - 0.716
+     - 516.4
+     - 0.120
+
+The kept crossing row reset_recovery_slow_hot_low reads 0.918 mV against
+5 mV. Against the layout of section 2.2 the gain fell by about 1.2 % (5.121 to
+5.134 mV/fC there), the rise time rose by up to 0.6 ns and the recovery by up
+to 0.29 mV, and ENC moved by less than 1 e. The own extraction puts 4.72 fF
+between IN and PRE (3.93 fF before), 1.63 fF between IN and VBPF, where IN's
+run from the array crosses the split filter, and 1.33 fF between IN and PRST.
+The gain keeps 10.2 % of margin to its lower limit at the worst point (ff,
+85 C), just above the project's goal of 10 %. The crossings were run again
+on this layout with ``signoff sim -j 2 signoff/crossings/csa_channel.toml
+pulse reset supply`` at the cold, hot and cap sets of the crossing study
+(build/crossings, 2026-12-23, at commit 4943cbe); the runs at 1.62 and 1.98 V
+at the locked corners were not run again. The gain, already missed at the
+crossings with high caps, falls with the layout: 4.479, 4.482 and 4.475 mV/fC
+at tt, ss and ff with high caps (4.529 to 4.533 before) and 4.423 mV/fC at
+fast_hot_low (4.467 before), against 4.59; they stay on signoff/pending. Every
+other row is met at every crossing: the recovery at most 1.926 mV (slow_cold),
+the kept row 0.918 mV, and the rise time at most 8.64 ns (slow_hot_low).
+
+
 3 Guard check and faults
 ========================
 
 ``make guard`` runs the project's own check of the input, husaro check-guard,
 on the channel's GDS. It finds M1 as the one device whose gate is on the net
-of the IN label, and it passes at the commit that adds it: a closed p+ tap
-ring on AVSS surrounds M1, and each of the 12 wires of IN outside that ring
-lies under AVSS metal on a layer above it. Extraction cannot see either
-requirement, so the check stands beside signoff.
+of the IN label and gives three verdicts: a closed p+ tap ring on AVSS
+surrounds M1; each wire of IN outside that ring lies under AVSS metal on a
+layer above it (14 wires in the layout of section 2.3); and every MiM plate of
+IN, 149.9 um2, lies over AVSS met2 with no met1 or met2 of another net under
+it. All three pass on that layout. Extraction cannot see these requirements,
+so the check stands beside signoff.
 
 The seven faults of the following table are [[fault]] entries of
 signoff/csa_channel.toml. Each patch under tests/faults is planted in a copy
 of the project, which is rebuilt and judged again. Every build command ends
 with the extracted target, so a fault that changes the layout is judged on its
 own extracted netlist. The results come from
-``signoff run signoff/csa_channel.toml --only faults`` of 2026-12-22 at the
-commit that adds them, and ``taskset -c 0-3 signoff run
-signoff/csa_channel.toml`` at commit 5b07120 on 2026-12-23, on the own
-extraction, gave the same results. On the own extraction the half-width
-faults read ENC at 739.7 to 908.7 e (worst ff, 85 C) and the rise time at
-5.68 to 7.60 ns (worst ss, 85 C, 20 fC).
+``signoff run signoff/csa_channel.toml`` at commit 4943cbe on 2026-12-23 (the
+run of section 2.3), on the own extraction. The half-width faults read ENC at
+756.7 to 917.4 e (worst ff, 85 C) and the rise time at 6.09 to 7.46 ns (worst
+ss, 85 C, 20 fC).
 
 .. list-table::
    :header-rows: 1
@@ -629,11 +791,11 @@ faults read ENC at 739.7 to 908.7 e (worst ff, 85 C) and the rise time at
    * - input_half_width_enc
      - M1 at 400 um in the schematic
      - spec:enc
-     - not caught, 910.9 e at worst
+     - not caught, 917.4 e at worst
    * - input_half_width_rise
      - the same patch
      - spec:rise_time
-     - not caught, 7.47 ns at worst
+     - not caught, 7.46 ns at worst
    * - feedback_cap_doubled
      - Cf drawn as one 13.45 um unit
      - spec:gain
@@ -652,9 +814,10 @@ faults read ENC at 739.7 to 908.7 e (worst ff, 85 C) and the rise time at
      - lvs
      - caught: PRE split in two
    * - spacing_cut
-     - the pfet part's trunks 0.6 um apart
+     - the router keeps 0.2 um less than the kit's spacing from other nets
      - drc
-     - caught
+     - caught: met4 runs over the filters 0.3 um short of their spacing
+       (m4.2)
 
 The two half-width faults stay uncaught, as the design review expects
 (finding R3), and stand on signoff/pending with their figures. The design is
@@ -666,7 +829,10 @@ not made weaker to catch them.
 
 The following items are not done yet.
 
-- The area is 25 071 um2 against the 20 000 um2 limit (sections 2 and 2.2).
+- The area is 17 893 um2, under the 20 000 um2 limit, and 49 % over the plan's
+  aim of 12 000 um2 (section 2.3). The array stands beside the filters, not
+  above a part, and the part outlines are measured by building the parts, not
+  known before they are drawn.
 - The gain is missed at the crossings with high caps (crossing study record,
   section 5), and the wire-resistance record's figures were measured on the
   layout before the crossing mends.

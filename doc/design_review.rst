@@ -9,7 +9,8 @@ verification can fail, and a second review of the plan found three more in the
 bench stimuli. Each case is recorded here with its fix, the test or run that
 closes it and its present state. The reviews of the library, of the sampling
 cell's plan and of the landed project follow in sections 3 to 5, the own
-extraction in section 6 and the crossing study in section 7.
+extraction in section 6, the crossing study in section 7 and the channel's
+area over its parts in section 8.
 
 
 1 Findings
@@ -740,3 +741,107 @@ following table, with the figures of ``make crossings`` and of
 
 The sampling cell met its transfer gain at every crossing before and after,
 and every row of both blocks is met at 1.62 and 1.98 V at the locked corners.
+
+
+8 Area over the parts
+=====================
+
+Finding T3 of the plan's review asked for the area to be budgeted part by part
+from measured footprints before a floorplan was drawn. The footprints of the
+following table are the boxes of the parts as blocks/csa_channel/layout.py
+places them, measured by building each part at commit 9f36ffc. The pfet part
+is given as the first floorplans drew it (70 um wide, every row on a line of
+its own) and as it is drawn now (85 um wide, XMLC beside the first XCS line and
+XMP5 beside XCPC, its trunks chained where the landings of a net share no
+column).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 18
+
+   * - Part
+     - Footprint
+     - Area
+   * - pfet, first floorplans
+     - 63.97 by 148.62 um
+     - 9 507 um2
+   * - pfet, now
+     - 80.41 by 105.97 um
+     - 8 521 um2
+   * - caps (Cf, C2, dummy ring)
+     - 39.39 by 50.48 um
+     - 1 988 um2
+   * - bias
+     - 70.10 by 22.91 um
+     - 1 606 um2
+   * - follower
+     - 72.60 by 17.80 um
+     - 1 293 um2
+   * - input
+     - 69.20 by 13.42 um
+     - 929 um2
+   * - split_filter, load_filter
+     - 14.64 by 46.88 um each
+     - 686 um2 each
+
+The parts as drawn now take 15 709 um2, so the 20 000 um2 limit leaves
+4 291 um2 (27 % of the parts) for the gaps, the routing and the columns'
+unequal heights. The two routing channels of the earlier floorplans took about
+4 100 um2 alone, so the budget is met only by routing over the parts, and it
+holds only if the two columns are of about one height: the first column is
+104.6 um of parts and three 1 um gaps, and the pfet part at 85 um wide is
+106.0 um high. The channel measures 159.88 um by 111.92 um, 17 893 um2, of
+which the parts take 88 %; the strip under the parts that holds the bridges of
+five nets takes 4.25 um of the height. The Cf and C2 array stands beside the
+filters on an AVSS met2 plane rather than above a part: above the two filters
+it would leave the filters' 33.3 um beside a first column that the follower
+holds at 72.6 um wide, so it would save about 450 um2 here. The gallery holds
+the array above forty strips (array_over_strips), signed off, for a floorplan
+where it pays.
+
+The review of this change found the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Closed by
+   * - V1
+     - 1
+     - The pfet part's rows at 85 um left no column common to the landings of
+       VBPF (the XCS line beside XMLC, the split rows and XMP5 beside XCPC),
+       so its single trunk found no place.
+     - A net takes a chain of trunks, neighbours landing on one line's
+       landing, which joins them.
+     - test_trunk_chain_joins_landings_without_a_common_column and the
+       channel's LVS
+   * - V2
+     - 1
+     - With Cf doubled (the feedback_cap_doubled fault), a filter's pin could
+       not reach its band past the larger array, so the layout was not built
+       and the fault could not be judged.
+     - The filters flank the array, and a pin whose run reaches no column of
+       its band takes the other band, bridged under the parts.
+     - test_a_pin_that_cannot_reach_its_side_takes_the_other; the fault's
+       build in the sign-off run
+   * - V3
+     - 2
+     - The planted spacing fault set the pfet part's trunk pitch to 0.6 um;
+       at 85 um the closest two trunks that share lines stand 0.995 um apart
+       with either pitch, since each starts where its landings allow, so the
+       patch no longer moved any shape.
+     - The spacing cut is now planted in the router, which keeps 0.2 um less
+       than the kit's spacing from other nets; it then lays met4 runs over
+       the filters closer than 0.3 um (m4.2).
+     - the spacing_cut fault, caught by drc
+   * - V4
+     - 2
+     - The plane under the array is wide metal, and 0.14 um from the via
+       stack of VCN it broke the 0.28 um wide-metal spacing (met2.3b).
+     - The plane keeps the wide spacing from other met2 and reaches 0.7 um
+       beyond the plates.
+     - test_plane_over_other_met2_is_refused and the channel's DRC

@@ -17,15 +17,17 @@ Each primitive is exercised by cells of the primitive gallery. The script blocks
 | cap_mim_m3_1 unit array with a dummy ring | husaro/capacitor.py | feedback_caps (Cf and C2), capacitor_chain (three units in series) |
 | res_high_po strips with dummy strips | husaro/resistor.py | resistor_strips (14 strips of 40 um in series) |
 | MOS capacitor | husaro/moscap.py | mos_capacitor (nfet_01v8, 96.8 um by 4 um), pfet_capacitor (pfet_01v8, 49.68 um by 8 um, no bench) |
+| routing over parts: met3 tracks, met4 runs, via stacks onto pins, bridges | husaro/routing.py | tracks_over_mirror (current_mirror's nets on tracks over its devices), and the channel |
+| MiM array above a part on an AVSS met2 plane | blocks/primitives/array_over_strips.py | array_over_strips (Cf and C2 above 40 strips of 40 um) |
 | substrate-tap ring | husaro/rings.py | every cell |
 | n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least, pfet_capacitor |
 | deep n-well pocket for an isolated p-well | husaro/rings.py | follower_pocket (nfet_01v8_lvt follower with its body on OUT) |
 
-The project's own check of the input device's guard ring and the shield over IN (husaro/checks/guard.py) judges the channel's layout, as section 5 describes.
+The project's own check of the input device's guard ring, the shield over IN and the AVSS met2 plane under every MiM plate of IN (husaro/checks/guard.py) judges the channel's layout, as section 5 describes.
 
 Every block is signed off on the netlist of the project's own extraction (section 2), named by `extracted =` for each cell of its configuration. Magic's sky130 tech file orders the MiM planes cap1 and cap2 after metal5 in its extraction section, so Magic's own netlist couples a MiM unit's met4 top plate to its met3 bottom plate through the capm plate that shields them from each other. That term read Cf as 193.85 fF and C2 as 131.21 fF against 185.09 and 125.14 fF drawn, and the two rows stood on signoff/pending as 'tool:' rows. With the planes in order, `signoff run signoff/primitives.toml` at commit a2264d5 on 2026-12-23 ends in SIGNOFF PASS, and all 18 cells are clean in DRC and LVS. doc/primitives.rst, section 2, gives the figures before and after.
 
-The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on its area (csa_channel:spec:area, 25071 um2 against 20000 um2) and on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise). The crossing study (doc/crossings.rst) ran both blocks at the crossings of the specification's ranges. The channel was mended for the recovery at the slow, hot, low-supply crossing, which its configuration now holds as a row, and its gain is still missed at the four crossings with high caps (misses:crossing rows of signoff/pending). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
+The charge-sensitive channel (blocks/csa_channel) is built from the primitives, and its sign-off run ends in SIGNOFF OPEN on the two half-width input faults that its checks cannot catch (csa_channel:faults:input_half_width_enc and csa_channel:faults:input_half_width_rise); its nets are routed over its parts and it takes 17893 um2 against 20000 um2 (doc/csa_channel.rst, section 2.3). The crossing study (doc/crossings.rst) ran both blocks at the crossings of the specification's ranges. The channel was mended for the recovery at the slow, hot, low-supply crossing, which its configuration now holds as a row, and its gain is still missed at the four crossings with high caps (misses:crossing rows of signoff/pending). The correlated-double-sampling cell (blocks/cds_cell) is sized, drawn and signed off after extraction (SIGNOFF PASS), and neither block has a symbol, LEF, Verilog-A model or datasheet (the release:view rows).
 
 ## 2 Build flow
 
@@ -86,7 +88,7 @@ Two commands cover normal work. Both are run from the top of the work tree.
 
 The other targets of section 2, `make guard`, `make check-extraction` and `make test` can be run alone. `make crossings` runs the crossing study outside CI: the shortest benches of both blocks at the corners of signoff/crossings/*.toml, and every bench at 1.62 and 1.98 V, with `signoff sim` on the extracted layouts, keeping the figures in build/crossings. `make check` fails when a test fails, when pytest collects no test, when the guard check or the extraction check does not pass, or when a signoff run ends in FAIL or ERROR.
 
-`make guard` runs `husaro check-guard build/gds/csa_channel.gds`, which the package also installs as a command. It finds the input device as the one device whose gate is on the net of the IN label, and prints one line for each of two requirements: a closed p+ tap ring on AVSS round that device, and AVSS on a layer above every wire of IN outside the ring, on poly, li and metal (capm never counts as a shield). When no wire of IN leaves the ring, the shield passes with a note. It exits with 0 when both pass, 1 when one fails, 2 on a usage error, and 3 when it cannot judge the layout (no such file, an unreadable file, not exactly one top cell, no IN or AVSS label, a label off its metal, labels of one name on two nets, no device or two devices on IN). The signoff runs write to separate folders, so `make -j` is safe but not needed.
+`make guard` runs `husaro check-guard build/gds/csa_channel.gds`, which the package also installs as a command. It finds the input device as the one device whose gate is on the net of the IN label, and prints one line for each of three requirements: a closed p+ tap ring on AVSS round that device; AVSS on a layer above every wire of IN outside the ring, on poly, li and metal (capm never counts as a shield); and AVSS met2 under the whole of every MiM plate of IN (its capm, or its met3 under a capm), with no met1 or met2 of a net other than IN, AVSS and AVDD under a plate. When no wire of IN leaves the ring, the shield passes with a note, and when IN has no MiM plate, so does the plate verdict. It exits with 0 when all pass, 1 when one fails, 2 on a usage error, and 3 when it cannot judge the layout (no such file, an unreadable file, not exactly one top cell, no IN or AVSS label, a label off its metal, labels of one name on two nets, no device or two devices on IN). The signoff runs write to separate folders, so `make -j` is safe but not needed.
 
 `make check-extraction` runs `husaro check-extraction` on every cell. It compares the own netlist of each cell with the kit's, pair of nets by pair of nets, and prints a line for every pair whose capacitance differs, with both values, the change and its bound. The two netlists must hold the same devices. Between the two plates of a MiM unit, the own netlist must lack the term that the capm plate stands between once the planes are in order, within 5 %. That term is the tech file's met4-to-met3 overlap (84.03 aF/um2) under the whole top plate and its fringe (70.52 aF/um, with Magic's fall-off) out to capm's edge, 7.444 fF for a 9.47 um unit. The sidewall to the unit's met4 contact strip and the fringe beyond capm's edge stay in both netlists. Any other pair at a net that touches a MiM plate may move by at most 5 % of the largest unit term at its nets, and a pair at which no plate lies must keep its value. A missing netlist, an unread line or a different device fails the check. It exits with 0 when every cell passes and 1 otherwise.
 
