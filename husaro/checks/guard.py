@@ -90,33 +90,8 @@ class Nets:
 
     # ------------------------------------------------------------ nets
 
-    def labelled(self, text):
-        """Net of every label reading text, or None"""
-        found = set()
-        for label, drawn in LABELS.items():
-            index = self.layout.find_layer(*tech.LAYERS[label])
-            if index is None:
-                continue
-            shapes = self.top.begin_shapes_rec(index)
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_text() and shape.text.string == text:
-                    point = shapes.trans() * shape.text.trans.disp
-                    net = self.l2n.probe_net(self.layers[drawn], db.Point(point.x, point.y))
-                    if net is None:
-                        raise Undecided(f"label {text} at {point.x * self.dbu:.3f}, {point.y * self.dbu:.3f} "
-                                        f"is not on {drawn}")
-                    found.add(net.cluster_id)
-                shapes.next()
-        if len(found) > 1:
-            raise Undecided(f"labels {text} sit on {len(found)} different nets")
-        if not found:
-            return None
-        return self.circuit.net_by_cluster_id(found.pop())
-
-    def names(self):
-        """The text of a label on each labelled net, by cluster id"""
-        found = {}
+    def labels(self):
+        """Each label as (text, its point in dbu, the layer it is drawn on, the net under it or None)"""
         for label, drawn in LABELS.items():
             index = self.layout.find_layer(*tech.LAYERS[label])
             if index is None:
@@ -127,9 +102,31 @@ class Nets:
                 if shape.is_text():
                     point = shapes.trans() * shape.text.trans.disp
                     net = self.l2n.probe_net(self.layers[drawn], db.Point(point.x, point.y))
-                    if net is not None:
-                        found.setdefault(net.cluster_id, shape.text.string)
+                    yield shape.text.string, point, drawn, net
                 shapes.next()
+
+    def labelled(self, text):
+        """Net of every label reading text, or None"""
+        found = set()
+        for string, point, drawn, net in self.labels():
+            if string != text:
+                continue
+            if net is None:
+                raise Undecided(f"label {text} at {point.x * self.dbu:.3f}, {point.y * self.dbu:.3f} "
+                                f"is not on {drawn}")
+            found.add(net.cluster_id)
+        if len(found) > 1:
+            raise Undecided(f"labels {text} sit on {len(found)} different nets")
+        if not found:
+            return None
+        return self.circuit.net_by_cluster_id(found.pop())
+
+    def names(self):
+        """The text of a label on each labelled net, by cluster id"""
+        found = {}
+        for string, _, _, net in self.labels():
+            if net is not None:
+                found.setdefault(net.cluster_id, string)
         return found
 
     def shapes(self, net, layer):
