@@ -572,3 +572,28 @@ and diffusion. A substrate ring refuses to close round an n-well that holds no
 n+ tap, and rings.guard draws the ring that its contents ask for: a filled
 n-well ring tied to the supply round p+ diffusion, else a substrate ring. The
 pfet cells hold that n-well ring on AVDD inside a substrate ring on AVSS.
+
+
+9 Parts with routing or an array above them
+===========================================
+
+Two cells show the channel's ways of saving area on a part of the gallery.
+Both are clean in the kit's DRC decks and match their schematics in LVS in
+``signoff run signoff/primitives.toml`` at commit 4943cbe on 2026-12-23, which
+ends in SIGNOFF PASS with them; neither has a bench.
+
+tracks_over_mirror is the 1:4 mirror of section 3 as its builder draws it,
+411.42 um2, with its three nets routed by husaro.routing: each pin on the
+mirror's left edge takes a via stack up to met4 and a met4 run to a met3 track
+of its net, and the three tracks lie over the middle of the mirror, across its
+gates. The ports are labelled on the tracks. tests/test_over_parts.py checks
+that every track crosses a gate and carries its port's label.
+
+array_over_strips is the Cf and C2 array of section 2 above forty strips of
+section 5 (40 um each, in series from A to B), on an AVSS met2 plane that lies
+under every plate and joins the strips' ring and the array's dummy net. The
+strips' ends leave on met2 above the array. The cell takes 39.39 um by
+54.91 um, 2 162.7 um2, where the two parts side by side would take about
+3 800 um2. The plate verdict of the guard check (README, section 5) passes on
+it: the 149.9 um2 of plates of IN lie over AVSS met2 with no met1 or met2 of
+another net under them.
