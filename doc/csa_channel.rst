@@ -758,6 +758,39 @@ other row is met at every crossing: the recovery at most 1.926 mV (slow_cold),
 the kept row 0.918 mV, and the rise time at most 8.64 ns (slow_hot_low).
 
 
+2.4 Filters and noise
+---------------------
+
+The area was met without trading the bias filters against the noise margin,
+so XCS and XCL keep the sizes that the sizing gives for a 40 kHz corner. The
+sizing now prints each filter's share of ENC at 85 C: the strips' thermal
+noise reaches the source's gate through the filter and above its corner falls
+as fc / f, and the source turns it into drain current that the preamplifier
+takes as M1's own, so behind the 50 ns CR-RC shaper
+ENC = e C_in (gm_source / gm_M1) sqrt(4kTR) pi fc sqrt(tau / 2) / q
+(blocks/csa_channel/sizing.py, filter_noise). The filter's capacitance in that
+model holds the gates that it drives as well as its MOS capacitor, and these
+put the corners at 23.1 kHz (split: XCS, XMS and XMP5) and 33.4 kHz (load: XCL
+and XML) at tt and 85 C, under the 40 kHz for which the capacitors were sized
+without them. The model gives 46.6 e for the split filter and 53.0 e for the
+load filter at tt and 85 C. The noise bench's post script now prints every
+resistor of strips with its share: on the schematic it gives 39.5 and 55.7 e
+(test_filter_noise_matches_the_noise_bench holds the model within 25 % of
+it), and on the own extraction in the run of section 2.3, 38.6 and 55.9 e,
+0.19 % and 0.39 % of the noise power, against 893.4 e in all there.
+
+The filters are thus a lever that is not used yet. By the model at tt and
+85 C, the split filter's gates alone (4.82 pF) put its corner at 56.0 kHz, so
+XCS could fall from 6.87 pF to 0.58 pF and keep the corner at the plan's
+50 kHz; the split filter's share would rise from 46.6 to about 101 e, which
+adds about 4.5 e to an ENC near 894 e. XCL could fall from 6.56 to 3.87 pF on
+the same terms, its share rising to about 80 e. The pfet part would then be
+shorter than the first column, which sets the channel's height, so it would
+save area only with a floorplan that moves parts between the columns. The
+sizing's check of the corner (under 50 kHz at every corner) still leaves the
+driven gates out, which errs on the safe side.
+
+
 3 Guard check and faults
 ========================
 

@@ -186,6 +186,26 @@ def test_chain_of_strips_is_one_resistor(tmp_path):
     assert rows["xrs"] == pytest.approx(2 * 1.5e-5 / 0.25e-6, abs=0.05)
 
 
+STRIPS = re.compile(r"^noise of strips: (\w+) ([0-9.]+) e rms, ([0-9.]+) % of the noise power$")
+
+
+def test_every_resistor_of_strips_is_printed_with_its_share(tmp_path):
+    result = extracted_run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = [STRIPS.match(line) for line in result.stdout.splitlines() if line.startswith("noise of strips: ")]
+    assert len(rows) == 1 and rows[0]
+    # the chain of the case above, 120 e, printed again whether it ranks or not
+    assert rows[0][1] == "xrs" and float(rows[0][2]) == pytest.approx(2 * 1.5e-5 / 0.25e-6, abs=0.05)
+    ranked = {name: percent for name, _, percent in ranking(result)}
+    assert float(rows[0][3]) == pytest.approx(ranked["xrs"], abs=0.05)
+
+
+def test_a_run_without_strips_prints_no_strips_line(tmp_path):
+    result = schematic_run(tmp_path, "rank_first_larger.log")
+    assert result.returncode == 0, result.stderr
+    assert not [line for line in result.stdout.splitlines() if line.startswith("noise of strips")]
+
+
 def test_shorted_dummies_are_left_out(tmp_path):
     result = extracted_run(tmp_path)
     assert "noise contributors: 8 device totals add up to 100.00 % of the noise power" in result.stdout

@@ -430,3 +430,65 @@ def test_design_holds_its_headroom(nominal):
     points = [sizing.evaluate(devices, sizing.Corner(corner, temp, TABLES), supply)
               for corner in sizing.CORNERS for temp in sizing.TEMPERATURES for supply in sizing.SUPPLIES]
     assert sizing.short_of_headroom(points) == []
+
+
+# ---------------------------------------------------------------- filters' noise
+
+STRIPS_LINE = re.compile(r"^noise of strips: (\w+) ([0-9.]+) e rms")
+
+
+@pytest.fixture(scope="module")
+def hot():
+    devices, strips = sizing.size(TABLES)
+    table = sizing.Corner("tt", sizing.NOISE_TEMPERATURE, TABLES)
+    point = sizing.evaluate(devices, table)
+    return devices, strips, table, point
+
+
+def test_filter_noise_matches_the_noise_bench(hot, tmp_path):
+    # the noise bench on the schematic at tt and 85 C, its strips gathered by the bench's post script
+    import subprocess
+    import sys
+    devices, strips, table, point = hot
+    model = sizing.filter_noise(point, devices, strips, table)
+    _, output = run_channel_deck(tmp_path, BENCHES / "noise.sp", NETLIST, {"vdd": 1.8, "cdet": "10p"},
+                                 temp=sizing.NOISE_TEMPERATURE)
+    (tmp_path / "run.log").write_text(output)
+    result = subprocess.run([sys.executable, str(BENCHES / "contributors.py"), str(tmp_path / "run.log"),
+                             "--schematic", str(NETLIST)], capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"contributors.py failed: {result.stderr}", pytrace=False)
+    simulated = {match[1]: float(match[2]) for match in map(STRIPS_LINE.match, result.stdout.splitlines()) if match}
+    print(f"filters' ENC at 85 C: model {model['split']['enc']:.1f} and {model['load']['enc']:.1f} e, "
+          f"bench {simulated.get('xrs')} and {simulated.get('xrl')} e")
+    assert set(simulated) == {"xrs", "xrl"}
+    assert model["split"]["enc"] == pytest.approx(simulated["xrs"], rel=0.25)
+    assert model["load"]["enc"] == pytest.approx(simulated["xrl"], rel=0.25)
+
+
+def test_filter_noise_by_hand(hot):
+    # e C_in (gm / gm1) sqrt(4kTR) pi fc sqrt(tau / 2) / q from the model's own figures
+    devices, strips, table, point = hot
+    figures = sizing.filter_noise(point, devices, strips, table)["split"]
+    kelvin = sizing.NOISE_TEMPERATURE + 273.15
+    hand = (2.718281828 * point["input_capacitance"] * figures["gm"] / point["m1_gm"]
+            * (4 * 1.380649e-23 * kelvin * figures["resistance"]) ** 0.5 * 3.14159265 * figures["corner"]
+            * (50e-9 / 2) ** 0.5 / 1.602176634e-19)
+    assert figures["enc"] == pytest.approx(hand, rel=1e-6)
+    assert figures["corner"] == pytest.approx(1 / (2 * 3.14159265 * figures["resistance"] * figures["capacitance"]),
+                                              rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_filter_noise_falls_with_more_capacitance(hot, monkeypatch, scale):
+    # fc falls as 1 / C, so the noise does too; the capacitor's width scales its part of C
+    devices, strips, table, point = hot
+    before = sizing.filter_noise(point, devices, strips, table)
+    wider = dict(devices)
+    for name in ("XCS", "XCL"):
+        wider[name] = dataclasses.replace(devices[name], width=devices[name].width * scale)
+    after = sizing.filter_noise(point, wider, strips, table)
+    for name in ("split", "load"):
+        assert (after[name]["enc"] < before[name]["enc"]) is (scale > 1)
+        assert after[name]["enc"] * after[name]["capacitance"] == pytest.approx(
+            before[name]["enc"] * before[name]["capacitance"], rel=1e-6)

@@ -331,7 +331,9 @@ def report(path, schematic=SCHEMATIC):
     if not netlist.is_file():
         raise LogError(f"no netlist: {netlist} does not exist beside the log, so no device can be "
                        f"named after the schematic")
-    names, dummies = attribute(read_netlist(netlist), read_netlist(Path(schematic)))
+    drawn = read_netlist(Path(schematic))
+    names, dummies = attribute(read_netlist(netlist), drawn)
+    strips = {chain_name(group) for groups in chains(*drawn).values() for group in groups}
     ranking = contributors(lines, names, dummies, netlist)
     counted = sum(1 for device in lines if instance(device) not in dummies)
     share = sum(power for _, power in ranking) / total ** 2
@@ -343,6 +345,12 @@ def report(path, schematic=SCHEMATIC):
         electrons = math.sqrt(power) / peak
         percent = power / total ** 2 * 100
         printed.append(f"noise contributor: {name} {electrons:.1f} e rms, {percent:.1f} % of the noise power")
+
+    # every resistor of strips, a filter's share among them, whether it ranks or not
+    for name, power in sorted(item for item in ranking if item[0] in strips):
+        electrons = math.sqrt(power) / peak
+        percent = power / total ** 2 * 100
+        printed.append(f"noise of strips: {name} {electrons:.1f} e rms, {percent:.2f} % of the noise power")
 
     # The printed lines hold no " = ", so that signoff does not take them for figures.
     printed.append(f"noise contributors: {counted} device totals add up to {share * 100:.2f} % of the noise power, "

@@ -479,6 +479,47 @@ def filter_corner(devices, strips, table, node_voltage, name):
     return 1 / (2 * math.pi * strips * strip_resistance() * per_um * devices[name].width)
 
 
+# The noise bench's CR-RC shaper and the filters' noise
+SHAPER_TAU = 50e-9
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+FILTERS = {"split": ("XCS", "XMS", "split_gate", "split_current", "D1", (("XMP5", "VCN"),)),
+           "load": ("XCL", "XML", "load_gate", "load_current", "PL", ())}
+NOISE_TEMPERATURE = 85
+
+
+def filter_noise(point, devices, strips, table):
+    """ENC in e rms of each filter's strips, referred through its source to M1's gate.
+
+    The strips' thermal noise 4kTR reaches the source's gate through the filter's RC, and
+    above its corner fc falls as fc / f. The source turns it into drain current, which
+    enters the preamplifier as M1's own would, so at M1's gate it is gm_source / gm_M1 of
+    it. The filter's capacitance is its MOS capacitor's and the gates it drives: the
+    source's and, for the split filter, XMP5's. Behind a CR-RC shaper of time constant tau, whose weighting is (w tau)^2 /
+    (1 + (w tau)^2)^2, that noise gives ENC = e C_in (gm_source / gm_M1) sqrt(4kTR) pi fc
+    sqrt(tau / 2) / q, with e Euler's number (the shaper's peak per unit step is 1 / e);
+    the noise below fc, which the shaper's weighting suppresses as f^2, is left out."""
+    resistance = strips * resistor.strip_resistance(STRIP, table.temp)
+    kelvin = table.temp + 273.15
+    found = {}
+    for name, (capacitor, source, gate, current, drain, others) in FILTERS.items():
+        per_um = table.value("pfet_01v8", "CGG", point[gate], 0.0, 0.0, devices[capacitor].length) / 5.0
+        vds = point["supply"] - point["nodes"][drain]
+        driven = table.small_signal(devices[source], point[current], vds)
+        gm = driven["gm"]
+        load = per_um * devices[capacitor].width + driven["cgg"]
+        for other, node in others:
+            load += table.value("pfet_01v8", "CGG", point[gate], point["supply"] - point["nodes"][node], 0.0,
+                                devices[other].length) / 5.0 * devices[other].width
+        corner = 1 / (2 * math.pi * resistance * load)
+        density = math.sqrt(4 * BOLTZMANN * kelvin * resistance)
+        charge = (math.e * point["input_capacitance"] * gm / point["m1_gm"] * density * math.pi * corner
+                  * math.sqrt(SHAPER_TAU / 2))
+        found[name] = {"enc": charge / ELECTRON, "corner": corner, "gm": gm, "resistance": resistance,
+                       "capacitance": load}
+    return found
+
+
 def faults(point, devices, strips, table, gain_range, current_limit):
     found = []
     low, high = gain_range
@@ -573,6 +614,15 @@ def report(devices, strips, points, folder):
               f"{point['damping']:8.2f} {point['current'] * 1e6:8.1f} {point['acquisition_current'] * 1e6:8.1f}")
 
     print()
+    print(f"filters' noise at {NOISE_TEMPERATURE} C, ENC of the strips behind the {SHAPER_TAU * 1e9:g} ns CR-RC shaper")
+    for point in points:
+        if point["temp"] != NOISE_TEMPERATURE:
+            continue
+        text = ", ".join(f"{name} {figures['enc']:.1f} e (corner {figures['corner'] / 1e3:.1f} kHz, "
+                         f"gm {figures['gm'] * 1e3:.2f} mS)" for name, figures in point["filters"].items())
+        print(f"  {point['corner']:8s} {text}")
+
+    print()
     print("devices")
     for device in devices.values():
         print(f"  {device.name:6s} {device.model:14s} W {device.width:9.2f}  L {device.length:5.2f}  nf {device.fingers}")
@@ -603,6 +653,7 @@ def main(argv=None):
             for temp in TEMPERATURES:
                 table = Corner(corner, temp, args.tables)
                 point = evaluate(devices, table)
+                point["filters"] = filter_noise(point, devices, strips, table)
                 points.append(point)
                 found += [f"{corner}, {temp} C: {text}"
                           for text in faults(point, devices, strips, table, (gain_low, gain_high), current_limit)]
