@@ -634,7 +634,7 @@ the pfet part's 80.41 um, with 0.8 um of the met5 shield beyond the first
 column's left edge. Its height takes the first column's 107.67 um and the
 strip of 4.25 um under the parts that holds the bridges of AVDD, AVSS, D1, PRE
 and VBPF. A tile of twenty channels side by side would be 3.2 mm wide at this
-width; the tile is a later cell, and no pitch is set for it yet.
+width. The tile is a later cell, and no pitch is set for it yet.
 
 ``signoff run signoff/csa_channel.toml`` at commit 4943cbe on 2026-12-23, on
 two cores, ends in SIGNOFF OPEN on the two half-width faults only: DRC and LVS
@@ -749,11 +749,11 @@ The gain keeps 10.2 % of margin to its lower limit at the worst point (ff,
 85 C), just above the project's goal of 10 %. The crossings were run again
 on this layout with ``signoff sim -j 2 signoff/crossings/csa_channel.toml
 pulse reset supply`` at the cold, hot and cap sets of the crossing study
-(build/crossings, 2026-12-23, at commit 4943cbe); the runs at 1.62 and 1.98 V
+(build/crossings, 2026-12-23, at commit 4943cbe). The runs at 1.62 and 1.98 V
 at the locked corners were not run again. The gain, already missed at the
 crossings with high caps, falls with the layout: 4.479, 4.482 and 4.475 mV/fC
 at tt, ss and ff with high caps (4.529 to 4.533 before) and 4.423 mV/fC at
-fast_hot_low (4.467 before), against 4.59; they stay on signoff/pending. Every
+fast_hot_low (4.467 before), against 4.59, and they stay on signoff/pending. Every
 other row is met at every crossing: the recovery at most 1.926 mV (slow_cold),
 the kept row 0.918 mV, and the rise time at most 8.64 ns (slow_hot_low).
 
@@ -782,7 +782,7 @@ it), and on the own extraction in the run of section 2.3, 38.6 and 55.9 e,
 The filters are thus a lever that is not used yet. By the model at tt and
 85 C, the split filter's gates alone (4.82 pF) put its corner at 56.0 kHz, so
 XCS could fall from 6.87 pF to 0.58 pF and keep the corner at the plan's
-50 kHz; the split filter's share would rise from 46.6 to about 101 e, which
+50 kHz. The split filter's share would rise from 46.6 to about 101 e, which
 adds about 4.5 e to an ENC near 894 e. XCL could fall from 6.56 to 3.87 pF on
 the same terms, its share rising to about 80 e. The pfet part would then be
 shorter than the first column, which sets the channel's height, so it would
@@ -867,8 +867,9 @@ The following items are not done yet.
   above a part, and the part outlines are measured by building the parts, not
   known before they are drawn.
 - The gain is missed at the crossings with high caps (crossing study record,
-  section 5), and the wire-resistance record's figures were measured on the
-  layout before the crossing mends.
+  section 5, and section 2.3 here), and the wire-resistance record's figures
+  were measured on the layout before the crossing mends and the routing over
+  the parts.
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.

@@ -791,7 +791,7 @@ unequal heights. The two routing channels of the earlier floorplans took about
 holds only if the two columns are of about one height: the first column is
 104.6 um of parts and three 1 um gaps, and the pfet part at 85 um wide is
 106.0 um high. The channel measures 159.88 um by 111.92 um, 17 893 um2, of
-which the parts take 88 %; the strip under the parts that holds the bridges of
+which the parts take 88 %, and the strip under the parts that holds the bridges of
 five nets takes 4.25 um of the height. The Cf and C2 array stands beside the
 filters on an AVSS met2 plane rather than above a part: above the two filters
 it would leave the filters' 33.3 um beside a first column that the follower
@@ -826,16 +826,16 @@ The review of this change found the following cases.
        and the fault could not be judged.
      - The filters flank the array, and a pin whose run reaches no column of
        its band takes the other band, bridged under the parts.
-     - test_a_pin_that_cannot_reach_its_side_takes_the_other; the fault's
+     - test_a_pin_that_cannot_reach_its_side_takes_the_other and the fault's
        build in the sign-off run
    * - V3
      - 2
-     - The planted spacing fault set the pfet part's trunk pitch to 0.6 um;
-       at 85 um the closest two trunks that share lines stand 0.995 um apart
+     - The planted spacing fault set the pfet part's trunk pitch to 0.6 um.
+       At 85 um the closest two trunks that share lines stand 0.995 um apart
        with either pitch, since each starts where its landings allow, so the
        patch no longer moved any shape.
      - The spacing cut is now planted in the router, which keeps 0.2 um less
-       than the kit's spacing from other nets; it then lays met4 runs over
+       than the kit's spacing from other nets, and then lays met4 runs over
        the filters closer than 0.3 um (m4.2).
      - the spacing_cut fault, caught by drc
    * - V4

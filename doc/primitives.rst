@@ -580,7 +580,7 @@ pfet cells hold that n-well ring on AVDD inside a substrate ring on AVSS.
 Two cells show the channel's ways of saving area on a part of the gallery.
 Both are clean in the kit's DRC decks and match their schematics in LVS in
 ``signoff run signoff/primitives.toml`` at commit 4943cbe on 2026-12-23, which
-ends in SIGNOFF PASS with them; neither has a bench.
+ends in SIGNOFF PASS with them. Neither has a bench.
 
 tracks_over_mirror is the 1:4 mirror of section 3 as its builder draws it,
 411.42 um2, with its three nets routed by husaro.routing: each pin on the

@@ -2,12 +2,8 @@
 # routing.py: nets routed over the parts on met3 and met4
 # ----------------------------------------------------------------
 
-# A part keeps its own wiring on li, met1 and met2, with few exceptions (trunks and MiM
-# plates), so met3 and met4 above it are free. Each net takes one met3 track up and
-# down over the parts, each pin a via stack up to met4 where it lies and a met4 run
-# across to its net's track. A run that would meet another net's met4 climbs to a free
-# height on a short met3 jog beside its pin. Every shape is checked against the metal of
-# other nets before it is drawn, and a route that finds no clear place is refused.
+# Metal already drawn counts as another net's unless it touches a pin of the net, so a
+# part's own met3 or met4 is kept clear of even where it carries the same net.
 
 from dataclasses import dataclass, field
 

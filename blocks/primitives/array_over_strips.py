@@ -2,11 +2,6 @@
 # array_over_strips.py: the Cf and C2 array above a resistor part
 # ----------------------------------------------------------------
 
-# The array with its dummy ring sits above a part of res_high_po strips, whose own wiring
-# stays on li and met1. A met2 plane on AVSS lies between them, under every plate, so
-# that nothing couples into the plates of IN from below; it ties to the strips' ring
-# and to the array's dummy net. The strips' ends leave on met2 above the array.
-
 import sys
 from pathlib import Path
 

@@ -2,10 +2,6 @@
 # tracks_over_mirror.py: a part with its nets routed over it
 # ----------------------------------------------------------------
 
-# The 1:4 mirror of the gallery, drawn as its own builder draws it, with each of its
-# pins taken up a via stack and across on met4 to a met3 track of its net that runs
-# over the mirror's devices (husaro.routing). The ports are labelled on the tracks.
-
 import sys
 from pathlib import Path
 
