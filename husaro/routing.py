@@ -5,7 +5,7 @@
 # Metal already drawn counts as another net's unless it touches a pin of the net, so a
 # part's own met3 or met4 is kept clear of even where it carries the same net.
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -23,7 +23,6 @@ STEP = 0.05
 PLATE_KEEP = 1.34
 # metal at least this wide keeps tech.WIDE_SPACE from others (met3.3d, met4.5b)
 WIDE = 3.0
-LAYERS = ("li", "met1", "met2", "met3", "met4")
 # a via stack onto a pin runs from the pin's metal to met4
 STACKED = ("met1", "met2", "met3", "met4")
 
@@ -52,7 +51,6 @@ class Track:
     x: float
     low: float
     high: float
-    cuts: list = field(default_factory=list)
 
     def box(self, low=None, high=None):
         low = self.low if low is None else low
@@ -67,8 +65,8 @@ class Router:
         if not pins:
             raise RouteError("nothing to route: no pins")
         for pin in pins:
-            if pin.layer not in LAYERS[1:]:
-                raise RouteError(f"pin {pin.net} is on {pin.layer}; the router starts from met1 to met4")
+            if pin.layer not in STACKED:
+                raise RouteError(f"pin {pin.net} is on {pin.layer}, and a via stack starts on met1 to met4")
         self.block = block
         self.dbu = block.layout.dbu
         self.pins = list(pins)
@@ -201,7 +199,7 @@ class Router:
             pin.via = point
 
     def _candidates(self, pin):
-        """Points of the pin's metal box, nearest the label first, whose pad overlaps the metal."""
+        """Points along the pin's metal box, nearest the label first."""
         under = pin.under
         found = [pin.point]
         reach = max(under.width(), under.height())
@@ -225,10 +223,9 @@ class Router:
         of least run length, or the one nearest the x that prefer gives its net. The tracks of
         a net on two sides reach down to floor, where their bridge runs."""
         prefer = prefer or {}
+        self._check_sides(columns)
         groups = {}
         for pin in self.pins:
-            if pin.side not in columns:
-                raise RouteError(f"pin {pin.net} at {pin.point} is on side {pin.side!r}, which has no columns")
             groups.setdefault((pin.net, pin.side), []).append(pin)
         unknown = sorted({net for net, _ in groups if net not in order})
         if unknown:
@@ -299,14 +296,14 @@ class Router:
                 raise RouteError(f"the run of {pin.net} from {pin.via} finds no clear height to its track")
             if y != pin.via.y:
                 self._draw(pin.net, "met3", jog)
-                self._via3(pin.net, wiring.point(pin.via.x, y), None)
+                self.via3(pin.net, wiring.point(pin.via.x, y))
             self._draw(pin.net, "met4", run)
             track.low, track.high = min(track.low, y), max(track.high, y)
             self._draw(pin.net, "met3", track.box())
-            self._via3(pin.net, wiring.point(track.x, y), track)
+            self.via3(pin.net, wiring.point(track.x, y))
             pin.run = y
 
-    def _via3(self, net, point, track):
+    def via3(self, net, point):
         """A via3 at point, with pads; one cut where pads of the net lie close together."""
         area = self._stack_area(point)
         self._draw(net, "met3", area)
@@ -351,13 +348,17 @@ class Router:
         for track in (one, other):
             track.low, track.high = min(track.low, y), max(track.high, y)
             self._draw(net, "met3", track.box())
-            self._via3(net, wiring.point(track.x, y), track)
+            self.via3(net, wiring.point(track.x, y))
 
-    def reach_sides(self, columns):
-        """A pin whose run reaches no column of its side past the metal drawn takes the first side it reaches."""
+    def _check_sides(self, columns):
         for pin in self.pins:
             if pin.side not in columns:
                 raise RouteError(f"pin {pin.net} at {pin.point} is on side {pin.side!r}, which has no columns")
+
+    def reach_sides(self, columns):
+        """A pin whose run reaches no column of its side past the metal drawn takes the first side it reaches."""
+        self._check_sides(columns)
+        for pin in self.pins:
             if any(self._direct(pin, x) for x in columns[pin.side]):
                 continue
             for side in sorted(columns):
@@ -377,13 +378,12 @@ class Router:
         returns the tracks by (net, side)."""
         self.place_vias()
         self.reach_sides(columns)
-        heights = []
-        if below is not None:
-            heights = [tech.snap(below - index * pitch) for index in range(len(self.bridged()))]
+        bridged = self.bridged()
+        if bridged and below is None:
+            raise RouteError(f"{', '.join(bridged)} take tracks on two sides, and no height is given for "
+                             f"their bridges")
+        heights = [tech.snap(below - index * pitch) for index in range(len(bridged))]
         self.place_tracks(columns, order, prefer, floor=min(heights) if heights else None)
         self.place_runs()
-        if self.bridged() and not heights:
-            raise RouteError(f"{', '.join(self.bridged())} take tracks on two sides, and no height is given for "
-                             f"their bridges")
         self.place_bridges(heights)
         return self.tracks

@@ -81,6 +81,13 @@ def test_a_partner_that_is_not_drawn_is_refused(monkeypatch):
         section.pack(section.plan(section.devices(CASES / "good.spice")))
 
 
+def test_groups_that_share_a_net_cannot_share_a_line(monkeypatch):
+    # XMLC's gate and XCPC's are both VBPC
+    monkeypatch.setattr(section, "BESIDE", {"XMLC": ("XCPC", "left")})
+    with pytest.raises(HusaroError, match="XMLC and XCPC share VBPC, so they cannot share a line"):
+        section.pack(section.plan(section.devices(CASES / "good.spice")))
+
+
 def landing(net, left, right, line):
     return section.Landing(net, "met2", db.DBox(left, 0.0, right, 0.4), line)
 

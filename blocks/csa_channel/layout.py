@@ -274,12 +274,16 @@ def nearest_side(point, box):
     return min(distances, key=distances.get)
 
 
+def band(low, high):
+    """Candidate x or y from low to high at the router's track pitch."""
+    count = int((high - low) / routing.TRACK_PITCH) + 1
+    return [tech.snap(low + index * routing.TRACK_PITCH) for index in range(count)]
+
+
 def route(channel, placed):
     outline = channel.box()
     (first_left, first_right), (second_left, _) = channel.bounds
-    def band(low, high):
-        count = int((high - low) / routing.TRACK_PITCH) + 1
-        return [tech.snap(low + index * routing.TRACK_PITCH) for index in range(count)]
+
     # the left band starts clear of the via stacks on the left pins, at the first column's edge
     columns = {"left": band(first_left + LEFT_CLEAR, first_left + LEFT_CLEAR + BAND),
                "right": band(first_right - BAND, second_left + 2 * BAND)}
@@ -328,9 +332,7 @@ def shield(channel):
 
     # the tie: a met4 pad on AVSS's track, clear of other nets, at a height of IN's track
     rail, signal = channel.tracks[(SHIELD_NET, "left")], channel.tracks[(SHIELDED, "left")]
-    low, high = max(rail.low, signal.low), min(rail.high, signal.high)
-    heights = [tech.snap(low + index * routing.TRACK_PITCH) for index in range(int((high - low) / routing.TRACK_PITCH) + 1)]
-    for y in heights:
+    for y in band(max(rail.low, signal.low), min(rail.high, signal.high)):
         tie = wiring.box(rail.x - TIE / 2, y - TIE / 2, rail.x + TIE / 2, y + TIE / 2)
         pad = wiring.box(rail.x - PAD / 2, y - PAD / 2, rail.x + PAD / 2, y + PAD / 2)
         if channel.router.clear(SHIELD_NET, "met4", tie) and channel.router.clear(SHIELD_NET, "met3", pad):
@@ -338,9 +340,9 @@ def shield(channel):
     else:
         raise HusaroError(f"no height where the tracks of {SHIELD_NET} and {SHIELDED} meet leaves room "
                           f"for the shield's tie")
-    channel.draw("met3", pad)
+    # through the router, which keeps one via3 where AVSS's own runs land close by
+    channel.router.via3(SHIELD_NET, wiring.point(rail.x, y))
     channel.draw("met4", tie)
-    wiring.cuts(channel, "via3", pad)
     # one cut, centred: the met4 pad holds it by 0.2 um and the shield by 0.4 um
     wiring.cuts(channel, "via4", tie.enlarged((width - TIE) / 2, (width - TIE) / 2))
     reach = wiring.box(min(rail.x, signal.x) - width / 2, y - width / 2, max(rail.x, signal.x) + width / 2,

@@ -34,8 +34,7 @@ MIRRORS = {"split": ("XMS", "XMPB"), "load": ("XML", "XMPL")}
 LONE = ("XMP5", "XMPC", "XMLC")
 CAPACITORS = ("XCS", "XCPC", "XCL")
 ORDER = ("XCS", "split", "XMP5", "XMPC", "XMLC", "XCPC", "load", "XCL")
-# a lone row that shares the first line of another group, on its left or right; each
-# shares no net with the group beside it, and every trunk still finds a common column
+# a lone row that shares the first line of another group, on its left or right
 BESIDE = {"XMLC": ("XCS", "left"), "XMP5": ("XCPC", "right")}
 INSTANCES = ("XMS", "XMPB", "XML", "XMPL", "XMP5", "XMPC", "XMLC", "XCS", "XCL", "XCPC")
 
@@ -214,6 +213,9 @@ class RowLine:
     def requests(self):
         return self.row.requests()
 
+    def nets(self):
+        return {net for unit in self.row.units.values() for net in (unit.source, unit.drain, unit.gate)}
+
     def draw(self, block, x, y, index):
         row = self.row.draw(block, x, y)
         for net, strap in row.straps.items():
@@ -260,6 +262,9 @@ class CapacitorLine:
     @property
     def group(self):
         return self.name
+
+    def nets(self):
+        return {self.gate, self.plate}
 
     def request(self):
         return magic.mos(GENERATOR, self.finger, self.l, nf=self.nf, topc=1, botc=0)
@@ -405,6 +410,10 @@ def pack(groups):
         partner, side = BESIDE[group.group]
         if partner not in first:
             raise HusaroError(f"{group.group} shares a line with {partner}, which the section does not draw")
+        # trunks land once a line, so a net on both groups of a line would reach only one
+        shared = sorted((group.nets() & set().union(*(other.nets() for other in first[partner]))) - {RAIL})
+        if shared:
+            raise HusaroError(f"{group.group} and {partner} share {', '.join(shared)}, so they cannot share a line")
         if side == "left":
             first[partner].insert(0, group)
         else:

@@ -7,17 +7,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from husaro import HusaroError  # noqa: E402
-from husaro import netlist  # noqa: E402
-from husaro import tech  # noqa: E402
-from husaro import wiring  # noqa: E402
-from husaro.block import Block  # noqa: E402
+from husaro import HusaroError
+from husaro import netlist
+from husaro import tech
+from husaro import wiring
+from husaro.block import Block
 
 HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE))
+
+import feedback_caps  # noqa: E402
+import resistor_strips  # noqa: E402
+
 NAME = "array_over_strips"
 SCHEMATIC = HERE / f"{NAME}.spice"
 PLANE_MARGIN = 1.0
@@ -25,14 +26,6 @@ PLANE_MARGIN = 1.0
 PAD_CLEARANCE = 0.5
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-
-
-def module(name):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location(f"husaro_gallery_{name}", HERE / f"{name}.py")
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
 
 
 def split(schematic, folder):
@@ -75,8 +68,8 @@ def build(schematic=SCHEMATIC, build=None):
     folder = block.build / "netlist"
     folder.mkdir(parents=True, exist_ok=True)
     paths = split(schematic, folder)
-    strips = module("resistor_strips").build(paths["resistor_strips"], build=build)
-    caps = module("feedback_caps").build(paths["feedback_caps"], build=build)
+    strips = resistor_strips.build(paths["resistor_strips"], build=build)
+    caps = feedback_caps.build(paths["feedback_caps"], build=build)
 
     # the array centred over the strips, its plates' plane clear of the strips' end pads
     ends = min(pad.bottom for pad in strips.strips.pins.values())

@@ -5,16 +5,16 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from husaro import HusaroError  # noqa: E402
-from husaro import routing  # noqa: E402
-from husaro import tech  # noqa: E402
-from husaro import wiring  # noqa: E402
+from husaro import HusaroError
+from husaro import routing
+from husaro import tech
+from husaro import wiring
 
 HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE))
+
+from current_mirror import build as build_mirror  # noqa: E402
+
 NAME = "tracks_over_mirror"
 SCHEMATIC = HERE / f"{NAME}.spice"
 PORTS = ("OUT", "IN", "AVSS")
@@ -23,11 +23,7 @@ REACH = (0.3, 0.7)
 
 
 def build(schematic=SCHEMATIC, build=None):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("husaro_gallery_current_mirror", HERE / "current_mirror.py")
-    mirror = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mirror)
-    block = mirror.build(schematic, build=build, name=NAME)
+    block = build_mirror(schematic, build=build, name=NAME)
 
     # the mirror's pins, labels removed
     index = block.layer("met2.label")
