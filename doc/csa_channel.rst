@@ -773,14 +773,17 @@ model holds the gates that it drives as well as its MOS capacitor, and these
 put the corners at 23.1 kHz (split: XCS, XMS and XMP5) and 33.4 kHz (load: XCL
 and XML) at tt and 85 C, under the 40 kHz for which the capacitors were sized
 without them. The model gives 46.6 e for the split filter and 53.0 e for the
-load filter at tt and 85 C. The noise bench's post script now prints every
-resistor of strips with its share: on the schematic it gives 39.5 and 55.7 e
-(test_filter_noise_matches_the_noise_bench holds the model within 25 % of
-it), and on the own extraction in the run of section 2.3, 38.6 and 55.9 e,
-0.19 % and 0.39 % of the noise power, against 893.4 e in all there.
+load filter at tt and 85 C (the sizing report of commit cf8da23). The noise
+bench's post script now prints every resistor of strips with its share. On
+the schematic at tt and 85 C it gives 39.5 and 55.7 e, in the run of
+test_filter_noise_matches_the_noise_bench, which holds the model within 25 %
+of it. Run by hand on the noise log of the sign-off run of section 2.3 (own
+extraction, tt, 85 C), the same script gives 38.6 and 55.9 e, 0.19 % and
+0.39 % of the noise power, against 893.4 e in all there.
 
 The filters are thus a lever that is not used yet. By the model at tt and
-85 C, the split filter's gates alone (4.82 pF) put its corner at 56.0 kHz, so
+85 C, evaluated with the sizing's functions outside the committed code, the
+split filter's gates alone (4.82 pF) put its corner at 56.0 kHz, so
 XCS could fall from 6.87 pF to 0.58 pF and keep the corner at the plan's
 50 kHz. The split filter's share would rise from 46.6 to about 101 e, which
 adds about 4.5 e to an ENC near 894 e. XCL could fall from 6.56 to 3.87 pF on
