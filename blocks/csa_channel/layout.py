@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from husaro import HusaroError  # noqa: E402
+from husaro import grid as supply  # noqa: E402
 from husaro import netlist  # noqa: E402
 from husaro import routing  # noqa: E402
 from husaro import tech  # noqa: E402
@@ -180,6 +181,7 @@ def build(path=NETLIST, build=None):
     # shelves stacked upwards in each column, the columns side by side
     placed = []
     bounds = []
+    outlines = {}
     column_x = 0.0
     for column in COLUMNS:
         y = 0.0
@@ -197,6 +199,7 @@ def build(path=NETLIST, build=None):
                 trans = db.DTrans(db.DVector(x - turned.left, y - turned.bottom)) * mirror
                 channel.top.insert(db.DCellInstArray(target.cell_index(), trans))
                 moved = trans * box
+                outlines[part.name] = moved
                 for net, layer, point, under in found:
                     point = trans * point
                     placed.append((routing.Pin(net, layer, point, trans * under), nearest_side(point, moved),
@@ -210,8 +213,10 @@ def build(path=NETLIST, build=None):
     channel.top.flatten(-1, True)
     placed.append((plane(channel), "left", True))
     channel.bounds = bounds
+    channel.outlines = outlines
     channel.pins = sides(placed)
     route(channel, channel.pins)
+    straps(channel)
     shield(channel)
     return channel
 
@@ -300,12 +305,93 @@ def route(channel, placed):
     channel.tracks = router.tracks
     channel.wires = router.wires
 
-    # ports, and the inner nets that the benches probe by name, on each net's first track
-    labelled = set()
+    # ports, and the inner nets that the benches probe by name, on each net's first track;
+    # the supplies' ports lie on their grid (straps)
+    labelled = set(SUPPLIES)
     for (net, side), track in sorted(router.tracks.items()):
         if net not in labelled:
             wiring.label(channel, "met3", net, wiring.point(track.x, (track.low + track.high) / 2))
             labelled.add(net)
+
+
+# ---------------------------------------------------------------- supply grid
+# AVDD and AVSS straps over the parts: met3 up the channel at STRAP_PITCH, each net where it
+# finds its own met2 below, and met4 across at the same pitch, tied to the met3 straps and
+# tracks of its net. Straps keep ARRAY_KEEP from the MiM plates, so that none runs over
+# the Cf and C2 array, and AVDD keeps off the input device.
+
+SUPPLIES = ("AVSS", "AVDD")
+# each supply's port beside the widest pin of a net of the largest current: AVSS at the input
+# device's source rail (the pin of AVSS in the first column with the widest metal), AVDD at
+# the split source's drain (the pfet section's D1)
+PORT_NEAR = {"AVSS": ("first", "AVSS"), "AVDD": ("second", "D1")}
+STRAP_PITCH = 4.0
+STRAP_EDGE = 1.5
+ARRAY_KEEP = 2.0
+INPUT = "input"
+
+
+def straps(channel):
+    nets = guard.Nets(channel.layout, channel.top)
+    try:
+        own = supply.own_metal(nets, {net: [(pin.layer, pin.point) for pin in channel.pins if pin.net == net]
+                                      for net in SUPPLIES})
+    except supply.GridError as error:
+        raise HusaroError(f"the channel's supply grid: {error}") from None
+    grid = supply.Grid(channel.router, own)
+    outline = channel.box()
+    dbu = channel.layout.dbu
+    array = channel.region("capm").merged().sized(round(ARRAY_KEEP / dbu))
+    # only AVSS lies over the input device
+    keeps = {"AVSS": array, "AVDD": array + db.Region(channel.outlines[INPUT].to_itype(dbu))}
+    low, high = outline.bottom + STRAP_EDGE, outline.top - STRAP_EDGE
+    x = outline.left + STRAP_EDGE
+    while x <= outline.right - STRAP_EDGE:
+        line = channel.router._region(wiring.box(x - 1, low, x + 1, high))
+        # the net with more of its met2 under the line first
+        order = sorted(SUPPLIES, key=lambda net: -(own.get((net, "met2"), db.Region()) & line).area())
+        for net in order:
+            grid.offer(net, "met3", tech.snap(x), low, high, keeps[net], extend=STRAP_PITCH)
+        x += STRAP_PITCH
+    low, high = outline.left + STRAP_EDGE, outline.right - STRAP_EDGE
+    y = outline.bottom + STRAP_EDGE
+    index = 0
+    while y <= outline.top - STRAP_EDGE:
+        first = SUPPLIES[index % 2]
+        for net in (first, SUPPLIES[1 - index % 2]):
+            grid.offer(net, "met4", tech.snap(y), low, high, keeps[net])
+        y += STRAP_PITCH
+        index += 1
+    channel.grid = grid
+    for net, (part, near) in PORT_NEAR.items():
+        port(channel, net, anchor(channel, part, near))
+
+
+def anchor(channel, part, net):
+    """The centre of the metal under a part's pin of net: where the largest current of the
+    supply leaves or enters the part."""
+    (left, right), (second, _) = channel.bounds
+    found = [pin for pin in channel.pins if pin.net == net
+             and (left <= pin.point.x <= right) == (part == "first")]
+    if not found:
+        raise HusaroError(f"the channel has no pin of {net} in its {part} column to put a supply port by")
+    widest = max(found, key=lambda pin: pin.under.width() * pin.under.height())
+    return widest.under.center()
+
+
+def port(channel, net, near):
+    """The supply's port label on its met4 strap nearest to near."""
+    straps = [strap for strap in channel.grid.straps if strap.net == net and strap.layer == "met4"]
+    if not straps:
+        raise HusaroError(f"the channel's grid has no met4 strap of {net} for its port")
+
+    def point(strap):
+        area = strap.area
+        return wiring.point(tech.snap(min(max(near.x, area.left + 0.5), area.right - 0.5)),
+                            tech.snap(area.center().y))
+
+    best = min(straps, key=lambda strap: point(strap).distance(near))
+    wiring.label(channel, "met4", net, point(best))
 
 
 # ---------------------------------------------------------------- shield
