@@ -51,17 +51,19 @@ class Track:
     x: float
     low: float
     high: float
+    width: float = PAD
 
     def box(self, low=None, high=None):
         low = self.low if low is None else low
         high = self.high if high is None else high
-        return wiring.box(self.x - PAD / 2, low - PAD / 2, self.x + PAD / 2, high + PAD / 2)
+        half = self.width / 2
+        return wiring.box(self.x - half, low - half, self.x + half, high + half)
 
 
 class Router:
     """Routes pins of a block's top cell over what is drawn there already."""
 
-    def __init__(self, block, pins):
+    def __init__(self, block, pins, widths=None):
         if not pins:
             raise RouteError("nothing to route: no pins")
         for pin in pins:
@@ -69,6 +71,11 @@ class Router:
                 raise RouteError(f"pin {pin.net} is on {pin.layer}, and a via stack starts on met1 to met4")
         self.block = block
         self.dbu = block.layout.dbu
+        # a net named here takes tracks, runs and via pads this wide, with as many cuts as fit
+        self.widths = dict(widths or {})
+        for net, width in self.widths.items():
+            if width < PAD:
+                raise RouteError(f"{net}'s wires of {width} um would be narrower than the {PAD} um pads")
         self.pins = list(pins)
         self._merged = {}
         self._foreign = {}
@@ -148,14 +155,19 @@ class Router:
 
     # ------------------------------------------------------------ via stacks
 
-    def _stack_area(self, point):
-        return wiring.box(point.x - PAD / 2, point.y - PAD / 2, point.x + PAD / 2, point.y + PAD / 2)
+    def _pad(self, net):
+        return self.widths.get(net, PAD)
+
+    def _stack_area(self, point, net=None):
+        half = self._pad(net) / 2
+        return wiring.box(point.x - half, point.y - half, point.x + half, point.y + half)
 
     def _lower(self, pin, area):
         """The stack's pad on the pin's own metal: clipped across a pin narrower than the pad,
         but never narrower than its cut with enclosures."""
         under = pin.under
         least = PAD
+        pad = area.width()
         if pin.layer != STACKED[-1]:
             size, _, below, above = tech.CUT[tech.CUTS[pin.layer]]
             least = size + 2 * max(below[0], above[0])
@@ -163,17 +175,17 @@ class Router:
         if under.height() < under.width():
             half = max(least, min(area.top, under.top) - max(area.bottom, under.bottom)) / 2
             middle = (min(area.top, under.top) + max(area.bottom, under.bottom)) / 2
-            if half * 2 > PAD:
-                middle, half = centre.y, PAD / 2
+            if half * 2 > pad:
+                middle, half = centre.y, pad / 2
             return wiring.box(area.left, middle - half, area.right, middle + half)
         half = max(least, min(area.right, under.right) - max(area.left, under.left)) / 2
         middle = (min(area.right, under.right) + max(area.left, under.left)) / 2
-        if half * 2 > PAD:
-            middle, half = centre.x, PAD / 2
+        if half * 2 > pad:
+            middle, half = centre.x, pad / 2
         return wiring.box(middle - half, area.bottom, middle + half, area.top)
 
     def _stack_clear(self, pin, point):
-        area = self._stack_area(point)
+        area = self._stack_area(point, pin.net)
         lower = self._lower(pin, area)
         start = STACKED.index(pin.layer)
         own = pin.layer in ("met3", "met4")
@@ -188,7 +200,7 @@ class Router:
                     break
             else:
                 raise RouteError(f"no via stack of {pin.net} at {pin.point} clears the metal of other nets")
-            area = self._stack_area(point)
+            area = self._stack_area(point, pin.net)
             lower = self._lower(pin, area)
             start = STACKED.index(pin.layer)
             self._draw(pin.net, pin.layer, lower)
@@ -244,7 +256,7 @@ class Router:
                 return sum(abs(pin.via.x - x) for pin in pins)
 
             for x in sorted(columns[side], key=lambda x: (cost(x), x)):
-                track = Track(net, side, tech.snap(x), low, high)
+                track = Track(net, side, tech.snap(x), low, high, self._pad(net))
                 if not self.clear(net, "met3", track.box()):
                     continue
                 if not all(self._direct(pin, track.x) for pin in pins):
@@ -266,13 +278,15 @@ class Router:
             yield tech.snap(pin.via.y + step * JOG_STEP)
             yield tech.snap(pin.via.y - step * JOG_STEP)
 
-    def _run(self, point, x, y):
-        return wiring.box(min(point.x, x) - PAD / 2, y - RUN_WIDTH / 2, max(point.x, x) + PAD / 2, y + RUN_WIDTH / 2)
+    def _run(self, point, x, y, net=None):
+        pad = self._pad(net)
+        width = self.widths.get(net, RUN_WIDTH)
+        return wiring.box(min(point.x, x) - pad / 2, y - width / 2, max(point.x, x) + pad / 2, y + width / 2)
 
     def _run_clear(self, net, point, x, y):
         """The run and the via pads at its two ends clear other nets' met4."""
-        ends = [self._stack_area(wiring.point(point.x, y)), self._stack_area(wiring.point(x, y))]
-        return all(self.clear(net, "met4", area) for area in [self._run(point, x, y)] + ends)
+        ends = [self._stack_area(wiring.point(point.x, y), net), self._stack_area(wiring.point(x, y), net)]
+        return all(self.clear(net, "met4", area) for area in [self._run(point, x, y, net)] + ends)
 
     # ------------------------------------------------------------ runs
 
@@ -281,11 +295,12 @@ class Router:
         for pin in sorted(self.pins, key=lambda pin: (pin.via.y, pin.via.x)):
             track = self.tracks[(pin.net, pin.side)]
             for y in self._heights(pin):
-                run = self._run(pin.via, track.x, y)
+                run = self._run(pin.via, track.x, y, pin.net)
                 if not self._run_clear(pin.net, pin.via, track.x, y):
                     continue
-                jog = wiring.box(pin.via.x - PAD / 2, min(y, pin.via.y) - PAD / 2, pin.via.x + PAD / 2,
-                                 max(y, pin.via.y) + PAD / 2)
+                half = self._pad(pin.net) / 2
+                jog = wiring.box(pin.via.x - half, min(y, pin.via.y) - half, pin.via.x + half,
+                                 max(y, pin.via.y) + half)
                 if y != pin.via.y and not self.clear(pin.net, "met3", jog):
                     continue
                 reach = track.box(min(track.low, y), max(track.high, y))
@@ -305,7 +320,7 @@ class Router:
 
     def via3(self, net, point):
         """A via3 at point, with pads; one cut where pads of the net lie close together."""
-        area = self._stack_area(point)
+        area = self._stack_area(point, net)
         self._draw(net, "met3", area)
         self._draw(net, "met4", area)
         self._cut(net, "via3", area)
@@ -314,7 +329,8 @@ class Router:
         """Cuts in area, unless cuts of the net already lie within a pad of it, which the pads join."""
         centre = area.center()
         placed = self.cuts.setdefault((net, cut), [])
-        if any(abs(centre.x - x) < PAD + tech.CUT[cut][1] and abs(centre.y - y) < PAD + tech.CUT[cut][1]
+        reach = max(area.width(), area.height()) + tech.CUT[cut][1]
+        if any(abs(centre.x - x) < reach and abs(centre.y - y) < reach
                for x, y in placed):
             return
         placed.append((centre.x, centre.y))
@@ -335,7 +351,7 @@ class Router:
             return sum(max(0.0, track.low - y, y - track.high) for track in (one, other))
 
         for y in sorted(heights, key=lambda y: (extension(y), y)):
-            bridge = wiring.box(one.x - PAD / 2, y - RUN_WIDTH / 2, other.x + PAD / 2, y + RUN_WIDTH / 2)
+            bridge = self._run(wiring.point(one.x, y), other.x, y, net)
             if not self._run_clear(net, wiring.point(one.x, y), other.x, y):
                 continue
             if not all(self.clear(net, "met3", track.box(min(track.low, y), max(track.high, y)))

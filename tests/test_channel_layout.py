@@ -29,7 +29,7 @@ def channel(tmp_path_factory):
 
 def labels(block):
     found = {}
-    for name in ("met3",):
+    for name in ("met3", "met4"):
         index = block.layer(f"{name}.label")
         for shape in block.top.shapes(index).each():
             if shape.is_text():
@@ -39,11 +39,44 @@ def labels(block):
 
 # ---------------------------------------------------------------- assembly
 
-def test_every_port_and_probed_net_labelled_on_met3(channel):
-    found = set(labels(channel))
-    assert set(layout.PORTS) <= found
-    assert {"PRE", "D1", "VCN"} <= found
-    assert found == {pin.net for pin in channel.pins}
+def test_every_port_and_probed_net_labelled_on_met3_and_the_supplies_on_their_grid(channel):
+    found = labels(channel)
+    assert set(layout.PORTS) <= set(found)
+    assert {"PRE", "D1", "VCN"} <= set(found)
+    assert set(found) == {pin.net for pin in channel.pins}
+    assert {net for net, layer in found.items() if layer == "met4"} == set(layout.SUPPLIES)
+
+
+def label_points(block, layer):
+    index = block.layer(f"{layer}.label")
+    return {shape.text.string: shape.dtext.position() for shape in block.top.shapes(index).each() if shape.is_text()}
+
+
+def test_each_supply_port_lies_on_its_own_strap_by_its_largest_current(channel):
+    points = label_points(channel, "met4")
+    for net, (column, near) in layout.PORT_NEAR.items():
+        straps = [strap for strap in channel.grid.straps if strap.net == net and strap.layer == "met4"]
+        assert any(strap.area.contains(points[net]) for strap in straps), net
+        anchor = layout.anchor(channel, column, near)
+        # no strap of the net passes nearer to the anchor than the one that holds the port
+        assert points[net].distance(anchor) <= min(
+            db.DPoint(min(max(anchor.x, strap.area.left + 0.5), strap.area.right - 0.5), strap.area.center().y)
+            .distance(anchor) for strap in straps) + 1e-6
+
+
+def test_the_grid_keeps_off_the_array_and_avdd_off_the_input_device(channel):
+    dbu = channel.layout.dbu
+    plates = channel.region("capm").merged()
+    device = db.Region(channel.outlines[layout.INPUT].to_itype(dbu))
+    for strap in channel.grid.straps:
+        area = db.Region(strap.area.to_itype(dbu))
+        assert (area & plates.sized(round((layout.ARRAY_KEEP - 0.01) / dbu))).is_empty(), strap
+        if strap.net == "AVDD":
+            assert (area & device).is_empty(), strap
+    # AVSS straps lie over the input device on both layers
+    over = {strap.layer for strap in channel.grid.straps
+            if strap.net == "AVSS" and not (db.Region(strap.area.to_itype(dbu)) & device).is_empty()}
+    assert over == {"met3", "met4"}
 
 
 def test_every_part_pin_reaches_a_track(channel):

@@ -126,6 +126,19 @@ def test_ground_below_a_wire_is_no_shield(tmp_path):
     assert "on li at" in found["shield"].text and "is 6.9 % covered" in found["shield"].text
 
 
+def test_supply_straps_over_the_device_and_a_wire_pass(tmp_path):
+    # the channel's grid: AVSS met3 and met4 over the device, and met4 two layers above the wire
+    found = verdicts(run(tmp_path, cells.strapped("AVSS")))
+    assert found["ring"].passed and found["shield"].passed
+
+
+def test_a_strap_of_another_supply_over_a_wire_is_no_shield(tmp_path):
+    found = verdicts(run(tmp_path, cells.strapped("AVDD")))
+    assert found["ring"].passed
+    # only the riser's strip and the AVSS met3 over the device's end of the wire cover it
+    assert not found["shield"].passed and "is 21.6 % covered" in found["shield"].text
+
+
 @pytest.mark.parametrize("wires", [("poly", "li"), ("li", "poly")])
 def test_worst_wire_is_found_across_layers_in_either_order(tmp_path, wires):
     # the first wire is half covered and the second bare, whichever layer each is on

@@ -25,6 +25,7 @@ def load(name):
 
 tracks = load("tracks_over_mirror")
 array = load("array_over_strips")
+gridded = load("grid_over_mirror")
 
 
 @pytest.fixture(scope="module")
@@ -61,6 +62,37 @@ def test_ports_are_labelled_on_their_tracks(mirror):
     assert set(found) == set(tracks.PORTS)
     for net, point in found.items():
         assert mirror.router.tracks[(net, "all")].box().contains(point), net
+
+
+# ---------------------------------------------------------------- AVSS grid over the mirror
+
+@pytest.fixture(scope="module")
+def grid_mirror(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("grid")
+    block = gridded.build(build=folder)
+    gds, _ = block.write(folder / "grid.gds", folder / "grid.json")
+    return block, gds
+
+
+def test_avss_straps_lie_over_the_devices_and_are_one_net(grid_mirror):
+    block, gds = grid_mirror
+    dbu = block.layout.dbu
+    straps = block.grid.straps
+    assert {strap.net for strap in straps} == {"AVSS"}
+    assert {strap.layer for strap in straps} == {"met3", "met4"}
+    assert all(strap.cuts > 0 for strap in straps)
+    gates = region(block, "diff") & region(block, "poly")
+    over = db.Region()
+    for strap in straps:
+        over.insert(strap.area.to_itype(dbu))
+    assert not (over & gates).is_empty()
+    # every strap lies on the net of the AVSS port
+    nets = guard.Nets.read(gds)
+    (avss,) = {net.cluster_id for text, _, _, net in nets.labels() if text == "AVSS"}
+    for strap in straps:
+        centre = strap.area.center()
+        net = nets.l2n.probe_net(nets.layers[strap.layer], db.DPoint(centre.x, centre.y))
+        assert net is not None and net.cluster_id == avss, strap
 
 
 # ---------------------------------------------------------------- array over the strips

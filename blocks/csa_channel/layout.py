@@ -45,6 +45,10 @@ SHIELD_NET = "AVSS"
 # met5 round a part's wire of IN: a 0.17 um li wire grows to the 1.6 um least width
 SHIELD_GROWTH = 0.75
 TIE       = 1.2
+# IN's wires and via stacks are wider than the others' and hold 2 x 2 cuts and more,
+# because the reset loop runs through IN's wiring between M1, the reset switch and the
+# detector (wire resistance record, section 4)
+WIDTHS    = {SHIELDED: 1.0}
 # nets in the order they take their tracks: IN, then the rails, then the nets of most pins
 ORDER     = ("IN", "AVSS", "AVDD", "PRE", "D1", "VBP", "VBPF", "VBL", "VBLF", "VBPC", "VCN", "IBIAS", "OUT",
              "PRST", "PHDR")
@@ -294,7 +298,7 @@ def route(channel, placed):
                "right": band(first_right - BAND, second_left + 2 * BAND)}
     nets = {pin.net for pin in placed}
     order = [net for net in ORDER if net in nets] + sorted(nets - set(ORDER))
-    router = routing.Router(channel, placed)
+    router = routing.Router(channel, placed, widths=WIDTHS)
     try:
         # bridges in a band below the parts, one height a net on both sides
         router.route(columns, order, prefer={SHIELDED: outline.left}, below=outline.bottom - BRIDGE_GAP,

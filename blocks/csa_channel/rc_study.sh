@@ -10,7 +10,8 @@
 # extract writes build/rc/STAGE/GROUP.spice for each group below, with the
 # full network (simplify off, threshold 0) on the group's nets and one node on
 # every other net. run simulates each job with signoff sim on that netlist,
-# JOBS at a time, one core a job, into build/rc/STAGE/runs/. The transients
+# JOBS at a time, one core a job, into build/rc/STAGE/runs/; a job whose output
+# exists already is left out, so a stopped run can be taken up again. The transients
 # use ngspice's KLU solver, and the noise bench switches back to the default
 # solver before .op and .noise, which ngspice refuses with KLU.
 #
@@ -122,6 +123,7 @@ run)
 JOB
 EOF
         out=build/rc/'"$stage"'/runs/$group/${bench}_${corner}_${temp}_${vdd}
+        [ -e $out.txt ] && exit 0
         mkdir -p $out
         start=$(date +%s)
         signoff sim -j 1 build/rc/'"$stage"'/cfg/$group.toml $bench --corner $corner \

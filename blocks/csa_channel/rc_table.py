@@ -4,7 +4,10 @@
 
 # Reads what blocks/csa_channel/rc_study.sh left in build/rc/STAGE/runs and prints
 # one line a run: group, bench, point and its figures. A run that printed no figure
-# line is printed as missing, never as a zero.
+# line is printed as missing, never as a zero. With --groups it prints each figure on
+# "c" at ff 85 C 1.8 V and ss 85 C 1.62 V and its change with each group's network,
+# and with --shares the supplies' share at every locked point and the kept crossing;
+# a figure that either needs and that is missing stops it.
 
 import re
 import sys
@@ -60,8 +63,88 @@ def table(stage):
     return rows
 
 
+# ---------------------------------------------------------------- comparisons
+
+POINTS = [(corner, temp, "1.8") for corner in ("tt", "ss", "ff") for temp in ("-20", "27", "85")] + [("ss", "85", "1.62")]
+GROUPS = ("avdd", "avss", "bias", "signal", "nosupply", "full")
+
+
+def figures(stage):
+    """{(group, corner, temp, vdd): {figure or figure@charge: value}} of every run that printed."""
+    runs = Path("build/rc") / stage / "runs"
+    if not runs.is_dir():
+        raise SystemExit(f"rc_table: no runs in {runs}")
+    found = {}
+    for path in sorted(runs.glob("*/*.txt")):
+        bench, corner, temp, vdd = path.stem.split("_")
+        values = found.setdefault((path.parent.name, corner, temp, vdd), {})
+        for (_, settings), printed in read(path).items():
+            charge = re.search(r"qin=(\S+)", settings)
+            for name in FIGURES[bench]:
+                if name in printed:
+                    values[f"{name}@{charge.group(1)}" if charge else name] = printed[name]
+    return found
+
+
+def need(values, key, where):
+    if key not in values:
+        raise SystemExit(f"rc_table: no {key} at {where}")
+    return values[key]
+
+
+def shares(stage):
+    """Rows of the supplies' share at each point: the full network against the one without
+    the supplies' networks (rise time and ENC in per cent, the recovery in mV), with the
+    full network's own figures."""
+    found = figures(stage)
+    rows = []
+    for point in POINTS:
+        full, rest = found.get(("full",) + point, {}), found.get(("nosupply",) + point, {})
+        where = " ".join(point)
+        rise = max((need(full, f"rise_ns@{q}", where) / need(rest, f"rise_ns@{q}", where) - 1) * 100
+                   for q in ("20f", "120f"))
+        enc = (need(full, "enc_e", where) / need(rest, "enc_e", where) - 1) * 100
+        recovery = abs(need(full, "signed_mv@120f", where) - need(rest, "signed_mv@120f", where))
+        rows.append((where, need(full, "gain_mv_fc@20f", where),
+                     max(need(full, f"rise_ns@{q}", where) for q in ("20f", "120f")), rise,
+                     need(full, "enc_e", where), enc, need(full, "recovery_mv@120f", where), recovery,
+                     full.get("current_ua")))
+    return rows
+
+
+def attribution(stage, points=(("ff", "85", "1.8"), ("ss", "85", "1.62"))):
+    """Each figure on "c" and its change with each group's network, at the given points."""
+    found = figures(stage)
+    rows = []
+    for point in points:
+        where = " ".join(point)
+        base = found.get(("c",) + point, {})
+        for key in ("gain_mv_fc@20f", "rise_ns@20f", "rise_ns@120f", "enc_e", "signed_mv@120f"):
+            if key not in base:
+                continue
+            changes = []
+            for group in GROUPS:
+                value = found.get((group,) + point, {}).get(key)
+                changes.append(None if value is None else value - base[key])
+            rows.append((where, key, base[key], changes))
+    return rows
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 blocks/csa_channel/rc_table.py STAGE")
-    for row in table(sys.argv[1]):
-        print(f"{row[0]:9s} {row[1]:7s} {row[2]:22s} {row[3]}")
+    if len(sys.argv) == 3 and sys.argv[2] == "--shares":
+        print(f"{'point':12s} {'gain':>7s} {'rise':>7s} {'share%':>7s} {'enc':>7s} {'share%':>7s} "
+              f"{'recov':>7s} {'share':>7s} {'current':>8s}")
+        for row in shares(sys.argv[1]):
+            current = "" if row[8] is None else f"{row[8]:8.2f}"
+            print(f"{row[0]:12s} {row[1]:7.4f} {row[2]:7.3f} {row[3]:+7.2f} {row[4]:7.1f} {row[5]:+7.2f} "
+                  f"{row[6]:7.3f} {row[7]:7.3f} {current}")
+    elif len(sys.argv) == 3 and sys.argv[2] == "--groups":
+        print(f"{'point':12s} {'figure':16s} {'c':>8s} " + " ".join(f"{group:>8s}" for group in GROUPS))
+        for where, key, base, changes in attribution(sys.argv[1]):
+            shown = " ".join("       -" if change is None else f"{change:+8.3f}" for change in changes)
+            print(f"{where:12s} {key:16s} {base:8.3f} {shown}")
+    elif len(sys.argv) == 2:
+        for row in table(sys.argv[1]):
+            print(f"{row[0]:9s} {row[1]:7s} {row[2]:22s} {row[3]}")
+    else:
+        raise SystemExit("usage: python3 blocks/csa_channel/rc_table.py STAGE [--shares | --groups]")

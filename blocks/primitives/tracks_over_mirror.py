@@ -22,8 +22,8 @@ PORTS = ("OUT", "IN", "AVSS")
 REACH = (0.3, 0.7)
 
 
-def build(schematic=SCHEMATIC, build=None):
-    block = build_mirror(schematic, build=build, name=NAME)
+def build(schematic=SCHEMATIC, build=None, name=NAME):
+    block = build_mirror(schematic, build=build, name=name)
 
     # the mirror's pins, labels removed
     index = block.layer("met2.label")

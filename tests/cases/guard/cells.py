@@ -146,6 +146,26 @@ def beneath(cell, x, row):
     return cell
 
 
+def strapped(net="AVSS"):
+    """Guarded cell with a bare wire, under supply straps as the channel's grid draws them:
+    AVSS met3 over the device, tied to the riser's strip, and a met4 strap of net over the
+    device and the wire, tied to the same stack when it is AVSS"""
+    cell = guarded(covers=(0.0,))
+    x = 1.0
+    row = RING[3] + 0.3 + 1.0
+    # a stack from the riser's AVSS strip, above the wire
+    y = row + 0.7
+    cell.cut("met2", "via2", "met3", x, y)
+    cell.box("met3", RING[0], RING[1], RING[2], y + 0.17)
+    if net == "AVSS":
+        cell.cut("met3", "via3", "met4", x, y)
+        cell.box("met4", RING[0], RING[1], x + WIRE + 0.5, y + 0.17)
+    else:
+        cell.box("met4", x - 0.5, row - 0.3, x + WIRE + 0.5, row + 0.7)
+        cell.label("met4", net, x + WIRE, row + 0.2)
+    return cell
+
+
 def enclosed(reach=0.0):
     """Nfet with IN within its ring but for reach um"""
     cell = Cell()
