@@ -14,7 +14,7 @@ endif
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-GALLERY := input_device feedback_caps current_mirror mirror_ratio common_centroid mos_capacitor follower_pocket resistor_strips capacitor_chain centroid_cross tracks_over_mirror array_over_strips
+GALLERY := input_device feedback_caps current_mirror mirror_ratio common_centroid mos_capacitor follower_pocket resistor_strips capacitor_chain centroid_cross tracks_over_mirror array_over_strips grid_over_mirror
 CONFIGS := primitives csa_channel cds_cell
 LIBRARY := $(wildcard husaro/*.py husaro/*/*.py)
 ROWS    := nfet_short_a nfet_short_aa nfet_odd nfet_least pfet_row pfet_odd pfet_least
@@ -98,6 +98,7 @@ $(BUILD)/gds/%.gds: blocks/primitives/%.py $$(wildcard blocks/primitives/$$*.spi
 $(BUILD)/gds/mirror_ratio.gds: blocks/primitives/current_mirror.py
 $(BUILD)/gds/centroid_cross.gds: blocks/primitives/common_centroid.py
 $(BUILD)/gds/tracks_over_mirror.gds: blocks/primitives/current_mirror.py
+$(BUILD)/gds/grid_over_mirror.gds: blocks/primitives/current_mirror.py blocks/primitives/tracks_over_mirror.py
 $(BUILD)/gds/array_over_strips.gds: blocks/primitives/resistor_strips.py blocks/primitives/feedback_caps.py
 
 $(BUILD)/gds/pfet_capacitor.gds: blocks/primitives/mos_capacitor.py blocks/primitives/pfet_capacitor.spice $(LIBRARY) | $(SETUP)
