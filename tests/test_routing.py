@@ -196,3 +196,28 @@ def test_side_without_columns_is_refused(tmp_path):
     pin.side = "left"
     with pytest.raises(routing.RouteError, match="side 'left', which has no columns"):
         routing.Router(block, [pin]).route({"right": [3.0]}, ["A"])
+
+
+def test_a_wide_net_takes_wide_wires_and_more_cuts(tmp_path):
+    counts = {}
+    for width in (None, 1.0):
+        block = Block(f"wide{width}", build=tmp_path)
+        pins = [stub(block, "A", 0.0, 0.0, 2.0, 1.2), stub(block, "A", 0.0, 10.0, 2.0, 11.2)]
+        router = routing.Router(block, pins, widths={"A": width} if width else None)
+        tracks = router.route({"all": [6.0]}, ["A"])
+        assert connected(block, pins[0].point, pins[1].point)
+        track = tracks[("A", "all")]
+        assert track.box().width() == pytest.approx(width or routing.PAD)
+        runs = [area for net, layer, area in router.wires if layer == "met4" and area.width() > 2.0]
+        assert runs and all(area.height() == pytest.approx(width or routing.RUN_WIDTH) for area in runs)
+        counts[width] = {cut: block.region(cut).count() for cut in ("via2", "via3")}
+    # one cut a pad at 0.5 um, 2 x 2 at 1 um
+    for cut in ("via2", "via3"):
+        assert counts[1.0][cut] == 4 * counts[None][cut]
+
+
+def test_a_net_narrower_than_the_pads_is_refused(tmp_path):
+    block = Block("narrow", build=tmp_path)
+    pins = [stub(block, "A", 0.0, 0.0, 2.0, 1.2)]
+    with pytest.raises(routing.RouteError, match="narrower than the 0.5 um pads"):
+        routing.Router(block, pins, widths={"A": 0.4})

@@ -2,19 +2,11 @@
 # rc_hand.py: one attribution of the wire-resistance study checked by hand
 # ----------------------------------------------------------------
 
-# The input device's source current returns to AVSS through the supply's wiring. This
-# script takes a netlist of blocks/csa_channel/rc_study.sh that holds AVSS's network, and
-#   1. solves the DC resistance from M1's source terminals to the AVSS port with ngspice
-#      (one current source of equal value into every source terminal, the port grounded;
-#      the mean terminal voltage over the total current),
-#   2. runs the reset bench of one of the study's runs on a copy of the netlist with a
-#      0 V source in series with each of M1's source terminals, and reads M1's total source
-#      current and the mean of its source terminals' voltages at the baseline (451 ns) and
-#      at the greatest change of that current during the fourth cycle's reset and restore
-#      (584 to 614 ns),
-# and prints the change of current times the resistance against the change of voltage.
-#
 # Usage: python3 blocks/csa_channel/rc_hand.py NETLIST RUN_DECK FOLDER
+#
+# NETLIST holds AVSS's network (a netlist of blocks/csa_channel/rc_study.sh) and
+# RUN_DECK is a reset deck that signoff wrote. The deck runs again on a copy of
+# the netlist with a 0 V source in each of M1's source legs.
 
 import re
 import subprocess

@@ -2,12 +2,10 @@
 # rc_table.py: figures of the wire-resistance study's runs
 # ----------------------------------------------------------------
 
-# Reads what blocks/csa_channel/rc_study.sh left in build/rc/STAGE/runs and prints
-# one line a run: group, bench, point and its figures. A run that printed no figure
-# line is printed as missing, never as a zero. With --groups it prints each figure on
-# "c" at ff 85 C 1.8 V and ss 85 C 1.62 V and its change with each group's network,
-# and with --shares the supplies' share at every locked point and the kept crossing;
-# a figure that either needs and that is missing stops it.
+# Usage: python3 blocks/csa_channel/rc_table.py STAGE [--groups | --shares]
+#
+# A run that printed no figure line is listed as missing, never as a zero, and a
+# figure that --groups or --shares needs and that is missing stops the table.
 
 import re
 import sys
