@@ -794,6 +794,127 @@ sizing's check of the corner (under 50 kHz at every corner) still leaves the
 driven gates out, which errs on the safe side.
 
 
+2.5 Supply grid
+---------------
+
+AVDD and AVSS now run as a grid of 2 um straps over the parts, met3 up the
+channel and met4 across it every 4 um, each strap tied down to its own
+supply's metal, with the AVSS port on the grid by the input device's source
+rail and the AVDD port by the split source. IN's tracks, runs and via stacks
+are 1 um wide. The design, its attempts and its figures on the full rc network
+are given in the wire resistance record. On the own extraction ("c") the grid
+adds capacitance on the nets under its straps. Against section 2.3 the
+recovery rose by up to 0.50 mV (to 1.35 mV at ss and 27 C) and the rise time
+by up to 0.05 ns, and gain, ENC and current moved by less than 0.1 %. The channel measures 160.13 um
+by 111.92 um, 17 921 um2, 0.25 um wider for IN's track.
+
+``signoff run signoff/csa_channel.toml -j 2`` at commit 6c23e8b on 2026-12-24
+ends in SIGNOFF OPEN on the two half-width faults only: DRC and LVS clean,
+every row met, the five other faults caught (spec check 534 s, fault check
+343 s, while the wire-resistance runs shared the machine). The values are
+given in the following table, from build/signoff/csa_channel/spec/values.csv
+of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 12 10 10 10 12 12 10
+
+   * - Corner
+     - Temp (C)
+     - Gain (mV/fC)
+     - Rise, 20 fC (ns)
+     - Rise, 120 fC (ns)
+     - ENC (e)
+     - Recovery (mV)
+     - Current (uA)
+     - INL (%)
+   * - tt
+     - -20
+     - 5.064
+     - 6.02
+     - 5.99
+     - 723.4
+     - 0.503
+     - 503.9
+     - 0.052
+   * - tt
+     - 27
+     - 5.065
+     - 6.57
+     - 6.58
+     - 795.9
+     - 0.846
+     - 509.6
+     - 0.076
+   * - tt
+     - 85
+     - 5.062
+     - 7.39
+     - 7.48
+     - 894.1
+     - 0.570
+     - 515.1
+     - 0.122
+   * - ss
+     - -20
+     - 5.069
+     - 5.99
+     - 5.97
+     - 724.5
+     - 1.018
+     - 502.4
+     - 0.053
+   * - ss
+     - 27
+     - 5.069
+     - 6.53
+     - 6.57
+     - 796.9
+     - 1.345
+     - 508.2
+     - 0.079
+   * - ss
+     - 85
+     - 5.066
+     - 7.35
+     - 7.47
+     - 894.9
+     - 0.554
+     - 513.8
+     - 0.131
+   * - ff
+     - -20
+     - 5.059
+     - 6.07
+     - 6.03
+     - 723.5
+     - 0.319
+     - 505.4
+     - 0.053
+   * - ff
+     - 27
+     - 5.059
+     - 6.62
+     - 6.61
+     - 796.0
+     - 0.629
+     - 511.0
+     - 0.074
+   * - ff
+     - 85
+     - 5.056
+     - 7.44
+     - 7.50
+     - 894.3
+     - 0.669
+     - 516.4
+     - 0.116
+
+The gain keeps 10.2 % of margin at its worst point (ff, 85 C). The kept
+crossing row reset_recovery_slow_hot_low reads 1.229 mV against 5 mV. The
+crossings with high caps and the runs at 1.62 and 1.98 V at the locked corners
+were not run again on this layout.
+
 3 Guard check and faults
 ========================
 
@@ -811,10 +932,10 @@ signoff/csa_channel.toml. Each patch under tests/faults is planted in a copy
 of the project, which is rebuilt and judged again. Every build command ends
 with the extracted target, so a fault that changes the layout is judged on its
 own extracted netlist. The results come from
-``signoff run signoff/csa_channel.toml`` at commit 4943cbe on 2026-12-23 (the
-run of section 2.3), on the own extraction. The half-width faults read ENC at
-756.7 to 917.4 e (worst ff, 85 C) and the rise time at 6.09 to 7.46 ns (worst
-ss, 85 C, 20 fC).
+``signoff run signoff/csa_channel.toml -j 2`` at commit 6c23e8b on 2026-12-24
+(the run of section 2.5), on the own extraction. The half-width faults read
+ENC at 757.2 to 917.9 e (worst ff, 85 C) and the rise time at 6.14 to 7.53 ns
+(worst ss, 85 C, 20 fC).
 
 .. list-table::
    :header-rows: 1
@@ -827,11 +948,11 @@ ss, 85 C, 20 fC).
    * - input_half_width_enc
      - M1 at 400 um in the schematic
      - spec:enc
-     - not caught, 917.4 e at worst
+     - not caught, 917.9 e at worst
    * - input_half_width_rise
      - the same patch
      - spec:rise_time
-     - not caught, 7.46 ns at worst
+     - not caught, 7.53 ns at worst
    * - feedback_cap_doubled
      - Cf drawn as one 13.45 um unit
      - spec:gain
@@ -865,14 +986,13 @@ not made weaker to catch them.
 
 The following items are not done yet.
 
-- The area is 17 893 um2, under the 20 000 um2 limit, and 49 % over the plan's
-  aim of 12 000 um2 (section 2.3). The array stands beside the filters, not
+- The area is 17 921 um2, under the 20 000 um2 limit, and 49 % over the plan's
+  aim of 12 000 um2 (sections 2.3 and 2.5). The array stands beside the filters, not
   above a part, and the part outlines are measured by building the parts, not
   known before they are drawn.
 - The gain is missed at the crossings with high caps (crossing study record,
-  section 5, and section 2.3 here), and the wire-resistance record's figures
-  were measured on the layout before the crossing mends and the routing over
-  the parts.
+  section 5, and section 2.3 here), and those crossings were not run again
+  on the layout with the supply grid.
 - The benches hold their operating-point window on the current from vdd
   (440 to 550 uA), because Magic's extraction renumbers M1's fingers and
   their current cannot be read by name.

@@ -845,3 +845,55 @@ The review of this change found the following cases.
      - The plane keeps the wide spacing from other met2 and reaches 0.7 um
        beyond the plates.
      - test_plane_over_other_met2_is_refused and the channel's DRC
+
+
+9 Supply grid
+=============
+
+The plan's review of the wire-resistance plan (findings U1 to U5) asked for
+the crossing at ss 85 C 1.62 V to be mended in the circuit and for a supply
+grid whose own share of the full rc network is small enough to sign off
+without the supply meshes. The channel now has AVDD and AVSS straps over its
+parts, its supply ports by the input device's source and the split source,
+and IN's wires 1 um wide (wire resistance record, sections 3 and 4). The two
+findings that this closes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Closed by
+   * - U1
+     - 1
+     - The recovery at ss 85 C 1.62 V read 7.84 mV on "c" and 24.66 mV on
+       the full network, against 5 mV.
+     - The reset switch sized for a damping of 1.0 at 1.62 V (crossing study
+       record, section 4), and the grid.
+     - 1.229 mV on "c" in ``signoff run signoff/csa_channel.toml -j 2``
+       at commit 6c23e8b (row reset_recovery_slow_hot_low), and 2.58 mV on
+       the full network in ``rc_study.sh run final 7`` (wire resistance
+       record, sections 4 and 5)
+   * - U2
+     - 1
+     - The supplies' share of the full network was 2.37 mV of recovery at
+       ff 85 C and 3.50 mV at ss 85 C 1.62 V, 6.9 % and 16.7 % of rise time
+       and 1.7 % of ENC (layout of commit 1d110d2), past 0.3 mV, 3 % and 1 %.
+     - The supply grid, and the supplies' ports on it by M1 and the split
+       source.
+     - At every locked point and the kept crossing on commit 6c23e8b, at
+       most +0.29 % of rise time, +0.03 % of ENC and 0.26 mV of recovery
+       (wire resistance record, section 4, ``rc_table.py final --shares``)
+   * - W1
+     - 1
+     - With the grid of commit 81da00c the full network read a recovery of
+       5.21 mV at ss -20 C (signal nets alone 4.96 mV, "c" 1.02 mV), past the
+       5 mV limit. IN's wiring held 63.9 ohm between M1's gates and the reset
+       switch, most of it in single-cut via stacks.
+     - IN's tracks, runs and via stacks 1 um wide, with 2 x 2 cuts and more
+       (45.8 ohm).
+     - 4.24 mV at ss -20 C on the full network in ``rc_study.sh run final
+       7`` at commit 6c23e8b, and test_a_wide_net_takes_wide_wires_and_more_cuts

@@ -577,10 +577,12 @@ pfet cells hold that n-well ring on AVDD inside a substrate ring on AVSS.
 9 Parts with routing or an array above them
 ===========================================
 
-Two cells show the channel's ways of saving area on a part of the gallery.
-Both are clean in the kit's DRC decks and match their schematics in LVS in
-``signoff run signoff/primitives.toml`` at commit 4943cbe on 2026-12-23, which
-ends in SIGNOFF PASS with them. Neither has a bench.
+Three cells show the channel's ways of laying wiring and parts over a part of
+the gallery. The first two are clean in the kit's DRC decks and match their
+schematics in LVS in ``signoff run signoff/primitives.toml`` at commit 4943cbe
+on 2026-12-23, which ends in SIGNOFF PASS with them, and grid_over_mirror in
+``signoff run signoff/primitives.toml -j 1`` at commit ebc6b95 on 2026-12-24,
+which ends in SIGNOFF PASS. None has a bench.
 
 tracks_over_mirror is the 1:4 mirror of section 3 as its builder draws it,
 411.42 um2, with its three nets routed by husaro.routing: each pin on the
@@ -597,3 +599,18 @@ strips' ends leave on met2 above the array. The cell takes 39.39 um by
 3 800 um2. The plate verdict of the guard check (README, section 5) passes on
 it: the 149.9 um2 of plates of IN lie over AVSS met2 with no met1 or met2 of
 another net under them.
+
+grid_over_mirror is tracks_over_mirror with an AVSS grid over it, drawn by
+husaro.grid as the channel's supply grid is: met3 straps 2 um wide every 4 um
+up the cell, each landing on the mirror's AVSS met2 with via2 cuts, and met4
+straps every 4 um across it, each joined to the met3 straps by via3 cuts. The
+straps keep the kit's spacing from the tracks, runs and via stacks of the
+three nets. The cell keeps the mirror's 411.42 um2 and holds six met3 and two
+met4 straps with 235 cuts. tests/test_over_parts.py checks that every strap
+lies on the net of the AVSS port and that the straps cross the gates.
+tests/test_grid.py holds the grid's own cases: a strap that lands on its own
+rail and not on another net's, a strap with nothing of its net below (not
+drawn), another net's metal 0.29 and 0.31 um from the strap (0.39 and 0.41 um
+for wide metal), a met4 strap tied only to its own met3, cuts kept clear of
+cuts already drawn, a landing on met1 through a met2 pad, and a strap as wide
+as wide metal, on another layer, or of a supply with no pin (refused).
