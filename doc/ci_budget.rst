@@ -220,6 +220,13 @@ runs shared the machine. The channel's sizing now also evaluates every corner
 at 1.62 V and at cap high, which adds under a second. The clean-clone CI time
 of that commit is given in its closing note.
 
+The supply grid adds no run to CI. The wire-resistance study's runs (wire
+resistance record, section 4) took about 700 s a full-network transient with
+KLU, and are not part of CI. ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`` in a fresh clone of commit ad4ba05 on 2026-12-24 passed in 1 498 s
+(the tests 600 s, 1 386 passed and 2 expected failures), while the study's last
+runs used the other six cores of the machine.
+
 One run of a channel bench on the schematic takes 0.8 to 2.4
 core-seconds. The core time of the tables is the sum of the sweeps' own run
 times, as the table builder prints it. They are the largest new step, about
