@@ -18,6 +18,7 @@ Each primitive is exercised by cells of the primitive gallery. The script blocks
 | res_high_po strips with dummy strips | husaro/resistor.py | resistor_strips (14 strips of 40 um in series) |
 | MOS capacitor | husaro/moscap.py | mos_capacitor (nfet_01v8, 96.8 um by 4 um), pfet_capacitor (pfet_01v8, 49.68 um by 8 um, no bench) |
 | routing over parts: met3 tracks, met4 runs, via stacks onto pins, bridges | husaro/routing.py | tracks_over_mirror (current_mirror's nets on tracks over its devices), and the channel |
+| supply grid: met3 and met4 straps over parts, tied down to each supply's own metal | husaro/grid.py | grid_over_mirror (an AVSS grid over tracks_over_mirror), and the channel's AVDD and AVSS |
 | MiM array above a part on an AVSS met2 plane | blocks/primitives/array_over_strips.py | array_over_strips (Cf and C2 above 40 strips of 40 um) |
 | substrate-tap ring | husaro/rings.py | every cell |
 | n-well ring | husaro/rings.py | follower_pocket, pfet_row, pfet_odd, pfet_least, pfet_capacitor |
@@ -46,7 +47,7 @@ A block is built in seven steps, after a set-up step that builds the Python envi
 
 The gm/ID tables hold nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt, ss and ff and at -20, 27 and 85 C, one single-threaded ngspice sweep each, run side by side (SIZING_JOBS, default all cores). They are written in the form that pygmid's Lookup reads, with BSIM4's vdsat beside the small-signal figures, and the sizing of a block interpolates them through pygmid. The sizing prints the block's operating point and its predicted figures at every corner, and fails when one of them leaves its limit. The channel's sizing also prints, at 1.62 and 1.8 V, each term of the gain loss at cap high against its 2.5 % budget and Vds - Vdsat of every device at the baseline and at 120 fC, and names each point over the budget and each device under 100 mV at 1.8 V or under zero at a low-supply crossing. Those two lists are not met yet and stand on signoff/pending (misses:case:loss_budget and misses:case:headroom), so the sizing prints them without failing.
 
-The extracted target runs husaro/extraction.py on every cell that a configuration lists. It copies the kit's sky130A.tech and sky130A.magicrc into build/tech, changing only the planeorder lines of the tech file, so that cap1 lies between metal3 and metal4 and cap2 between metal4 and metal5. A tech file whose planeorder lines are missing or not the kit's is refused. Each cell's GDS is flattened, its outline layer is left out, and Magic extracts it flat with coupling capacitance ("c") into build/extracted/NAME.spice, with the port order of the cell's configuration. Nets that carry no label take their schematic names from KLayout's comparison of the two netlists, because the channel's noise script finds each device by its nets. A substrate that no tap ties to a labelled net (VSUBS) is tied to the benches' ground. The same script run with the kit's own tech file writes build/extracted/kit/NAME.spice for the comparison of section 5. Wire resistance is not extracted yet, and the parasitics parameter of husaro/extraction.py refuses anything but "c".
+The extracted target runs husaro/extraction.py on every cell that a configuration lists. It copies the kit's sky130A.tech and sky130A.magicrc into build/tech, changing only the planeorder lines of the tech file, so that cap1 lies between metal3 and metal4 and cap2 between metal4 and metal5. A tech file whose planeorder lines are missing or not the kit's is refused. Each cell's GDS is flattened, its outline layer is left out, and Magic extracts it flat with coupling capacitance ("c") into build/extracted/NAME.spice, with the port order of the cell's configuration. Nets that carry no label take their schematic names from KLayout's comparison of the two netlists, because the channel's noise script finds each device by its nets. A substrate that no tap ties to a labelled net (VSUBS) is tied to the benches' ground. The same script run with the kit's own tech file writes build/extracted/kit/NAME.spice for the comparison of section 5. The parasitics parameter of husaro/extraction.py refuses anything but "c", so CI signs off on coupling capacitance. Wire resistance is extracted by the study scripts of blocks/csa_channel (extract_rc.tcl, and rc_study.sh for one group of nets at a time), whose figures the wire-resistance record gives.
 
 The devices are drawn inside the layout run of each block, so the devices and layout targets build the same files. A device key is a hash of the generator, its parameters, the kit's release and Magic's version, and an unchanged device is never generated twice. The channel's schematic is netlisted with the kit's xschemrc, and xschem runs with a home folder of its own under build/. No block has a view yet, so the views target only prints a line.
 
@@ -120,7 +121,7 @@ The work tree is laid out as follows.
 | Path | Contents |
 |---|---|
 | husaro/ | the library, with husaro/checks for the project's own layout checks and husaro/extraction.py for its extraction |
-| blocks/NAME/ | schematic, layout script and sizing of a block (blocks/primitives holds the gallery, blocks/csa_channel/extract_rc.tcl the extraction of the wire-resistance study) |
+| blocks/NAME/ | schematic, layout script and sizing of a block (blocks/primitives holds the gallery, blocks/csa_channel the wire-resistance study: extract_rc.tcl, rc_study.sh, rc_table.py, rc_hand.py and grid_picture.py) |
 | benches/NAME/ | ngspice testbenches of a block, with their scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list, with signoff/crossings for the crossing study's corners |
 | doc/ | design review table, CI budget, the records of each block, the crossing study and the channel's wire-resistance study |
