@@ -214,9 +214,14 @@ moved them are the following.
 
 The resistances of this record are DC resistances solved by ngspice on the
 netlist's resistors alone: the port grounded, 1 mA into every terminal of a
-group, and the group's mean voltage over its total current.
+group, and the group's mean voltage over its total current. Only M1's is solved
+by a committed script (rc_hand.py). The others, the resistances between two
+groups of terminals of one net, and the copies of a netlist with chosen
+terminals tied to the port, one net merged into one node or one net's resistors
+scaled (section 3) were made by short study scripts in build/rc/ohm, which are
+not committed.
 
-One attribution was checked by hand with ``python3 blocks/csa_channel/rc_hand.py
+One attribution was held against Ohm's law by ``python3 blocks/csa_channel/rc_hand.py
 build/rc/before/avss.spice DECK build/rc/hand/before_ss``, DECK being the
 reset deck of the avss run at ss 85 C 1.62 V. It solves M1's source resistance
 (12.131 ohm) and runs that deck with a 0 V source in each of M1's 80 source
@@ -307,7 +312,8 @@ set by its sink and does not move in the reset, so this was left.
 
 The grid was drawn in four attempts, each read at ff 85 C 1.8 V and
 ss 85 C 1.62 V on the full and nosupply netlists (reset bench), as given in
-the following table.
+the following table. grid1 and grid2 were states of the working tree that were
+not committed, and the stages grid and final are commits 81da00c and 6c23e8b.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# test_rc_hand.py: the wire-resistance study's hand check
+# test_rc_hand.py: IR drop against shift of M1's sources
 # ----------------------------------------------------------------
 
 import importlib.util

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# rc_hand.py: one attribution of the wire-resistance study checked by hand
+# rc_hand.py: IR drop of M1's source current against its shift
 # ----------------------------------------------------------------
 
 # Usage: python3 blocks/csa_channel/rc_hand.py NETLIST RUN_DECK FOLDER
