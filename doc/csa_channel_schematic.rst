@@ -35,7 +35,13 @@ sit on a signal net (XMCD on M1's drain, XMRD on PRE and XDMLC on the load's
 drain), so the schematic holds them too.
 
 The bias voltages come from the 10 uA at IBIAS through nfet mirrors and pfet
-diodes. The gates of the split source and of the load are filtered by 14
+diodes. IBIAS must be fed by an on-chip 10 uA current source with no capacitor
+on the pin. Capacitance there slows the bias's return after a full-scale
+charge, and fed through a pad, IBIAS carries enough of it that the recovery
+fails its 5 mV limit. Every figure of this record and of the layout record is
+measured with an ideal 10 uA source.
+
+The gates of the split source and of the load are filtered by 14
 res_high_po strips of 40 um (571 kOhm at tt and 27 C) and pfet MOS capacitors,
 with a corner of 40 kHz. The two cascode gates are decoupled by MOS capacitors only,
 with a corner near 1 MHz, because a filter below 50 kHz there holds the kick
@@ -43,6 +49,11 @@ of a full-scale charge for microseconds and spoils the recovery. Their noise
 reaches the output through the drain conductance of M1 and of the split
 source, and the diode of the nfet cascode gate (XMN5) gives 1.8 % of the noise
 power at tt and 27 C.
+
+PHDR is driven from 0 V to VDR = 1.0 V, rising with PRST (0 to 1 ns) and
+falling at 12 ns, 2 ns after PRST falls. VDR sets the operating point after
+the restore. Driven at the 1.8 V logic level, the channel saturates and fails
+its gain. Every figure is measured so.
 
 The operating point at tt and 27 C, as the sizing predicts it, is given in
 the following table.

@@ -207,8 +207,9 @@ configuration of its block.
      - PHDR rises together with PRST (0 to 1 ns) and stays at VDR until
        12 ns, in every bench and in the datasheet.
      - every channel bench
-     - built in the pulse, noise, reset, linearity and supply benches; the
-       supply bench's operating point in reset holds PHDR at 1.0 V
+     - built in the pulse, noise, reset, linearity and supply benches with
+       VDR at 1.0 V, the drive that the channel schematic record gives in
+       section 1
 
 
 3 First review of the library
