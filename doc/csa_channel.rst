@@ -98,8 +98,11 @@ ss, at -20 and 27 C, that distance lies later than 100 ns and reads 0.362 and
 0.583 mV, against 0.264 and 0.495 mV at the single point that the bench read
 before. Each bench holds back its figure when an operating point leaves its
 window. Every figure of this record is measured with IBIAS fed by an ideal
-10 uA source and PHDR driven as the channel schematic record gives
-(section 1). The worst value of each row is given in the following table.
+10 uA source, PHDR driven as the channel schematic record gives (section 1)
+and nothing on OUT. A sampling cell on OUT raises the recovery when it is
+written while it still holds a lower level, because its write switches close
+at 14 ns, after the reset. The worst value of each row is given in the
+following table.
 
 .. list-table::
    :header-rows: 1

@@ -159,6 +159,13 @@ exists and passes.
        and cds_cell, and the locked list now holds the same block rows, with
        wildcards only for the project's own misses (``signoff lock`` passes
        at commit 3eb1977 on 2026-12-23)
+   * - R9
+     - 9
+     - Every channel bench leaves OUT bare; a sampling cell written on OUT
+       raises the recovery.
+     - The channel records name the bare OUT.
+     - A reset bench with the cell on OUT.
+     - open
 
 
 2 Bench stimuli

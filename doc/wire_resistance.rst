@@ -482,12 +482,13 @@ share is the difference of the signed recoveries in mV.
 The supplies' share stays inside the grid's bounds at every point: at most
 +0.29 % of rise time (ss 85 C 1.62 V) against 3 %, +0.03 % of ENC against 1 %,
 and 0.26 mV of recovery (ss 85 C 1.62 V) against 0.3 mV. Every binding row is
-met on the full network. The gain reads 4.942 to 5.071 mV/fC against 4.59, the
-rise time at most 10.09 ns against 60 ns, ENC at most 904.0 e against 2 000 e,
-and the recovery at most 4.24 mV (ss -20 C) against 5 mV, 2.58 mV at the kept
-crossing. The current, from the supply bench on the full
-network (default solver, about 930 s a run), reads 502.4 to 516.4 uA against
-600 uA and 502.9 uA at the kept crossing, within 0.1 uA of "c".
+met on the full network with nothing on OUT. The gain reads 4.942 to
+5.071 mV/fC against 4.59, the rise time at most 10.09 ns against 60 ns, ENC at
+most 904.0 e against 2 000 e, and the recovery at most 4.24 mV (ss -20 C)
+against 5 mV, 2.58 mV at the kept crossing. The current, from the supply bench
+on the full network (default solver, about 930 s a run), reads 502.4 to
+516.4 uA against 600 uA and 502.9 uA at the kept crossing, within 0.1 uA of
+"c".
 
 Each supply's network alone was run at ff 85 C 1.8 V and ss 85 C 1.62 V too.
 Against "c" at ff 85 C (channel layout record, section 2.5) AVDD alone
