@@ -38,8 +38,8 @@ The bias voltages come from the 10 uA at IBIAS through nfet mirrors and pfet
 diodes. IBIAS must be fed by an on-chip 10 uA current source with no capacitor
 on the pin. Capacitance there slows the bias's return after a full-scale
 charge, and fed through a pad, IBIAS carries enough of it that the recovery
-fails its 5 mV limit. Every figure of this record and of the layout record is
-measured with an ideal 10 uA source.
+fails its 5 mV limit. Every figure of this record is measured with an ideal
+10 uA source and nothing on OUT.
 
 The gates of the split source and of the load are filtered by 14
 res_high_po strips of 40 um (571 kOhm at tt and 27 C) and pfet MOS capacitors,
